@@ -1,0 +1,75 @@
+"""Kit PCell instances of library SG13_dev and their terminal geometry.
+
+Parameters go to the PCells as strings such as "8.4u". Terminal geometry is read
+back from the drawn variant, so a generator never assumes the PCell's internals.
+"""
+import klayout.db as db
+
+from suiro import tech
+
+LIBRARY = "SG13_dev"
+
+
+class SizeError(ValueError):
+    """A size the kit's PCell cannot draw correctly."""
+
+
+def _um(x):
+    """A length in um as the string a PCell takes."""
+    return f"{round(x, 4):g}u"
+
+
+def check_mos_size(w, l, ng):
+    """Refuses a MOS size that the kit's PCell draws broken or that has no model.
+
+    - L below Gat.a (0.13 um) and a finger below Act.a (0.15 um) have no legal device.
+    - A finger under 0.3 um that is no multiple of 10 nm gets no contacts
+      (signoff help drawn, IHP traps).
+    - Every length must lie on the 5 nm grid.
+    """
+    if ng < 1 or int(ng) != ng:
+        raise SizeError(f"ng = {ng}: the number of fingers must be a whole number of at least 1")
+    wf = w / ng
+    if l < tech.NMOS_LMIN - 1e-9:
+        raise SizeError(f"l = {l} um is below Gat.a ({tech.NMOS_LMIN} um)")
+    if wf < tech.NMOS_WMIN - 1e-9:
+        raise SizeError(f"finger width {wf:.4f} um is below Act.a ({tech.NMOS_WMIN} um)")
+    for name, v in (("w", w), ("l", l), ("finger width", wf)):
+        if abs(v / tech.GRID - round(v / tech.GRID)) > 1e-6:
+            raise SizeError(f"{name} = {v} um is off the {tech.GRID} um grid")
+    if wf < 0.3 and abs(wf / 0.01 - round(wf / 0.01)) > 1e-6:
+        raise SizeError(f"finger width {wf:.4f} um is under 0.3 um and no multiple of 10 nm: the PCell draws no contacts")
+
+
+class Mos:
+    """One sg13_lv_nmos or sg13_lv_pmos PCell variant and its terminals, in um of the variant."""
+
+    def __init__(self, layout, kind, w, l, ng):
+        check_mos_size(w, l, ng)
+        pcell = {"nmos": "nmos", "pmos": "pmos"}[kind]
+        model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[kind]
+        self.w, self.l, self.ng = w, l, ng
+        self.cell = layout.create_cell(pcell, LIBRARY, {"model": model, "w": _um(w), "l": _um(l), "ng": str(ng)})
+        if self.cell is None:
+            raise RuntimeError(f"library {LIBRARY} has no PCell {pcell}: is KLAYOUT_PATH set to the kit's klayout folder?")
+        d = layout.dbu
+        m1 = layout.layer(*tech.METAL1)
+        gp = layout.layer(*tech.GATPOLY)
+        act = layout.layer(*tech.ACTIV)
+        # Source/drain strips: Metal1 boxes, left to right.
+        self.strips = sorted((s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
+                             for s in self.cell.shapes(m1).each() if s.is_box())
+        self.gates = sorted((s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
+                            for s in self.cell.shapes(gp).each() if s.is_box())
+        ab = db.Region(self.cell.begin_shapes_rec(act)).merged().bbox()
+        self.active = (ab.left * d, ab.bottom * d, ab.right * d, ab.top * d)
+        if len(self.strips) != ng + 1 or len(self.gates) != ng:
+            raise RuntimeError(f"PCell {pcell} w={w} ng={ng} drew {len(self.strips)} strips and {len(self.gates)} gates")
+
+
+def ptap(layout, w, l):
+    """A ptap1 substrate tie of w x l um; returns its cell (Activ from (0, 0) to (w, l))."""
+    cell = layout.create_cell("ptap1", LIBRARY, {"w": _um(w), "l": _um(l)})
+    if cell is None:
+        raise RuntimeError(f"library {LIBRARY} has no PCell ptap1")
+    return cell

@@ -1,0 +1,100 @@
+"""Wires, via arrays and labels drawn with klayout.db, in micrometres.
+
+Nothing here is device-specific. Coordinates are snapped to the kit's 5 nm grid.
+"""
+import math
+
+import klayout.db as db
+
+from suiro import tech
+
+
+def dbu(x):
+    """um to database units on the 5 nm grid; refuses an off-grid value."""
+    n = round(x / tech.DBU)
+    if n % round(tech.GRID / tech.DBU):
+        raise ValueError(f"{x} um is off the {tech.GRID} um grid")
+    return n
+
+
+def box(x1, y1, x2, y2):
+    """A db.Box from um corners in any order."""
+    return db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    """Draws one rectangle on (layer, datatype) in um."""
+    li = cell.layout().layer(*layer)
+    cell.shapes(li).insert(box(x1, y1, x2, y2))
+
+
+def label(cell, metal, name, x1, y1, x2, y2):
+    """Port label on a metal: a pin box on the pin layer and the text on the text layer at its centre.
+
+    The caller draws the metal itself; the box must lie on it.
+    """
+    drawing, pin, text = tech.METALS[metal]
+    rect(cell, pin, x1, y1, x2, y2)
+    li = cell.layout().layer(*text)
+    cx = dbu(round((x1 + x2) / 2 / tech.GRID) * tech.GRID)
+    cy = dbu(round((y1 + y2) / 2 / tech.GRID) * tech.GRID)
+    cell.shapes(li).insert(db.Text(name, db.Trans(cx, cy)))
+
+
+# Via layer, its size, spacing and the enclosures (sides, ends) in the metal below and above.
+VIAS = {
+    ("Metal1", "Metal2"): (tech.VIA1, tech.V1_SIZE, tech.V1_SPACE),
+    ("Metal2", "Metal3"): (tech.VIA2, tech.VN_SIZE, tech.VN_SPACE),
+    ("Metal3", "Metal4"): (tech.VIA3, tech.VN_SIZE, tech.VN_SPACE),
+}
+ORDER = ["Metal1", "Metal2", "Metal3", "Metal4"]
+
+
+def via_count(length, size, space):
+    """How many vias of one size fit side by side in a length."""
+    return max(0, int(math.floor((length + space) / (size + space) + 1e-9)))
+
+
+def via_array(cell, lower, upper, x1, y1, x2, y2):
+    """Fills a via region with a centred array of vias between two adjacent metals.
+
+    The region is where the cuts may lie: the caller draws both metals around it
+    with their enclosures (V1.c, V1.c1, Vn.c, Vn.c1).
+    Returns the number of vias drawn; refuses a region that holds none.
+    """
+    layer, size, space = VIAS[(lower, upper)]
+    w, h = abs(x2 - x1), abs(y2 - y1)
+    nx = via_count(w, size, space)
+    ny = via_count(h, size, space)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no {lower}-{upper} via fits in {w:.3f} x {h:.3f} um")
+    span_x = nx * size + (nx - 1) * space
+    span_y = ny * size + (ny - 1) * space
+    x0 = _snap(min(x1, x2) + (w - span_x) / 2)
+    y0 = _snap(min(y1, y2) + (h - span_y) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            xa = x0 + i * (size + space)
+            ya = y0 + j * (size + space)
+            rect(cell, layer, _snap(xa), _snap(ya), _snap(xa + size), _snap(ya + size))
+    return nx * ny
+
+
+def via_stack(cell, lower, upper, x1, y1, x2, y2):
+    """Metal plates on every level from one metal to a higher one over a box,
+    with via arrays 0.05 um inside the box (V1.c1, Vn.c1 on every side)."""
+    i, j = ORDER.index(lower), ORDER.index(upper)
+    if j <= i:
+        raise ValueError(f"{upper} is not above {lower}")
+    for k in range(i, j + 1):
+        rect(cell, tech.METALS[ORDER[k]][0], x1, y1, x2, y2)
+    e = tech.VN_ENC
+    n = 0
+    for k in range(i, j):
+        n += via_array(cell, ORDER[k], ORDER[k + 1], min(x1, x2) + e, min(y1, y2) + e, max(x1, x2) - e, max(y1, y2) - e)
+    return n
+
+
+def _snap(x):
+    """Rounds down to the 5 nm grid, in um."""
+    return math.floor(round(x / tech.GRID, 6)) * tech.GRID

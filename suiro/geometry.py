@@ -1,0 +1,536 @@
+"""The geometry check of matched cells: centroid coincidence and dummy presence.
+
+It reads a GDS file, a cell name and port names; it never reads a generator's parameters.
+
+Devices:
+- A MOS gate is GatPoly (5/0) AND Activ (1/0).
+- Each connected region of that AND is one finger; one finger is one device.
+
+Connectivity (klayout.db.LayoutToNetlist on the flattened top cell):
+- Diffusion (Activ minus GatPoly) and GatPoly connect to Metal1 through Cont.
+- Metal1, Via1, Metal2, Via2, Metal3, Via3, Metal4, Via4, Metal5, TopVia1, TopMetal1,
+  TopVia2 and TopMetal2 connect bottom up.
+
+Ports:
+- A port label is a text on a metal's text layer (x/25) or pin layer (x/2).
+- It names the net of that metal's drawing shape (x/0) under the text's position.
+- The probe of klayout.db.LayoutToNetlist finds a shape within 1 database unit of the position.
+
+Groups:
+- A device's group is the --groups port whose net its terminal reaches.
+- The only terminal is "gate": the GatPoly of the finger.
+
+Centroid coincidence:
+- Each group keeps A2 (twice its gate area) and Sx6, Sy6 (six times area times centroid
+  coordinate, the shoelace form); all three are integers in database units.
+- Groups g and h coincide when Sx6_g * A2_h == Sx6_h * A2_g and the same holds for y.
+- There is no tolerance: one unit moved by one 5 nm grid step fails.
+- On a miss, the largest set of coinciding groups is the reference. Between sets of equal
+  size, the set nearer the centroid of the devices in no group is the reference (without
+  such devices: nearer the centre of the bounding box of all gates). Every group outside
+  the reference is named. This naming is a heuristic; the verdict does not depend on it.
+
+Dummy presence:
+- A row is a set of fingers whose y-extents overlap (transitively); a row is sorted by x.
+- The first device of a row is its leftmost finger; the last device is its rightmost finger.
+  A multi-finger unit is a set of fingers; only its outermost finger is a row end.
+- In every row that holds a finger of a --groups group, the first and the last finger are dummies.
+- A dummy is a finger in no group whose gate is on a --supplies net, or whose gate net
+  equals the net of a diffusion region that touches its gate region.
+
+Exit codes: 0 pass, 1 fail, 2 input error (missing or garbled file, missing cell, no devices,
+a port without a label on metal, a group without devices).
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from suiro import tech
+
+# A GDS stream starts with the HEADER record: length 6, record type 0x00, data type 0x02.
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+TERMINALS = ("gate",)
+
+# Metals bottom up: name, drawing layer, label layers (pin, text).
+METAL_STACK = (
+    ("Metal1", tech.METAL1, (tech.METAL1_PIN, tech.METAL1_TEXT)),
+    ("Metal2", tech.METAL2, (tech.METAL2_PIN, tech.METAL2_TEXT)),
+    ("Metal3", tech.METAL3, (tech.METAL3_PIN, tech.METAL3_TEXT)),
+    ("Metal4", tech.METAL4, (tech.METAL4_PIN, tech.METAL4_TEXT)),
+    ("Metal5", tech.METAL5, (tech.METAL5_PIN, tech.METAL5_TEXT)),
+    ("TopMetal1", tech.TOPMETAL1, (tech.TOPMETAL1_PIN, tech.TOPMETAL1_TEXT)),
+    ("TopMetal2", tech.TOPMETAL2, (tech.TOPMETAL2_PIN, tech.TOPMETAL2_TEXT)),
+)
+# Via between METAL_STACK[i] and METAL_STACK[i + 1].
+VIA_STACK = (
+    ("Via1", tech.VIA1),
+    ("Via2", tech.VIA2),
+    ("Via3", tech.VIA3),
+    ("Via4", tech.VIA4),
+    ("TopVia1", tech.TOPVIA1),
+    ("TopVia2", tech.TOPVIA2),
+)
+
+
+class InputError(Exception):
+    """An input the check cannot use. The command exits with code 2."""
+
+
+@dataclass(frozen=True)
+class Device:
+    """One MOS finger. Coordinates are in database units."""
+
+    index: int
+    box: db.Box  # bounding box of the gate region
+    a2: int  # twice the gate area
+    sx6: int  # 6 * area * centroid x
+    sy6: int  # 6 * area * centroid y
+    gate: int  # net id of the finger's GatPoly
+    sides: frozenset[int]  # net ids of the diffusion regions touching the gate region
+
+
+@dataclass
+class Geometry:
+    """What load() reads from a GDS cell."""
+
+    path: str
+    cell: str
+    dbu: float  # um per database unit
+    devices: list[Device]
+    labels: dict[str, set[int]]  # label text -> net ids under its labels
+    stray: dict[str, list[str]]  # label text -> labels that lie on no shape of their metal
+
+    def um(self, v) -> float:
+        return float(v) * self.dbu
+
+    def net_name(self, net: int) -> str:
+        names = sorted(n for n, nets in self.labels.items() if net in nets)
+        return ",".join(names) if names else "an unlabelled net"
+
+
+@dataclass(frozen=True)
+class Centroid:
+    """Area moments of one group's gate regions, in database units."""
+
+    name: str
+    count: int
+    a2: int
+    sx6: int
+    sy6: int
+
+    @property
+    def x(self) -> Fraction:
+        return Fraction(self.sx6, 3 * self.a2)
+
+    @property
+    def y(self) -> Fraction:
+        return Fraction(self.sy6, 3 * self.a2)
+
+
+@dataclass
+class Roles:
+    """Port nets and each device's group and dummy state."""
+
+    ports: dict[str, int]
+    groups: list[str]
+    supplies: list[str]
+    group: list[str | None]  # by device index
+    dummy: list[bool]  # by device index
+
+
+@dataclass
+class Report:
+    lines: list[str] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+
+
+def _moments(points) -> tuple[int, int, int]:
+    """Shoelace sums of one contour: 2A, 6A*cx, 6A*cy, made positive."""
+    pts = [(p.x, p.y) for p in points]
+    a2 = sx6 = sy6 = 0
+    for (x0, y0), (x1, y1) in zip(pts, pts[1:] + pts[:1]):
+        c = x0 * y1 - x1 * y0
+        a2 += c
+        sx6 += (x0 + x1) * c
+        sy6 += (y0 + y1) * c
+    if a2 < 0:
+        return -a2, -sx6, -sy6
+    return a2, sx6, sy6
+
+
+def polygon_moments(poly: db.Polygon) -> tuple[int, int, int]:
+    """2A, 6A*cx, 6A*cy of a polygon with holes, in database units."""
+    a2, sx6, sy6 = _moments(poly.each_point_hull())
+    for h in range(poly.holes()):
+        ha2, hsx6, hsy6 = _moments(poly.each_point_hole(h))
+        a2, sx6, sy6 = a2 - ha2, sx6 - hsx6, sy6 - hsy6
+    return a2, sx6, sy6
+
+
+def _inner_point(poly: db.Polygon) -> db.Point:
+    """A point inside the polygon: the vertex mean of its largest trapezoid."""
+    trap = max(poly.decompose_trapezoids(), key=lambda t: t.area())
+    pts = list(trap.each_point())
+    return db.Point(sum(p.x for p in pts) // len(pts), sum(p.y for p in pts) // len(pts))
+
+
+def load(path, cell: str) -> Geometry:
+    """Read the cell, flatten it, extract nets, find the MOS fingers and the labels."""
+    p = Path(path)
+    if not p.is_file():
+        raise InputError(f"{path}: no such file")
+    with p.open("rb") as f:
+        head = f.read(len(GDS_HEADER))
+    if head != GDS_HEADER:
+        raise InputError(f"{path}: not a GDS file (it does not start with a HEADER record)")
+    ly = db.Layout()
+    try:
+        ly.read(str(p))
+    except RuntimeError as e:
+        raise InputError(f"{path}: unreadable GDS: {str(e).split(' in Layout.read')[0]}") from None
+    top = ly.cell(cell)
+    if top is None:
+        names = sorted(c.name for c in ly.each_cell())
+        shown = " ".join(names[:10]) + (" ..." if len(names) > 10 else "")
+        raise InputError(f"{path}: no cell {cell!r} (cells: {shown or 'none'})")
+    top.flatten(-1, True)
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+
+    def layer(ld, name):
+        return l2n.make_layer(ly.layer(*ld), name)
+
+    activ = layer(tech.ACTIV, "Activ")
+    poly = layer(tech.GATPOLY, "GatPoly")
+    cont = layer(tech.CONT, "Cont")
+    diff = activ - poly
+    l2n.register(diff, "diffusion")
+    metals = [layer(ld, name) for name, ld, _ in METAL_STACK]
+    vias = [layer(ld, name) for name, ld in VIA_STACK]
+    for r in [diff, poly, cont, *metals, *vias]:
+        l2n.connect(r)
+    l2n.connect(diff, cont)
+    l2n.connect(poly, cont)
+    l2n.connect(cont, metals[0])
+    for i, via in enumerate(vias):
+        l2n.connect(metals[i], via)
+        l2n.connect(via, metals[i + 1])
+    l2n.extract_netlist()
+
+    def net_at(region, point: db.Point) -> int | None:
+        net = l2n.probe_net(region, point)
+        return None if net is None else net.cluster_id
+
+    def flat(ld) -> db.Region:
+        return db.Region(top.begin_shapes_rec(ly.layer(*ld)))
+
+    f_activ, f_poly = flat(tech.ACTIV), flat(tech.GATPOLY)
+    f_gate = (f_activ & f_poly).merged()
+    f_diff = (f_activ - f_poly).merged()
+
+    gates = sorted(f_gate.each_merged(), key=lambda g: (g.bbox().bottom, g.bbox().left))
+    if not gates:
+        raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)")
+    devices = []
+    for i, g in enumerate(gates):
+        a2, sx6, sy6 = polygon_moments(g)
+        gate_net = net_at(poly, _inner_point(g))
+        if gate_net is None:
+            raise RuntimeError(f"gate region at {g.bbox()} has no GatPoly net")
+        sides = set()
+        for d in f_diff.interacting(db.Region(g)).each():
+            n = net_at(diff, _inner_point(d))
+            if n is not None:
+                sides.add(n)
+        devices.append(Device(i, g.bbox(), a2, sx6, sy6, gate_net, frozenset(sides)))
+
+    labels: dict[str, set[int]] = {}
+    stray: dict[str, list[str]] = {}
+    for (name, _, label_lds), metal in zip(METAL_STACK, metals):
+        for ld in label_lds:
+            li = ly.find_layer(*ld)
+            if li is None:
+                continue
+            for s in top.shapes(li).each(db.Shapes.STexts):
+                v = s.text_pos
+                pos = db.Point(v.x, v.y)
+                n = net_at(metal, pos)
+                if n is None:
+                    where = f"{ld[0]}/{ld[1]} at ({pos.x * ly.dbu:.3f}, {pos.y * ly.dbu:.3f}) um"
+                    stray.setdefault(s.text_string, []).append(f"{where} lies on no {name} shape")
+                else:
+                    labels.setdefault(s.text_string, set()).add(n)
+
+    return Geometry(str(path), cell, ly.dbu, devices, labels, stray)
+
+
+def _names(text: str | list[str] | tuple[str, ...], what: str) -> list[str]:
+    if isinstance(text, str):
+        if not text.strip():
+            return []
+        names = [n.strip() for n in text.split(",")]
+    else:
+        names = [n.strip() for n in text]
+    if any(not n for n in names):
+        raise InputError(f"{what}: empty port name in {text!r}")
+    if len(set(names)) != len(names):
+        raise InputError(f"{what}: port name repeated in {text!r}")
+    return names
+
+
+def port_nets(geo: Geometry, names: list[str]) -> tuple[dict[str, int], list[str]]:
+    """Net of each named port, and failures: a port on two nets, two ports on one net.
+
+    Raises InputError for a port with no label on metal.
+    """
+    nets: dict[str, int] = {}
+    failures = []
+    for n in names:
+        found = geo.labels.get(n)
+        if not found:
+            if n in geo.stray:
+                raise InputError(f"port {n}: its label {geo.stray[n][0]}")
+            raise InputError(f"port {n}: no label on a metal text (x/25) or pin (x/2) layer")
+        if len(found) > 1:
+            failures.append(f"port {n}: labels on {len(found)} separate nets")
+            continue
+        nets[n] = next(iter(found))
+    by_net: dict[int, list[str]] = {}
+    for n, net in nets.items():
+        by_net.setdefault(net, []).append(n)
+    for same in by_net.values():
+        if len(same) > 1:
+            failures.append(f"ports {' and '.join(same)} are one net")
+    return nets, failures
+
+
+def classify(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: list[str],
+             terminal: str = "gate") -> Roles:
+    """Group and dummy state of every device."""
+    if terminal not in TERMINALS:
+        raise InputError(f"terminal {terminal!r}: not one of {', '.join(TERMINALS)}")
+    group_of_net = {ports[g]: g for g in groups}
+    supply_nets = {ports[s] for s in supplies}
+    group, dummy = [], []
+    for d in geo.devices:
+        g = group_of_net.get(d.gate)
+        group.append(g)
+        dummy.append(g is None and (d.gate in supply_nets or d.gate in d.sides))
+    return Roles(ports, groups, supplies, group, dummy)
+
+
+def centroids(geo: Geometry, roles: Roles) -> dict[str, Centroid]:
+    """Area moments of every group. Raises InputError for a group with no device."""
+    out = {}
+    for g in roles.groups:
+        members = [d for d in geo.devices if roles.group[d.index] == g]
+        if not members:
+            raise InputError(f"group {g}: no MOS gate on its net")
+        out[g] = Centroid(g, len(members), sum(d.a2 for d in members),
+                          sum(d.sx6 for d in members), sum(d.sy6 for d in members))
+    return out
+
+
+def reference_point(geo: Geometry, roles: Roles) -> tuple[Fraction, Fraction]:
+    """The point that names the moved group between two sets of equal size (database units).
+
+    It is the area-weighted centroid of the devices in no group (dummies and others);
+    a moved unit does not move it. Without such devices it is the centre of the
+    bounding box of all gates.
+    """
+    rest = [d for d in geo.devices if roles.group[d.index] is None]
+    if rest:
+        a2 = sum(d.a2 for d in rest)
+        return Fraction(sum(d.sx6 for d in rest), 3 * a2), Fraction(sum(d.sy6 for d in rest), 3 * a2)
+    boxes = [d.box for d in geo.devices]
+    return (Fraction(min(b.left for b in boxes) + max(b.right for b in boxes), 2),
+            Fraction(min(b.bottom for b in boxes) + max(b.top for b in boxes), 2))
+
+
+def coincide(g: Centroid, h: Centroid) -> bool:
+    """Exact equality of two centroids by integer cross-multiplication."""
+    return g.sx6 * h.a2 == h.sx6 * g.a2 and g.sy6 * h.a2 == h.sy6 * g.a2
+
+
+def check_centroids(cents: dict[str, Centroid], center: tuple[Fraction, Fraction] | None = None,
+                    dbu: float = 0.001) -> list[str]:
+    """Failures naming every group whose centroid differs from the reference set's.
+
+    center: the point (database units) that breaks a tie between sets of equal size;
+    the set nearer to it is the reference.
+    """
+    names = list(cents)
+    sets: list[list[str]] = []
+    for n in names:
+        for s in sets:
+            if coincide(cents[s[0]], cents[n]):
+                s.append(n)
+                break
+        else:
+            sets.append([n])
+    if len(sets) <= 1:
+        return []
+
+    def distance2(s):
+        if center is None:
+            return 0
+        c = cents[s[0]]
+        return (c.x - center[0]) ** 2 + (c.y - center[1]) ** 2
+
+    ref = min(sets, key=lambda s: (-len(s), distance2(s), names.index(s[0])))
+    r = cents[ref[0]]
+    failures = []
+    for n in names:
+        if n in ref:
+            continue
+        c = cents[n]
+        failures.append(
+            f"centroid of {n} ({_xy(c, dbu)}) differs from {r.name} ({_xy(r, dbu)})"
+            f" by dx={_nm((c.x - r.x) * Fraction(dbu))} nm, dy={_nm((c.y - r.y) * Fraction(dbu))} nm")
+    return failures
+
+
+def _xy(c: Centroid, dbu: float) -> str:
+    return f"x={float(c.x) * dbu:.6f}, y={float(c.y) * dbu:.6f} um"
+
+
+def _nm(um: Fraction) -> str:
+    """A length in nm with up to 4 decimals; a nonzero length below 0.00005 nm in 3 digits."""
+    v = float(um) * 1000
+    if v == 0:
+        return "0"
+    text = f"{v:.4f}".rstrip("0").rstrip(".")
+    return text if text not in ("0", "-0") else f"{v:.3g}"
+
+
+def _count(n: int, noun: str) -> str:
+    return f"{n} {noun}" + ("" if n == 1 else "s")
+
+
+def rows(geo: Geometry) -> list[list[Device]]:
+    """Rows bottom up; a row holds the fingers whose y-extents overlap; each row sorted by x."""
+    out: list[list[Device]] = []
+    top = None
+    for d in sorted(geo.devices, key=lambda d: (d.box.bottom, d.box.top, d.box.left)):
+        if out and d.box.bottom < top:
+            out[-1].append(d)
+            top = max(top, d.box.top)
+        else:
+            out.append([d])
+            top = d.box.top
+    for r in out:
+        r.sort(key=lambda d: (d.box.left, d.box.right, d.box.bottom))
+    return out
+
+
+def check_dummies(geo: Geometry, roles: Roles) -> tuple[list[str], int]:
+    """Failures for every row end that is not a dummy, and the number of rows checked."""
+    failures = []
+    checked = 0
+    for i, row in enumerate(rows(geo)):
+        if not any(roles.group[d.index] for d in row):
+            continue
+        checked += 1
+        y0 = min(d.box.bottom for d in row)
+        y1 = max(d.box.top for d in row)
+        for side, d in (("first", row[0]), ("last", row[-1])):
+            if roles.dummy[d.index]:
+                continue
+            g = roles.group[d.index]
+            if g:
+                why = f"is on {g}"
+            else:
+                why = (f"has its gate on {geo.net_name(d.gate)},"
+                       " neither a supply nor a diffusion beside it")
+            failures.append(
+                f"row {i} (y={geo.um(y0):.3f}..{geo.um(y1):.3f} um): {side} device"
+                f" at x={geo.um(Fraction(d.box.left + d.box.right, 2)):.3f} um {why}, not a dummy")
+    return failures, checked
+
+
+def check(path, cell: str, groups, supplies=(), terminal: str = "gate") -> Report:
+    """Run every check. Raises InputError; returns the report lines and the failures."""
+    groups = _names(groups, "groups")
+    supplies = _names(supplies, "supplies")
+    if not groups:
+        raise InputError("groups: no port name given")
+    both = sorted(set(groups) & set(supplies))
+    if both:
+        raise InputError(f"port {both[0]} is both a group and a supply")
+    if terminal not in TERMINALS:
+        raise InputError(f"terminal {terminal!r}: not one of {', '.join(TERMINALS)}")
+    geo = load(path, cell)
+    rep = Report()
+    all_rows = rows(geo)
+    rep.lines.append(f"devices: {_count(len(geo.devices), 'MOS gate')} in {_count(len(all_rows), 'row')}"
+                     f" in cell {cell} of {path}")
+
+    nets, failures = port_nets(geo, groups + supplies)
+    if failures:
+        rep.failures += failures
+        rep.lines += [f"ports FAIL: {f}" for f in failures]
+        rep.lines.append("centroid FAIL: not run, the ports failed")
+        rep.lines.append("dummies FAIL: not run, the ports failed")
+        return rep
+    rep.lines.append(f"ports: {' '.join(groups + supplies)} on {len(nets)} separate nets")
+
+    roles = classify(geo, nets, groups, supplies, terminal)
+    cents = centroids(geo, roles)
+    counts = ", ".join(f"{g} {c.count}" for g, c in cents.items())
+    n_dummy = sum(roles.dummy)
+    n_other = len(geo.devices) - n_dummy - sum(c.count for c in cents.values())
+    rep.lines.append(f"groups ({terminal}): {counts}; dummies {n_dummy}; other {n_other}")
+
+    failures = check_centroids(cents, reference_point(geo, roles), geo.dbu)
+    if failures:
+        rep.failures += failures
+        rep.lines += [f"centroid FAIL: {f}" for f in failures]
+    else:
+        c = next(iter(cents.values()))
+        rep.lines.append(f"centroid PASS: {' '.join(groups)} at {_xy(c, geo.dbu)}")
+
+    failures, checked = check_dummies(geo, roles)
+    if failures:
+        rep.failures += failures
+        rep.lines += [f"dummies FAIL: {f}" for f in failures]
+    else:
+        rep.lines.append(f"dummies PASS: {_count(checked, 'row')} with group devices; each row end is a dummy")
+    return rep
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(
+        prog="suiro-geometry",
+        description="Centroid coincidence and dummy presence of MOS groups in a GDS cell.")
+    ap.add_argument("gds", help="GDS file")
+    ap.add_argument("--cell", required=True, help="cell name")
+    ap.add_argument("--groups", required=True, help="matched group port names, comma-separated")
+    ap.add_argument("--supplies", default="", help="supply port names, comma-separated")
+    ap.add_argument("--terminal", default="gate", choices=TERMINALS,
+                    help="device terminal that decides a device's group")
+    a = ap.parse_args(argv)
+    try:
+        rep = check(a.gds, a.cell, a.groups, a.supplies, a.terminal)
+    except InputError as e:
+        print(f"geometry FAIL {a.cell}: {e}")
+        return 2
+    for line in rep.lines:
+        print(line)
+    if rep.failures:
+        more = f" ({_count(len(rep.failures) - 1, 'more failure')} above)" if len(rep.failures) > 1 else ""
+        print(f"geometry FAIL {a.cell}: {rep.failures[0]}{more}")
+        return 1
+    print(f"geometry PASS {a.cell}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

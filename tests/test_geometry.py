@@ -1,0 +1,214 @@
+"""Tests of the geometry check (suiro/geometry.py) on hand-placed layouts.
+
+The layouts are plain rectangles written by tests/cases/geometry_layouts.py into tmp_path.
+The database unit is 1 nm, so centroids in database units are in nanometres.
+"""
+
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from suiro import geometry
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import geometry_layouts as gl  # noqa: E402
+
+ABBA = ["VSS", "A", "B", "B", "A", "VSS"]
+ABBA_16 = ["VSS"] + ["A", "B", "B", "A"] * 8 + ["VSS"]
+G4 = ["VSS", "G0", "G1", "G2", "G3", "G3", "G2", "G1", "G0", "VSS"]
+
+
+def run(capsys, path, groups, supplies="VSS", cell="TOP"):
+    """main() on the layout: exit code and printed lines."""
+    argv = [str(path), "--cell", cell, "--groups", groups]
+    if supplies:
+        argv += ["--supplies", supplies]
+    rc = geometry.main(argv)
+    return rc, capsys.readouterr().out.splitlines()
+
+
+def test_polygon_moments_of_box_l_shape_and_hole():
+    # Box [0, 10] x [0, 20]: area 200, centroid (5, 10).
+    assert geometry.polygon_moments(db.Polygon(db.Box(0, 0, 10, 20))) == (400, 6 * 200 * 5, 6 * 200 * 10)
+    # L: [0, 20] x [0, 10] plus [0, 10] x [10, 20]: area 300.
+    # Sum of area * x = 200 * 10 + 100 * 5 = 2500; sum of area * y = 200 * 5 + 100 * 15 = 2500.
+    ell = db.Polygon([db.Point(0, 0), db.Point(20, 0), db.Point(20, 10),
+                      db.Point(10, 10), db.Point(10, 20), db.Point(0, 20)])
+    assert geometry.polygon_moments(ell) == (600, 6 * 2500, 6 * 2500)
+    # [0, 30]^2 with a hole [20, 25]^2: area 900 - 25 = 875.
+    # Sum of area * x = 900 * 15 - 25 * 22.5 = 12937.5; times 6 = 77625.
+    holed = db.Polygon(db.Box(0, 0, 30, 30))
+    holed.insert_hole(db.Box(20, 20, 25, 25))
+    assert geometry.polygon_moments(holed) == (1750, 77625, 77625)
+
+
+def test_centroids_of_hand_placed_gates(tmp_path, capsys):
+    # Gate rectangles (nm):
+    # A1 [0, 130] x [0, 1000]:       area 130 000 nm2, centroid (65, 500)
+    # A2 [3000, 3390] x [0, 1000]:   area 390 000 nm2, centroid (3195, 500)
+    # B1 [1000, 1130] x [0, 3000]:   area 390 000 nm2, centroid (1065, 1500)
+    # B2 [2000, 2130] x [0, 1000]:   area 130 000 nm2, centroid (2065, 500)
+    # A: x = (130 000 * 65 + 390 000 * 3195) / 520 000 = 2412.5 nm; y = 500 nm.
+    # B: x = (390 000 * 1065 + 130 000 * 2065) / 520 000 = 1315 nm;
+    #    y = (390 000 * 1500 + 130 000 * 500) / 520 000 = 1250 nm.
+    # Centre of all gates: x = 3390 / 2 = 1695 nm, y = 1500 nm; B lies nearer, so A is named.
+    fingers = [
+        gl.Finger(0, 0, "A"),
+        gl.Finger(3000, 0, "A", l=390),
+        gl.Finger(1000, 0, "B", w=3000),
+        gl.Finger(2000, 0, "B"),
+    ]
+    path = gl.write(tmp_path, "hand", fingers)
+    geo = geometry.load(path, "TOP")
+    assert geo.dbu == 0.001
+    nets, failures = geometry.port_nets(geo, ["A", "B"])
+    assert failures == []
+    cents = geometry.centroids(geo, geometry.classify(geo, nets, ["A", "B"], []))
+    assert (cents["A"].count, cents["A"].a2) == (2, 2 * 520_000)
+    assert (cents["A"].x, cents["A"].y) == (Fraction(4825, 2), 500)
+    assert (cents["B"].count, cents["B"].a2) == (2, 2 * 520_000)
+    assert (cents["B"].x, cents["B"].y) == (1315, 1250)
+
+    rc, out = run(capsys, path, "A,B", supplies="")
+    assert rc == 1
+    assert ("centroid FAIL: centroid of A (x=2.412500, y=0.500000 um) differs from"
+            " B (x=1.315000, y=1.250000 um) by dx=1097.5 nm, dy=-750 nm") in out
+
+
+@pytest.mark.parametrize("nets, groups", [
+    (ABBA, "A,B"),
+    (ABBA_16, "A,B"),
+    (G4, "G0,G1,G2,G3"),
+])
+def test_clean_common_centroid_row_passes(tmp_path, capsys, nets, groups):
+    rc, out = run(capsys, gl.write(tmp_path, "clean", gl.row(nets)), groups)
+    assert rc == 0, out
+    assert out[-1] == "geometry PASS TOP"
+    assert any(line.startswith("centroid PASS") for line in out)
+    assert any(line.startswith("dummies PASS: 1 row ") for line in out)
+
+
+@pytest.mark.parametrize("nets, groups, index, dx, dy, name, ref, shift", [
+    # Two units per group: one unit moved by 5 nm moves its group by 2.5 nm.
+    (ABBA, "A,B", 1, -5, 0, "A", "B", "dx=-2.5 nm, dy=0 nm"),  # A left of the centroid
+    (ABBA, "A,B", 2, -5, 0, "B", "A", "dx=-2.5 nm, dy=0 nm"),  # B left of the centroid
+    (ABBA, "A,B", 4, 5, 0, "A", "B", "dx=2.5 nm, dy=0 nm"),  # A right of the centroid
+    (ABBA, "A,B", 3, 5, 0, "B", "A", "dx=2.5 nm, dy=0 nm"),  # B right of the centroid
+    (ABBA, "A,B", 2, 0, 5, "B", "A", "dx=0 nm, dy=2.5 nm"),  # B above the centroid
+    # Sixteen units per group: 5 nm / 16 = 0.3125 nm.
+    (ABBA_16, "A,B", 5, 5, 0, "A", "B", "dx=0.3125 nm, dy=0 nm"),
+    (ABBA_16, "A,B", 30, -5, 0, "B", "A", "dx=-0.3125 nm, dy=0 nm"),
+    # Four groups: the three that still coincide are the reference.
+    (G4, "G0,G1,G2,G3", 1, -5, 0, "G0", "G1", "dx=-2.5 nm, dy=0 nm"),
+    (G4, "G0,G1,G2,G3", 5, 5, 0, "G3", "G0", "dx=2.5 nm, dy=0 nm"),
+])
+def test_unit_moved_one_grid_step_fails(tmp_path, capsys, nets, groups, index, dx, dy, name, ref, shift):
+    assert nets[index] == name
+    path = gl.write(tmp_path, "moved", gl.moved(gl.row(nets), index, dx, dy))
+    rc, out = run(capsys, path, groups)
+    assert rc == 1
+    fails = [line for line in out if line.startswith("centroid FAIL")]
+    assert len(fails) == 1, out
+    assert fails[0].startswith(f"centroid FAIL: centroid of {name} (")
+    assert f"differs from {ref} (" in fails[0]
+    assert fails[0].endswith(shift)
+    assert out[-1].startswith(f"geometry FAIL TOP: centroid of {name} (")
+
+
+@pytest.mark.parametrize("nets, supplies, message", [
+    (["A", "B", "B", "A", "VSS"], "VSS",
+     "row 0 (y=0.000..1.000 um): first device at x=0.065 um is on A, not a dummy"),
+    (["VSS", "A", "B", "B", "A"], "VSS",
+     "row 0 (y=0.000..1.000 um): last device at x=4.065 um is on A, not a dummy"),
+    (["X", "A", "B", "B", "A", "VSS"], "VSS",
+     "row 0 (y=0.000..1.000 um): first device at x=0.065 um has its gate on X,"
+     " neither a supply nor a diffusion beside it, not a dummy"),
+    (["VSS", "A", "B", "B", "A", "X"], "VSS",
+     "row 0 (y=0.000..1.000 um): last device at x=5.065 um has its gate on X,"
+     " neither a supply nor a diffusion beside it, not a dummy"),
+])
+def test_missing_dummy_fails(tmp_path, capsys, nets, supplies, message):
+    rc, out = run(capsys, gl.write(tmp_path, "nodummy", gl.row(nets)), "A,B", supplies)
+    assert rc == 1
+    assert [line for line in out if line.startswith("dummies FAIL")] == [f"dummies FAIL: {message}"]
+
+
+def test_gate_tied_to_source_is_a_dummy(tmp_path, capsys):
+    # No supply at all: both end gates are tied to the diffusion on their left.
+    path = gl.write(tmp_path, "tied", gl.row([gl.TIE, "A", "B", "B", "A", gl.TIE]))
+    rc, out = run(capsys, path, "A,B", supplies="")
+    assert rc == 0, out
+    assert "groups (gate): A 2, B 2; dummies 2; other 0" in out
+
+
+def test_two_rows_cross_coupled(tmp_path, capsys):
+    # Row 0: VSS A B VSS; row 1: VSS B A VSS. A and B share one centroid.
+    lower = gl.row(["VSS", "A", "B", "VSS"])
+    path = gl.write(tmp_path, "two", lower + gl.row(["VSS", "B", "A", "VSS"], y=gl.ROW_PITCH))
+    rc, out = run(capsys, path, "A,B")
+    assert rc == 0, out
+    assert "dummies PASS: 2 rows with group devices; each row end is a dummy" in out
+
+    # Row 1 ends in an A unit: only row 1 fails the dummy check.
+    path = gl.write(tmp_path, "two_bad", lower + gl.row(["VSS", "B", "A", "A"], y=gl.ROW_PITCH))
+    rc, out = run(capsys, path, "A,B")
+    assert rc == 1
+    assert [line for line in out if line.startswith("dummies FAIL")] == [
+        "dummies FAIL: row 1 (y=6.000..7.000 um): last device at x=3.065 um is on A, not a dummy"]
+
+
+@pytest.mark.parametrize("extra, groups, message", [
+    ([("B", "A")], "A,B", "ports FAIL: port B: labels on 2 separate nets"),
+    ([("C", "A")], "A,B,C", "ports FAIL: ports A and C are one net"),
+])
+def test_port_open_or_short_fails(tmp_path, capsys, extra, groups, message):
+    path = gl.write(tmp_path, "ports", gl.row(ABBA), extra_labels=extra)
+    rc, out = run(capsys, path, groups)
+    assert rc == 1
+    assert message in out
+    assert "centroid FAIL: not run, the ports failed" in out
+
+
+def _truncated(tmp_path):
+    path = gl.write(tmp_path, "whole", gl.row(ABBA))
+    cut = tmp_path / "truncated.gds"
+    cut.write_bytes(path.read_bytes()[:200])
+    return cut
+
+
+@pytest.mark.parametrize("make, cell, groups, supplies, message", [
+    (lambda t: t / "absent.gds", "TOP", "A,B", "VSS", "no such file"),
+    (gl.write_garbled, "TOP", "A,B", "VSS", "not a GDS file"),
+    (_truncated, "TOP", "A,B", "VSS", "unreadable GDS"),
+    (lambda t: gl.write(t, "c", gl.row(ABBA)), "NOPE", "A,B", "VSS", "no cell 'NOPE' (cells: TOP)"),
+    (gl.write_no_devices, "TOP", "A", "", "holds no MOS gate"),
+    (lambda t: gl.write(t, "c", gl.row(ABBA), unlabelled={"B"}), "TOP", "A,B", "VSS",
+     "port B: no label"),
+    (lambda t: gl.write(t, "c", gl.row(ABBA)), "TOP", "A,B", "VSS,VDD", "port VDD: no label"),
+    (lambda t: gl.write(t, "c", gl.row(ABBA), extra_nets={"C"}), "TOP", "A,B,C", "VSS",
+     "group C: no MOS gate on its net"),
+    (lambda t: gl.write(t, "c", gl.row(ABBA), unlabelled={"B"}, extra_labels=[("B", None)]),
+     "TOP", "A,B", "VSS", "port B: its label 10/25 at (-2.500, 0.000) um lies on no Metal2 shape"),
+    (lambda t: gl.write(t, "c", gl.row(ABBA)), "TOP", "A,,B", "VSS", "empty port name"),
+])
+def test_bad_input_exits_2(tmp_path, capsys, make, cell, groups, supplies, message):
+    rc, out = run(capsys, make(tmp_path), groups, supplies, cell=cell)
+    assert rc == 2
+    assert out[-1].startswith(f"geometry FAIL {cell}: ")
+    assert message in out[-1]
+
+
+def test_command_line(tmp_path):
+    path = gl.write(tmp_path, "clean", gl.row(ABBA))
+    cmd = [sys.executable, "-m", "suiro.geometry", str(path), "--cell", "TOP",
+           "--groups", "A,B", "--supplies", "VSS"]
+    res = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    assert (res.returncode, res.stdout.splitlines()[-1]) == (0, "geometry PASS TOP")
+    res = subprocess.run(cmd[:3] + [str(gl.write_garbled(tmp_path))] + cmd[4:],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode == 2
+    assert res.stdout.splitlines()[-1].startswith("geometry FAIL TOP: ")

@@ -1,0 +1,50 @@
+# Suiro
+
+Suiro is a Python library of IHP SG13G2 layout primitives and the RF blocks built from them.
+The first block is the LO-driven four-phase passive mixer front end of a low-IF, mixer-first Bluetooth LE receiver.
+Each block is held to a written specification over corners and mismatch, after extraction, clean in DRC and LVS.
+
+## Two commands
+
+On a fresh machine, from the repository's root:
+
+    make        # sets up .venv, builds every layout and netlist, runs the geometry check,
+                # runs `signoff run` on every configuration in signoff/, prints signoff/pending
+    make test   # sets up .venv and runs the unit tests (no transistor simulation)
+
+`.ci/run` installs what it uses and calls both.
+
+## Tools it needs
+
+- `signoff`: the project's sign-off command. It runs DRC, LVS, Magic extraction, the benches at every corner,
+  the planted faults and the lock check. Only a last line of `SIGNOFF PASS` is signed off.
+  `SIGNOFF OPEN` means that every failing item stands in signoff/pending.
+- The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
+- KLayout 0.30 (layout generators, run as `klayout -zz -r`), xschem 3.4 (schematics and benches),
+  ngspice 45, Magic and Netgen (through `signoff`), Python 3.11 for the virtual environment.
+
+## What is built
+
+| cell | what it is | sign-off |
+|---|---|---|
+| quad | four sg13_lv_nmos switches, 40 um each, from RF to OUT0..OUT3, for the N-path mixer | signoff/primitives.toml |
+
+The open items, and every cell, fault and view not built yet, stand in signoff/pending.
+
+## Layout
+
+    suiro/            tech.py (layers, rule values), devices.py (kit PCells), draw.py (wires, vias, labels),
+                      primitives/ (one generator each), geometry.py (centroid and dummy check)
+    layout/build.py   writes build/gds/CELL.gds
+    xschem/           CELL.sch, CELL.sym, tb_*.sch; netlist.sh netlists them in batch
+    benches/          bench decks netlisted from xschem/tb_*.sch (generated, committed); char/ characterisation
+    signoff/          configurations, the locked *.limits.toml copies, pending
+    docs/             review table, design notes and reports
+    tests/            unit tests; cases/ (inputs the project writes), fixtures/, faults/ (deliberate-bug patches)
+
+build/ holds every generated layout, netlist, waveform and log; it is never committed.
+
+## References
+
+- "Low Power Dual Mode Bluetooth 5.1/Bluetooth Low Energy Receiver Design" (Cairo University thesis, 2021).
+- "Highly Linear Low-Power Wireless RF Receiver for WSN" (project proposal).
