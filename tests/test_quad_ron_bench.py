@@ -1,0 +1,75 @@
+"""The quad_ron bench's arithmetic: R_k, their mean and the spread.
+
+The committed deck benches/quad_ron.sp runs in ngspice on a stand-in quad of four resistors
+(tests/cases/quad_r.spice) with known values; no transistor is simulated.
+"""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "quad_ron.sp"
+STANDIN = ROOT / "tests" / "cases" / "quad_r.spice"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def run_bench(tmp_path, r, subckt=True):
+    """Runs the bench on the stand-in quad with path resistances r; returns the printed figures."""
+    text = DECK.read_text()
+    head = [".param vdd=1.2", ".param " + " ".join(f"r{k}={v}" for k, v in enumerate(r))]
+    if subckt:
+        head.append(f".include {STANDIN}")
+    lines = text.splitlines()
+    deck = "\n".join([lines[0]] + head + lines[1:]) + "\n"
+    path = tmp_path / "quad_ron.sp"
+    path.write_text(deck)
+    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in out.stdout.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    return out.returncode, figures
+
+
+def spread(r):
+    mean = sum(r) / 4
+    return mean, (max(r) - min(r)) / mean * 100
+
+
+@pytest.mark.parametrize("r", [
+    (20.0, 20.0, 20.0, 20.0),
+    (20.1, 20.0, 20.0, 20.0),      # largest first
+    (20.0, 20.0, 20.0, 20.1),      # largest last
+    (19.9, 20.0, 20.0, 20.0),      # smallest first
+    (20.0, 20.0, 20.0, 19.9),      # smallest last
+    (20.0, 21.0, 19.0, 20.0),      # both inside
+    (19.0, 20.0, 20.0, 21.0),      # smallest first, largest last
+    (21.0, 20.0, 20.0, 19.0),      # largest first, smallest last
+    (20.101, 19.9, 20.0, 20.0),    # 1.005 %: just past the row's 1 % limit
+    (20.099, 19.9, 20.0, 20.0),    # 0.995 %: just inside it
+])
+def test_bench_figures_match_the_arithmetic(tmp_path, r):
+    rc, fig = run_bench(tmp_path, r)
+    assert rc == 0
+    mean, pct = spread(r)
+    for k in range(4):
+        assert fig[f"ron{k}_ohm"] == pytest.approx(r[k], rel=1e-6)
+    assert fig["ron_ohm"] == pytest.approx(mean, rel=1e-6)
+    assert fig["ron_spread_pct"] == pytest.approx(pct, rel=1e-5, abs=1e-9)
+
+
+def test_just_past_the_limit_reads_past_it(tmp_path):
+    _, fig = run_bench(tmp_path, (20.101, 19.9, 20.0, 20.0))
+    assert fig["ron_spread_pct"] > 1.0
+    _, fig = run_bench(tmp_path, (20.099, 19.9, 20.0, 20.0))
+    assert fig["ron_spread_pct"] < 1.0
+
+
+def test_missing_cell_prints_no_figures(tmp_path):
+    # Without a quad subcircuit ngspice cannot build the circuit: no figure may come out.
+    _, fig = run_bench(tmp_path, (20.0, 20.0, 20.0, 20.0), subckt=False)
+    assert "ron_spread_pct" not in fig
+    assert "ron_ohm" not in fig
