@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 CELLS := quad
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all venv gds netlists benches check-geometry signoff pending test clean
+.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad clean
 
 all: venv gds netlists benches check-geometry signoff
 
@@ -61,6 +61,11 @@ signoff:
 	@rc=0; for c in $(CONFIGS); do \
 	  signoff run $$c -j $(JOBS) || rc=1; \
 	done; $(MAKE) --no-print-directory pending; exit $$rc
+
+# Characterisation of the quad (docs/quad.md): device counts, transient cost, R_on x C_g.
+# About 4 CPU-min on one core; not part of `make`.
+char-quad: gds netlists
+	bash benches/char/quad_char.sh
 
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^ *$$/d'

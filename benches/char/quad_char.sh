@@ -15,7 +15,7 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$ROOT"
 
 # The machine's default kit is another one; this kit is set here.
-export PDK_ROOT=/opt/pdk
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
 export OMP_NUM_THREADS=1
 KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
