@@ -2,7 +2,7 @@
 
 The mixer is not built yet (signoff/pending: suiro:cell:mixer).
 This file holds the design rules its cells must keep, from the plan and from the reviews.
-The plan is ../shared/architecture.md section 6; the source is "Low Power Dual Mode Bluetooth 5.1/Bluetooth
+The plan is shared/architecture.md ("Suiro architecture"), section 6; the source is "Low Power Dual Mode Bluetooth 5.1/Bluetooth
 Low Energy Receiver Design", section 4.3.5 (divider and 25 % clock generation).
 
 ## lo_div2: the divide-by-two

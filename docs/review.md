@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the plan's design review (../shared/design-review.md) and of later reviews,
+Each finding of the plan's design review (shared/design-review.md, "Design review of the Suiro plan") and of later reviews,
 with the test or run that covers it, or the issue of the plan (architecture section 11) that will.
 "Open" means no test or run covers it yet.
 
