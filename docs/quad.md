@@ -70,8 +70,9 @@ Extracted: 201.6 CPU-s, 40 devices: 25.2 CPU-s per device and us.
 Schematic: 13.2 CPU-s, 4 devices: 16.5 CPU-s per device and us.
 The extracted quad costs 15.3 times the schematic quad.
 One thread; CPU time is ngspice's rusage total analysis time.
-A second run with the 40 extracted devices and no R and C took 96.7 CPU-s: the device count gives 7.3 times
-the schematic's cost, the R and C network about 2 times more.
+A one-off run outside the script, in a scratch folder not kept, with the 40 extracted devices and no R and C,
+took 96.7 CPU-s; it overlapped other ngspice runs for about 20 s.
+By that run the device count gives about 7 times the schematic's cost, the R and C network about 2 times more.
 
 Consequence for the mixer (architecture 6.5, design review R6, B1):
 - The plan assumed 4.6 CPU-s per device and us. This run measured 16.5 on the schematic and 25.2 extracted,
