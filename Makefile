@@ -1,28 +1,31 @@
-# Suiro: build every layout and netlist, run the sign-off, run the tests.
-#   make        set up .venv, build layouts and netlists, geometry check, `signoff run` on every configuration
-#   make test   set up .venv and run the unit tests (no transistor simulation)
+# ----------------------------------------------------------------------------
+# Makefile  Builds, checks and signs off the Suiro cells
+# ----------------------------------------------------------------------------
 
-SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
-PDK := ihp-sg13g2
+# ---- Tools and kit ----------------------------------------------------------
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+PDK          := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK_ROOT PDK KLAYOUT_PATH
 
 PYTHON ?= python3
-VENV := .venv
-PY := $(VENV)/bin/python
-# Every configuration that exists; signoff runs each whole.
-CONFIGS := $(wildcard signoff/primitives.toml signoff/mixer.toml signoff/cppfd.toml)
-JOBS ?= $(shell nproc)
+VENV   := .venv
+PY     := $(VENV)/bin/python
 
-# Cells with a layout and a schematic; benches drawn in xschem.
-CELLS := quad
+# Sign-off configurations
+CONFIGS := $(wildcard signoff/primitives.toml signoff/mixer.toml signoff/cppfd.toml)
+JOBS    ?= $(shell nproc)
+
+# Cells and xschem benches
+CELLS   := quad
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
 .PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad clean
 
 all: venv gds netlists benches check-geometry signoff
 
+# ---- Python environment -----------------------------------------------------
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
@@ -31,19 +34,19 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-# Layouts: build/gds/CELL.gds from the generators in suiro/.
+# ---- Layouts and netlists ---------------------------------------------------
 gds:
 	klayout -zz -rd root=. -r layout/build.py
 
-# Schematics: build/netlist/CELL.spice (the LVS reference and the schematic simulations).
+# LVS reference and schematic netlists
 netlists: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	bash xschem/netlist.sh $< $@
 
-# Bench decks: netlisted from xschem/tb_*.sch into build/benches/; signoff's
-# rebuilt check holds the committed benches/*.sp equal to them.
-# `make update-benches` copies them over the committed decks.
+# Bench decks
+# signoff compares the committed benches/*.sp with these, so copy them over
+# with `make update-benches` after a schematic change.
 benches: $(BENCHES:%=build/benches/%.sp)
 
 build/benches/%.sp: xschem/tb_%.sch xschem/netlist.sh
@@ -52,24 +55,26 @@ build/benches/%.sp: xschem/tb_%.sch xschem/netlist.sh
 update-benches: benches
 	cp $(BENCHES:%=build/benches/%.sp) benches/
 
-# The geometry check on the reference instances (architecture section 5).
+# ---- Checks -----------------------------------------------------------------
 check-geometry: venv gds
 	$(PY) -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS
 
-# signoff run on every configuration, then the open items; a FAIL verdict fails make after all have run.
+# Every configuration is run even after a FAIL verdict, and make fails at the end.
 signoff:
 	@rc=0; for c in $(CONFIGS); do \
 	  signoff run $$c -j $(JOBS) || rc=1; \
 	done; $(MAKE) --no-print-directory pending; exit $$rc
 
-# Characterisation of the quad (docs/quad.md): device counts, transient cost, R_on x C_g.
-# About 4 CPU-min on one core; not part of `make`.
-char-quad: gds netlists
-	bash benches/char/quad_char.sh
-
 pending:
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^ *$$/d'
 
+# ---- Characterisation -------------------------------------------------------
+# Quad characterisation (doc/quad.md)
+# It is left out of `make` because it takes about 4 CPU minutes on one core.
+char-quad: gds netlists
+	bash benches/char/quad_char.sh
+
+# ---- Tests ------------------------------------------------------------------
 test: venv
 	$(PY) -m pytest -q
 

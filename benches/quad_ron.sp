@@ -1,4 +1,7 @@
 * quad_ron bench, generated from xschem/tb_quad_ron.sch by xschem/netlist.sh; do not edit
+* ----------------------------------------------------------------------------
+* quad_ron.sp  Testbench deck of quad_ron
+* ----------------------------------------------------------------------------
 **.subckt tb_quad_ron
 xq0 rf gon 0 0 0 out00 out01 out02 out03 0 quad
 Vout00 out00 0 0

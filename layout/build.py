@@ -1,9 +1,8 @@
-"""Writes build/gds/CELL.gds for every cell. Run by KLayout:
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r layout/build.py
-
-Optional: -rd cells=quad,... builds only those cells.
-"""
+# ----------------------------------------------------------------------------
+# build.py  Writes the GDS of every cell
+# ----------------------------------------------------------------------------
+# Usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#            klayout -zz -rd root=. [-rd cells=quad,...] -r layout/build.py
 import os
 import sys
 
@@ -14,8 +13,8 @@ import klayout.db as db  # noqa: E402
 
 from suiro.primitives.quad import quad  # noqa: E402
 
-# Reference instances of signoff/primitives.toml.
-# quad: 5.0 um fingers, 40 um a switch; docs/quad.md gives the reason.
+# Reference instances of signoff/primitives.toml
+# The quad uses 5.0 um fingers (40 um a switch) for the reason given in doc/quad.md.
 CELLS = {
     "quad": lambda ly: quad(ly, "quad", finger_w=5.0),
 }
@@ -28,7 +27,7 @@ def build(name, outdir):
     cell = CELLS[name](ly)
     path = os.path.join(outdir, f"{name}.gds")
     opts = db.SaveLayoutOptions()
-    # Without context information the kit's PCells are written as plain cells.
+    # Context information is left out, so the kit's PCells are written as plain cells.
     opts.write_context_info = False
     opts.select_cell(cell.cell_index())
     ly.write(path, opts)

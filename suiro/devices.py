@@ -1,8 +1,6 @@
-"""Kit PCell instances of library SG13_dev and their terminal geometry.
-
-Parameters go to the PCells as strings such as "8.4u". Terminal geometry is read
-back from the drawn variant, so a generator never assumes the PCell's internals.
-"""
+# ----------------------------------------------------------------------------
+# devices.py  Kit PCell instances and their terminals
+# ----------------------------------------------------------------------------
 import klayout.db as db
 
 from suiro import tech
@@ -10,22 +8,21 @@ from suiro import tech
 LIBRARY = "SG13_dev"
 
 
+# ---- Size checks ------------------------------------------------------------
 class SizeError(ValueError):
     """A size the kit's PCell cannot draw correctly."""
 
 
 def _um(x):
-    """A length in um as the string a PCell takes."""
+    """A length in um as a PCell parameter string, such as "8.4u"."""
     return f"{round(x, 4):g}u"
 
 
 def check_mos_size(w, l, ng):
-    """Refuses a MOS size that the kit's PCell draws broken or that has no model.
+    """Refuses a size the kit's PCell draws broken.
 
-    - L below Gat.a (0.13 um) and a finger below Act.a (0.15 um) have no legal device.
-    - A finger under 0.3 um that is no multiple of 10 nm gets no contacts
-      (signoff help drawn, IHP traps).
-    - Every length must lie on the 5 nm grid.
+    A finger under 0.3 um that is no multiple of 10 nm is drawn without contacts
+    (signoff help drawn).
     """
     if ng < 1 or int(ng) != ng:
         raise SizeError(f"ng = {ng}: the number of fingers must be a whole number of at least 1")
@@ -41,8 +38,9 @@ def check_mos_size(w, l, ng):
         raise SizeError(f"finger width {wf:.4f} um is under 0.3 um and no multiple of 10 nm: the PCell draws no contacts")
 
 
+# ---- PCells -----------------------------------------------------------------
 class Mos:
-    """One sg13_lv_nmos or sg13_lv_pmos PCell variant and its terminals, in um of the variant."""
+    """Terminals are read back from the drawn variant, in um of its own frame."""
 
     def __init__(self, layout, kind, w, l, ng):
         check_mos_size(w, l, ng)
@@ -56,7 +54,7 @@ class Mos:
         m1 = layout.layer(*tech.METAL1)
         gp = layout.layer(*tech.GATPOLY)
         act = layout.layer(*tech.ACTIV)
-        # Source/drain strips: Metal1 boxes, left to right.
+        # Source/drain strips and gates, left to right
         self.strips = sorted((s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
                              for s in self.cell.shapes(m1).each() if s.is_box())
         self.gates = sorted((s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
@@ -68,7 +66,7 @@ class Mos:
 
 
 def ptap(layout, w, l):
-    """A ptap1 substrate tie of w x l um; returns its cell (Activ from (0, 0) to (w, l))."""
+    """Returns a ptap1 cell whose Activ spans (0, 0) to (w, l)."""
     cell = layout.create_cell("ptap1", LIBRARY, {"w": _um(w), "l": _um(l)})
     if cell is None:
         raise RuntimeError(f"library {LIBRARY} has no PCell ptap1")

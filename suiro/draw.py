@@ -1,7 +1,6 @@
-"""Wires, via arrays and labels drawn with klayout.db, in micrometres.
-
-Nothing here is device-specific. Coordinates are snapped to the kit's 5 nm grid.
-"""
+# ----------------------------------------------------------------------------
+# draw.py  Rectangles, via arrays and labels in um
+# ----------------------------------------------------------------------------
 import math
 
 import klayout.db as db
@@ -9,8 +8,9 @@ import klayout.db as db
 from suiro import tech
 
 
+# ---- Shapes -----------------------------------------------------------------
 def dbu(x):
-    """um to database units on the 5 nm grid; refuses an off-grid value."""
+    """um to database units; refuses a value off the 5 nm grid."""
     n = round(x / tech.DBU)
     if n % round(tech.GRID / tech.DBU):
         raise ValueError(f"{x} um is off the {tech.GRID} um grid")
@@ -18,21 +18,17 @@ def dbu(x):
 
 
 def box(x1, y1, x2, y2):
-    """A db.Box from um corners in any order."""
+    """Corners may come in any order."""
     return db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
 
 
 def rect(cell, layer, x1, y1, x2, y2):
-    """Draws one rectangle on (layer, datatype) in um."""
     li = cell.layout().layer(*layer)
     cell.shapes(li).insert(box(x1, y1, x2, y2))
 
 
 def label(cell, metal, name, x1, y1, x2, y2):
-    """Port label on a metal: a pin box on the pin layer and the text on the text layer at its centre.
-
-    The caller draws the metal itself; the box must lie on it.
-    """
+    """Pin box and centred text. The caller draws the metal, and the box must lie on it."""
     drawing, pin, text = tech.METALS[metal]
     rect(cell, pin, x1, y1, x2, y2)
     li = cell.layout().layer(*text)
@@ -41,7 +37,8 @@ def label(cell, metal, name, x1, y1, x2, y2):
     cell.shapes(li).insert(db.Text(name, db.Trans(cx, cy)))
 
 
-# Via layer, its size, spacing and the enclosures (sides, ends) in the metal below and above.
+# ---- Vias -------------------------------------------------------------------
+# Via layer, size and space per metal pair
 VIAS = {
     ("Metal1", "Metal2"): (tech.VIA1, tech.V1_SIZE, tech.V1_SPACE),
     ("Metal2", "Metal3"): (tech.VIA2, tech.VN_SIZE, tech.VN_SPACE),
@@ -51,16 +48,14 @@ ORDER = ["Metal1", "Metal2", "Metal3", "Metal4"]
 
 
 def via_count(length, size, space):
-    """How many vias of one size fit side by side in a length."""
     return max(0, int(math.floor((length + space) / (size + space) + 1e-9)))
 
 
 def via_array(cell, lower, upper, x1, y1, x2, y2):
-    """Fills a via region with a centred array of vias between two adjacent metals.
+    """Centres a via array in the region where cuts may lie; returns the via count.
 
-    The region is where the cuts may lie: the caller draws both metals around it
-    with their enclosures (V1.c, V1.c1, Vn.c, Vn.c1).
-    Returns the number of vias drawn; refuses a region that holds none.
+    The caller draws both metals around the region with their enclosures
+    (V1.c, V1.c1, Vn.c, Vn.c1). A region that holds no via is refused.
     """
     layer, size, space = VIAS[(lower, upper)]
     w, h = abs(x2 - x1), abs(y2 - y1)
@@ -81,8 +76,7 @@ def via_array(cell, lower, upper, x1, y1, x2, y2):
 
 
 def via_stack(cell, lower, upper, x1, y1, x2, y2):
-    """Metal plates on every level from one metal to a higher one over a box,
-    with via arrays 0.05 um inside the box (V1.c1, Vn.c1 on every side)."""
+    """Plates from lower to upper, vias 0.05 um inside the box (V1.c1, Vn.c1 on every side)."""
     i, j = ORDER.index(lower), ORDER.index(upper)
     if j <= i:
         raise ValueError(f"{upper} is not above {lower}")
@@ -96,5 +90,5 @@ def via_stack(cell, lower, upper, x1, y1, x2, y2):
 
 
 def _snap(x):
-    """Rounds down to the 5 nm grid, in um."""
+    """Rounds down to the 5 nm grid rather than to the nearest point."""
     return math.floor(round(x / tech.GRID, 6)) * tech.GRID

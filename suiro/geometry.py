@@ -1,47 +1,6 @@
-"""The geometry check of matched cells: centroid coincidence and dummy presence.
-
-It reads a GDS file, a cell name and port names; it never reads a generator's parameters.
-
-Devices:
-- A MOS gate is GatPoly (5/0) AND Activ (1/0).
-- Each connected region of that AND is one finger; one finger is one device.
-
-Connectivity (klayout.db.LayoutToNetlist on the flattened top cell):
-- Diffusion (Activ minus GatPoly) and GatPoly connect to Metal1 through Cont.
-- Metal1, Via1, Metal2, Via2, Metal3, Via3, Metal4, Via4, Metal5, TopVia1, TopMetal1,
-  TopVia2 and TopMetal2 connect bottom up.
-
-Ports:
-- A port label is a text on a metal's text layer (x/25) or pin layer (x/2).
-- It names the net of that metal's drawing shape (x/0) under the text's position.
-- The probe of klayout.db.LayoutToNetlist finds a shape within 1 database unit of the position.
-
-Groups:
-- A device's group is the --groups port whose net its terminal reaches.
-- The only terminal is "gate": the GatPoly of the finger.
-
-Centroid coincidence:
-- Each group keeps A2 (twice its gate area) and Sx6, Sy6 (six times area times centroid
-  coordinate, the shoelace form); all three are integers in database units.
-- Groups g and h coincide when Sx6_g * A2_h == Sx6_h * A2_g and the same holds for y.
-- There is no tolerance: one unit moved by one 5 nm grid step fails.
-- On a miss, the largest set of coinciding groups is the reference. Between sets of equal
-  size, the set nearer the centroid of the devices in no group is the reference (without
-  such devices: nearer the centre of the bounding box of all gates). Every group outside
-  the reference is named. This naming is a heuristic; the verdict does not depend on it.
-
-Dummy presence:
-- A row is a set of fingers whose y-extents overlap (transitively); a row is sorted by x.
-- The first device of a row is its leftmost finger; the last device is its rightmost finger.
-  A multi-finger unit is a set of fingers; only its outermost finger is a row end.
-- In every row that holds a finger of a --groups group, the first and the last finger are dummies.
-- A dummy is a finger in no group whose gate is on a --supplies net, or whose gate net
-  equals the net of a diffusion region that touches its gate region.
-
-Exit codes: 0 pass, 1 fail, 2 input error (missing or garbled file, missing cell, no devices,
-a port without a label on metal, a group without devices).
-"""
-
+# ----------------------------------------------------------------------------
+# geometry.py  Centroid and dummy check of matched cells
+# ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse
@@ -54,59 +13,62 @@ import klayout.db as db
 
 from suiro import tech
 
-# A GDS stream starts with the HEADER record: length 6, record type 0x00, data type 0x02.
-GDS_HEADER = b"\x00\x06\x00\x02"
+# ---- Constants --------------------------------------------------------------
+GDS_HEADER = b"\x00\x06\x00\x02"    # HEADER record: length 6, type 0x00, data 0x02
+TERMINALS  = ("gate",)
 
-TERMINALS = ("gate",)
+# A wider space between neighbouring gates at one height starts a new row, whose ends
+# then need dummies of their own. The quad's widest space is 0.92 um (make check-geometry).
+ROW_BREAK  = 2.0                    # um
 
-# Metals bottom up: name, drawing layer, label layers (pin, text).
+# Metals bottom up: name, drawing layer, label layers (pin, text)
 METAL_STACK = (
-    ("Metal1", tech.METAL1, (tech.METAL1_PIN, tech.METAL1_TEXT)),
-    ("Metal2", tech.METAL2, (tech.METAL2_PIN, tech.METAL2_TEXT)),
-    ("Metal3", tech.METAL3, (tech.METAL3_PIN, tech.METAL3_TEXT)),
-    ("Metal4", tech.METAL4, (tech.METAL4_PIN, tech.METAL4_TEXT)),
-    ("Metal5", tech.METAL5, (tech.METAL5_PIN, tech.METAL5_TEXT)),
+    ("Metal1",    tech.METAL1,    (tech.METAL1_PIN,    tech.METAL1_TEXT)),
+    ("Metal2",    tech.METAL2,    (tech.METAL2_PIN,    tech.METAL2_TEXT)),
+    ("Metal3",    tech.METAL3,    (tech.METAL3_PIN,    tech.METAL3_TEXT)),
+    ("Metal4",    tech.METAL4,    (tech.METAL4_PIN,    tech.METAL4_TEXT)),
+    ("Metal5",    tech.METAL5,    (tech.METAL5_PIN,    tech.METAL5_TEXT)),
     ("TopMetal1", tech.TOPMETAL1, (tech.TOPMETAL1_PIN, tech.TOPMETAL1_TEXT)),
     ("TopMetal2", tech.TOPMETAL2, (tech.TOPMETAL2_PIN, tech.TOPMETAL2_TEXT)),
 )
-# Via between METAL_STACK[i] and METAL_STACK[i + 1].
+# VIA_STACK[i] joins METAL_STACK[i] and METAL_STACK[i + 1]
 VIA_STACK = (
-    ("Via1", tech.VIA1),
-    ("Via2", tech.VIA2),
-    ("Via3", tech.VIA3),
-    ("Via4", tech.VIA4),
+    ("Via1",    tech.VIA1),
+    ("Via2",    tech.VIA2),
+    ("Via3",    tech.VIA3),
+    ("Via4",    tech.VIA4),
     ("TopVia1", tech.TOPVIA1),
     ("TopVia2", tech.TOPVIA2),
 )
 
 
 class InputError(Exception):
-    """An input the check cannot use. The command exits with code 2."""
+    """An input the check cannot use; the command exits with code 2."""
 
 
+# ---- Data -------------------------------------------------------------------
 @dataclass(frozen=True)
 class Device:
-    """One MOS finger. Coordinates are in database units."""
+    """One MOS finger, in database units."""
 
     index: int
-    box: db.Box  # bounding box of the gate region
-    a2: int  # twice the gate area
-    sx6: int  # 6 * area * centroid x
-    sy6: int  # 6 * area * centroid y
-    gate: int  # net id of the finger's GatPoly
-    sides: frozenset[int]  # net ids of the diffusion regions touching the gate region
+    box: db.Box               # bounding box of the gate region
+    a2: int                   # twice the gate area
+    sx6: int                  # 6 * area * centroid x
+    sy6: int                  # 6 * area * centroid y
+    gate: int                 # net id of the finger's GatPoly
+    sides: frozenset[int]     # net ids of the diffusion regions touching the gate
+    axis: str = "x"           # "x": diffusion left and right, rows run along x; "y": above and below
 
 
 @dataclass
 class Geometry:
-    """What load() reads from a GDS cell."""
-
     path: str
     cell: str
-    dbu: float  # um per database unit
+    dbu: float                      # um per database unit
     devices: list[Device]
-    labels: dict[str, set[int]]  # label text -> net ids under its labels
-    stray: dict[str, list[str]]  # label text -> labels that lie on no shape of their metal
+    labels: dict[str, set[int]]     # label text -> net ids under its labels
+    stray: dict[str, list[str]]     # label text -> labels on no shape of their metal
 
     def um(self, v) -> float:
         return float(v) * self.dbu
@@ -115,11 +77,12 @@ class Geometry:
         names = sorted(n for n, nets in self.labels.items() if net in nets)
         return ",".join(names) if names else "an unlabelled net"
 
+    def labelled(self) -> set[int]:
+        return set().union(*self.labels.values()) if self.labels else set()
+
 
 @dataclass(frozen=True)
 class Centroid:
-    """Area moments of one group's gate regions, in database units."""
-
     name: str
     count: int
     a2: int
@@ -137,13 +100,12 @@ class Centroid:
 
 @dataclass
 class Roles:
-    """Port nets and each device's group and dummy state."""
-
     ports: dict[str, int]
     groups: list[str]
     supplies: list[str]
-    group: list[str | None]  # by device index
-    dummy: list[bool]  # by device index
+    group: list[str | None]         # by device index
+    dummy: list[bool]               # by device index
+    why: list[str] = field(default_factory=list)   # by device index: why it is no dummy
 
 
 @dataclass
@@ -152,8 +114,8 @@ class Report:
     failures: list[str] = field(default_factory=list)
 
 
+# ---- Area moments -----------------------------------------------------------
 def _moments(points) -> tuple[int, int, int]:
-    """Shoelace sums of one contour: 2A, 6A*cx, 6A*cy, made positive."""
     pts = [(p.x, p.y) for p in points]
     a2 = sx6 = sy6 = 0
     for (x0, y0), (x1, y1) in zip(pts, pts[1:] + pts[:1]):
@@ -167,7 +129,7 @@ def _moments(points) -> tuple[int, int, int]:
 
 
 def polygon_moments(poly: db.Polygon) -> tuple[int, int, int]:
-    """2A, 6A*cx, 6A*cy of a polygon with holes, in database units."""
+    """2A, 6A cx and 6A cy of a polygon with holes, exact in database units."""
     a2, sx6, sy6 = _moments(poly.each_point_hull())
     for h in range(poly.holes()):
         ha2, hsx6, hsy6 = _moments(poly.each_point_hole(h))
@@ -176,14 +138,29 @@ def polygon_moments(poly: db.Polygon) -> tuple[int, int, int]:
 
 
 def _inner_point(poly: db.Polygon) -> db.Point:
-    """A point inside the polygon: the vertex mean of its largest trapezoid."""
     trap = max(poly.decompose_trapezoids(), key=lambda t: t.area())
     pts = list(trap.each_point())
     return db.Point(sum(p.x for p in pts) // len(pts), sum(p.y for p in pts) // len(pts))
 
 
+# ---- Reading the layout -----------------------------------------------------
+def _axis(gate: db.Polygon, diffusion: db.Region, dbu: float) -> str:
+    """Direction of the channel, from the diffusion on the gate's sides."""
+    b = gate.bbox()
+    beside_x = not (diffusion & db.Region(db.Box(b.left - 1, b.bottom, b.left, b.top))).is_empty() or \
+        not (diffusion & db.Region(db.Box(b.right, b.bottom, b.right + 1, b.top))).is_empty()
+    beside_y = not (diffusion & db.Region(db.Box(b.left, b.bottom - 1, b.right, b.bottom))).is_empty() or \
+        not (diffusion & db.Region(db.Box(b.left, b.top, b.right, b.top + 1))).is_empty()
+    where = f"gate at ({b.left * dbu:.3f}, {b.bottom * dbu:.3f}) um"
+    if beside_x and beside_y:
+        raise InputError(f"{where} has diffusion on all four sides; its channel direction is unclear")
+    if not (beside_x or beside_y):
+        raise InputError(f"{where} has no diffusion beside it")
+    return "x" if beside_x else "y"
+
+
 def load(path, cell: str) -> Geometry:
-    """Read the cell, flatten it, extract nets, find the MOS fingers and the labels."""
+    """Reads and flattens the cell, extracts its nets, finds the fingers and labels."""
     p = Path(path)
     if not p.is_file():
         raise InputError(f"{path}: no such file")
@@ -203,6 +180,7 @@ def load(path, cell: str) -> Geometry:
         raise InputError(f"{path}: no cell {cell!r} (cells: {shown or 'none'})")
     top.flatten(-1, True)
 
+    # Connectivity
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
 
     def layer(ld, name):
@@ -232,10 +210,10 @@ def load(path, cell: str) -> Geometry:
     def flat(ld) -> db.Region:
         return db.Region(top.begin_shapes_rec(ly.layer(*ld)))
 
+    # Fingers
     f_activ, f_poly = flat(tech.ACTIV), flat(tech.GATPOLY)
     f_gate = (f_activ & f_poly).merged()
     f_diff = (f_activ - f_poly).merged()
-
     gates = sorted(f_gate.each_merged(), key=lambda g: (g.bbox().bottom, g.bbox().left))
     if not gates:
         raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)")
@@ -250,8 +228,10 @@ def load(path, cell: str) -> Geometry:
             n = net_at(diff, _inner_point(d))
             if n is not None:
                 sides.add(n)
-        devices.append(Device(i, g.bbox(), a2, sx6, sy6, gate_net, frozenset(sides)))
+        devices.append(Device(i, g.bbox(), a2, sx6, sy6, gate_net, frozenset(sides),
+                              _axis(g, f_diff, ly.dbu)))
 
+    # Labels
     labels: dict[str, set[int]] = {}
     stray: dict[str, list[str]] = {}
     for (name, _, label_lds), metal in zip(METAL_STACK, metals):
@@ -272,6 +252,7 @@ def load(path, cell: str) -> Geometry:
     return Geometry(str(path), cell, ly.dbu, devices, labels, stray)
 
 
+# ---- Ports and roles --------------------------------------------------------
 def _names(text: str | list[str] | tuple[str, ...], what: str) -> list[str]:
     if isinstance(text, str):
         if not text.strip():
@@ -287,10 +268,7 @@ def _names(text: str | list[str] | tuple[str, ...], what: str) -> list[str]:
 
 
 def port_nets(geo: Geometry, names: list[str]) -> tuple[dict[str, int], list[str]]:
-    """Net of each named port, and failures: a port on two nets, two ports on one net.
-
-    Raises InputError for a port with no label on metal.
-    """
+    """Net of each named port, and failures for a port on two nets or two ports on one."""
     nets: dict[str, int] = {}
     failures = []
     for n in names:
@@ -314,21 +292,38 @@ def port_nets(geo: Geometry, names: list[str]) -> tuple[dict[str, int], list[str
 
 def classify(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: list[str],
              terminal: str = "gate") -> Roles:
-    """Group and dummy state of every device."""
+    """Group and dummy state of every device.
+
+    A dummy's gate is on a supply or tied to a diffusion beside it, and none of its
+    diffusions is on a labelled net other than a supply or its own gate's net.
+    """
     if terminal not in TERMINALS:
         raise InputError(f"terminal {terminal!r}: not one of {', '.join(TERMINALS)}")
     group_of_net = {ports[g]: g for g in groups}
     supply_nets = {ports[s] for s in supplies}
-    group, dummy = [], []
+    labelled = geo.labelled()
+    group, dummy, why = [], [], []
     for d in geo.devices:
         g = group_of_net.get(d.gate)
+        signal = sorted(geo.net_name(s) for s in d.sides
+                        if s in labelled and s != d.gate and s not in supply_nets)
+        if g:
+            reason = f"is on {g}"
+        elif d.gate not in supply_nets and d.gate not in d.sides:
+            reason = f"has its gate on {geo.net_name(d.gate)}, neither a supply nor a diffusion beside it"
+        elif signal:
+            reason = f"has a diffusion on {signal[0]}, a signal net"
+        else:
+            reason = None
         group.append(g)
-        dummy.append(g is None and (d.gate in supply_nets or d.gate in d.sides))
-    return Roles(ports, groups, supplies, group, dummy)
+        dummy.append(reason is None)
+        why.append(reason)
+    return Roles(ports, groups, supplies, group, dummy, why)
 
 
+# ---- Centroids --------------------------------------------------------------
 def centroids(geo: Geometry, roles: Roles) -> dict[str, Centroid]:
-    """Area moments of every group. Raises InputError for a group with no device."""
+    """Area moments of every group; a group with no device is an input error."""
     out = {}
     for g in roles.groups:
         members = [d for d in geo.devices if roles.group[d.index] == g]
@@ -340,11 +335,10 @@ def centroids(geo: Geometry, roles: Roles) -> dict[str, Centroid]:
 
 
 def reference_point(geo: Geometry, roles: Roles) -> tuple[Fraction, Fraction]:
-    """The point that names the moved group between two sets of equal size (database units).
+    """The point that names the moved group between two sets of equal size.
 
-    It is the area-weighted centroid of the devices in no group (dummies and others);
-    a moved unit does not move it. Without such devices it is the centre of the
-    bounding box of all gates.
+    A moved unit does not move the centroid of the devices in no group, so that is
+    taken; without such devices, the centre of all gates.
     """
     rest = [d for d in geo.devices if roles.group[d.index] is None]
     if rest:
@@ -356,16 +350,15 @@ def reference_point(geo: Geometry, roles: Roles) -> tuple[Fraction, Fraction]:
 
 
 def coincide(g: Centroid, h: Centroid) -> bool:
-    """Exact equality of two centroids by integer cross-multiplication."""
     return g.sx6 * h.a2 == h.sx6 * g.a2 and g.sy6 * h.a2 == h.sy6 * g.a2
 
 
 def check_centroids(cents: dict[str, Centroid], center: tuple[Fraction, Fraction] | None = None,
                     dbu: float = 0.001) -> list[str]:
-    """Failures naming every group whose centroid differs from the reference set's.
+    """Failures naming every group off the reference set's centroid.
 
-    center: the point (database units) that breaks a tie between sets of equal size;
-    the set nearer to it is the reference.
+    The largest set of coinciding groups is the reference; between sets of equal size,
+    the one nearer center.
     """
     names = list(cents)
     sets: list[list[str]] = []
@@ -403,7 +396,7 @@ def _xy(c: Centroid, dbu: float) -> str:
 
 
 def _nm(um: Fraction) -> str:
-    """A length in nm with up to 4 decimals; a nonzero length below 0.00005 nm in 3 digits."""
+    # A shift below 0.00005 nm still prints, in three digits
     v = float(um) * 1000
     if v == 0:
         return "0"
@@ -415,49 +408,89 @@ def _count(n: int, noun: str) -> str:
     return f"{n} {noun}" + ("" if n == 1 else "s")
 
 
-def rows(geo: Geometry) -> list[list[Device]]:
-    """Rows bottom up; a row holds the fingers whose y-extents overlap; each row sorted by x."""
-    out: list[list[Device]] = []
-    top = None
-    for d in sorted(geo.devices, key=lambda d: (d.box.bottom, d.box.top, d.box.left)):
-        if out and d.box.bottom < top:
-            out[-1].append(d)
-            top = max(top, d.box.top)
-        else:
-            out.append([d])
-            top = d.box.top
-    for r in out:
-        r.sort(key=lambda d: (d.box.left, d.box.right, d.box.bottom))
+# ---- Rows and dummies -------------------------------------------------------
+def _span(d: Device, axis: str) -> tuple[int, int]:
+    return (d.box.left, d.box.right) if axis == "x" else (d.box.bottom, d.box.top)
+
+
+def _across(d: Device, axis: str) -> tuple[int, int]:
+    return (d.box.bottom, d.box.top) if axis == "x" else (d.box.left, d.box.right)
+
+
+def rows(geo: Geometry) -> list[tuple[str, list[Device]]]:
+    """Rows as (axis, fingers along the axis).
+
+    Fingers of one axis whose extents across it overlap lie at one height; at one
+    height, a space wider than ROW_BREAK between neighbours starts a new row.
+    Rows along x come first, bottom up, then rows along y, left to right.
+    """
+    limit = round(ROW_BREAK / geo.dbu)
+    out = []
+    for axis in ("x", "y"):
+        fingers = sorted((d for d in geo.devices if d.axis == axis),
+                         key=lambda d: (_across(d, axis), _span(d, axis)))
+        heights: list[list[Device]] = []
+        reach = None
+        for d in fingers:
+            lo, hi = _across(d, axis)
+            if heights and lo < reach:
+                heights[-1].append(d)
+                reach = max(reach, hi)
+            else:
+                heights.append([d])
+                reach = hi
+        for level in heights:
+            level.sort(key=lambda d: (_span(d, axis), _across(d, axis)))
+            row = [level[0]]
+            end = _span(level[0], axis)[1]
+            for d in level[1:]:
+                lo, hi = _span(d, axis)
+                if lo - end > limit:
+                    out.append((axis, row))
+                    row = []
+                row.append(d)
+                end = max(end, hi)
+            out.append((axis, row))
     return out
 
 
+def widest_space(row_list: list[tuple[str, list[Device]]]) -> int | None:
+    """Widest space between neighbouring gates within any row, in database units."""
+    widest = None
+    for axis, row in row_list:
+        end = None
+        for d in row:
+            lo, hi = _span(d, axis)
+            if end is not None:
+                widest = lo - end if widest is None else max(widest, lo - end)
+            end = hi if end is None else max(end, hi)
+    return widest
+
+
 def check_dummies(geo: Geometry, roles: Roles) -> tuple[list[str], int]:
-    """Failures for every row end that is not a dummy, and the number of rows checked."""
+    """Failures for every row end that is no dummy, and the number of rows checked."""
     failures = []
     checked = 0
-    for i, row in enumerate(rows(geo)):
+    for i, (axis, row) in enumerate(rows(geo)):
         if not any(roles.group[d.index] for d in row):
             continue
         checked += 1
-        y0 = min(d.box.bottom for d in row)
-        y1 = max(d.box.top for d in row)
+        lo = min(_across(d, axis)[0] for d in row)
+        hi = max(_across(d, axis)[1] for d in row)
+        across, along = ("y", "x") if axis == "x" else ("x", "y")
         for side, d in (("first", row[0]), ("last", row[-1])):
             if roles.dummy[d.index]:
                 continue
-            g = roles.group[d.index]
-            if g:
-                why = f"is on {g}"
-            else:
-                why = (f"has its gate on {geo.net_name(d.gate)},"
-                       " neither a supply nor a diffusion beside it")
+            a, b = _span(d, axis)
             failures.append(
-                f"row {i} (y={geo.um(y0):.3f}..{geo.um(y1):.3f} um): {side} device"
-                f" at x={geo.um(Fraction(d.box.left + d.box.right, 2)):.3f} um {why}, not a dummy")
+                f"row {i} ({across}={geo.um(lo):.3f}..{geo.um(hi):.3f} um): {side} device"
+                f" at {along}={geo.um(Fraction(a + b, 2)):.3f} um {roles.why[d.index]}, not a dummy")
     return failures, checked
 
 
+# ---- Check ------------------------------------------------------------------
 def check(path, cell: str, groups, supplies=(), terminal: str = "gate") -> Report:
-    """Run every check. Raises InputError; returns the report lines and the failures."""
+    """Every check on one cell; input errors raise InputError."""
     groups = _names(groups, "groups")
     supplies = _names(supplies, "supplies")
     if not groups:
@@ -472,6 +505,9 @@ def check(path, cell: str, groups, supplies=(), terminal: str = "gate") -> Repor
     all_rows = rows(geo)
     rep.lines.append(f"devices: {_count(len(geo.devices), 'MOS gate')} in {_count(len(all_rows), 'row')}"
                      f" in cell {cell} of {path}")
+    widest = widest_space(all_rows)
+    shown = "none" if widest is None else f"{geo.um(widest):.3f} um"
+    rep.lines.append(f"rows: widest space between neighbouring gates {shown}; a new row past {ROW_BREAK:.3f} um")
 
     nets, failures = port_nets(geo, groups + supplies)
     if failures:

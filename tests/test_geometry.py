@@ -1,9 +1,7 @@
-"""Tests of the geometry check (suiro/geometry.py) on hand-placed layouts.
-
-The layouts are plain rectangles written by tests/cases/geometry_layouts.py into tmp_path.
-The database unit is 1 nm, so centroids in database units are in nanometres.
-"""
-
+# ----------------------------------------------------------------------------
+# test_geometry.py  Geometry check on hand-placed layouts
+# ----------------------------------------------------------------------------
+# Layouts are drawn in 1 nm database units, so centroids read in nanometres.
 import subprocess
 import sys
 from fractions import Fraction
@@ -23,7 +21,6 @@ G4 = ["VSS", "G0", "G1", "G2", "G3", "G3", "G2", "G1", "G0", "VSS"]
 
 
 def run(capsys, path, groups, supplies="VSS", cell="TOP"):
-    """main() on the layout: exit code and printed lines."""
     argv = [str(path), "--cell", cell, "--groups", groups]
     if supplies:
         argv += ["--supplies", supplies]
@@ -31,6 +28,7 @@ def run(capsys, path, groups, supplies="VSS", cell="TOP"):
     return rc, capsys.readouterr().out.splitlines()
 
 
+# ---- Centroids --------------------------------------------------------------
 def test_polygon_moments_of_box_l_shape_and_hole():
     # Box [0, 10] x [0, 20]: area 200, centroid (5, 10).
     assert geometry.polygon_moments(db.Polygon(db.Box(0, 0, 10, 20))) == (400, 6 * 200 * 5, 6 * 200 * 10)
@@ -119,6 +117,7 @@ def test_unit_moved_one_grid_step_fails(tmp_path, capsys, nets, groups, index, d
     assert out[-1].startswith(f"geometry FAIL TOP: centroid of {name} (")
 
 
+# ---- Dummies ----------------------------------------------------------------
 @pytest.mark.parametrize("nets, supplies, message", [
     (["A", "B", "B", "A", "VSS"], "VSS",
      "row 0 (y=0.000..1.000 um): first device at x=0.065 um is on A, not a dummy"),
@@ -161,6 +160,7 @@ def test_two_rows_cross_coupled(tmp_path, capsys):
         "dummies FAIL: row 1 (y=6.000..7.000 um): last device at x=3.065 um is on A, not a dummy"]
 
 
+# ---- Ports and inputs -------------------------------------------------------
 @pytest.mark.parametrize("extra, groups, message", [
     ([("B", "A")], "A,B", "ports FAIL: port B: labels on 2 separate nets"),
     ([("C", "A")], "A,B,C", "ports FAIL: ports A and C are one net"),
@@ -212,3 +212,143 @@ def test_command_line(tmp_path):
                          capture_output=True, text=True, timeout=60)
     assert res.returncode == 2
     assert res.stdout.splitlines()[-1].startswith("geometry FAIL TOP: ")
+
+
+# ---- Rows split by space ----------------------------------------------------
+# Left island VSS A B B A ends at x = 4130 nm; the right island A B B A VSS starts at X0.
+# Their Activ strips lie 1000 nm apart or more, so they are separate islands.
+LEFT = ["VSS", "A", "B", "B", "A"]
+RIGHT = ["A", "B", "B", "A", "VSS"]
+BREAK_NM = round(geometry.ROW_BREAK * 1000)
+
+
+@pytest.mark.parametrize("x0, rows_found", [
+    (4130 + BREAK_NM, 1),        # space exactly ROW_BREAK: one row
+    (4130 + BREAK_NM + 5, 2),    # one grid step more: two rows
+    (20000, 2),
+])
+def test_islands_at_one_height_split_by_space(tmp_path, capsys, x0, rows_found):
+    fingers = gl.row(LEFT) + gl.row(RIGHT, x0=x0)
+    rc, out = run(capsys, gl.write(tmp_path, "islands", fingers), "A,B")
+    assert out[0].startswith(f"devices: 10 MOS gates in {rows_found} row")
+    dummy_fails = [line for line in out if line.startswith("dummies FAIL")]
+    if rows_found == 1:
+        assert rc == 0, out
+    else:
+        # Each island lacks the dummy at its inner end.
+        assert rc == 1
+        assert dummy_fails == [
+            "dummies FAIL: row 0 (y=0.000..1.000 um): last device at x=4.065 um is on A, not a dummy",
+            f"dummies FAIL: row 1 (y=0.000..1.000 um): first device at x={(x0 + 65) / 1000:.3f} um"
+            " is on A, not a dummy"]
+
+
+def test_islands_each_with_dummies_pass(tmp_path, capsys):
+    fingers = gl.row(ABBA) + gl.row(["VSS", "B", "A", "A", "B", "VSS"], x0=20000)
+    rc, out = run(capsys, gl.write(tmp_path, "islands", fingers), "A,B")
+    assert rc == 0, out
+    assert "dummies PASS: 2 rows with group devices; each row end is a dummy" in out
+
+
+# ---- Dummy terminals --------------------------------------------------------
+@pytest.mark.parametrize("index, drain, rc, message", [
+    # Drain on a signal net: the end finger is no dummy
+    (0, "X", 1, "row 0 (y=0.000..1.000 um): first device at x=0.065 um has a diffusion on X,"
+                " a signal net, not a dummy"),
+    (5, "X", 1, "row 0 (y=0.000..1.000 um): last device at x=5.065 um has a diffusion on X,"
+                " a signal net, not a dummy"),
+    (0, "A", 1, "row 0 (y=0.000..1.000 um): first device at x=0.065 um has a diffusion on A,"
+                " a signal net, not a dummy"),
+    # Every terminal on the supply
+    (0, "VSS", 0, None),
+    (5, "VSS", 0, None),
+])
+def test_dummy_with_drain_on_a_signal_net_fails(tmp_path, capsys, index, drain, rc, message):
+    path = gl.write(tmp_path, "drain", gl.with_drain(gl.row(ABBA), index, drain))
+    code, out = run(capsys, path, "A,B")
+    assert code == rc, out
+    fails = [line for line in out if line.startswith("dummies FAIL")]
+    assert fails == ([f"dummies FAIL: {message}"] if message else [])
+
+
+def test_tied_dummy_with_drain_on_a_signal_net_fails(tmp_path, capsys):
+    fingers = gl.with_drain(gl.row([gl.TIE, "A", "B", "B", "A", gl.TIE]), 5, "X")
+    rc, out = run(capsys, gl.write(tmp_path, "tied", fingers), "A,B", supplies="")
+    assert rc == 1
+    assert [line for line in out if line.startswith("dummies FAIL")] == [
+        "dummies FAIL: row 0 (y=0.000..1.000 um): last device at x=5.065 um has a diffusion on X,"
+        " a signal net, not a dummy"]
+
+
+@pytest.mark.xfail(strict=True, reason="miss: a net without a label counts as no signal, so a dummy"
+                   " whose drain is on an unlabelled signal net passes")
+def test_dummy_with_drain_on_an_unlabelled_net_fails(tmp_path, capsys):
+    path = gl.write(tmp_path, "drain", gl.with_drain(gl.row(ABBA), 0, "Y"), unlabelled={"Y"})
+    rc, out = run(capsys, path, "A,B")
+    assert rc == 1, out
+
+
+# ---- Rotated devices --------------------------------------------------------
+def test_rotated_row_passes(tmp_path, capsys):
+    rc, out = run(capsys, gl.write(tmp_path, "turned", gl.row(ABBA), turn=True), "A,B")
+    assert rc == 0, out
+    assert "dummies PASS: 1 row with group devices; each row end is a dummy" in out
+
+
+def test_rotated_cross_coupled_rows_pass(tmp_path, capsys):
+    fingers = gl.row(["VSS", "A", "B", "VSS"]) + gl.row(["VSS", "B", "A", "VSS"], y=gl.ROW_PITCH)
+    rc, out = run(capsys, gl.write(tmp_path, "turned", fingers, turn=True), "A,B")
+    assert rc == 0, out
+    assert "dummies PASS: 2 rows with group devices; each row end is a dummy" in out
+
+
+@pytest.mark.parametrize("nets, message", [
+    (["A", "B", "B", "A", "VSS"],
+     "row 0 (x=-1.000..0.000 um): first device at y=0.065 um is on A, not a dummy"),
+    (["VSS", "A", "B", "B", "A"],
+     "row 0 (x=-1.000..0.000 um): last device at y=4.065 um is on A, not a dummy"),
+])
+def test_rotated_row_without_dummy_fails(tmp_path, capsys, nets, message):
+    rc, out = run(capsys, gl.write(tmp_path, "turned", gl.row(nets), turn=True), "A,B")
+    assert rc == 1
+    assert [line for line in out if line.startswith("dummies FAIL")] == [f"dummies FAIL: {message}"]
+
+
+def test_rotated_unit_moved_one_grid_step_fails(tmp_path, capsys):
+    path = gl.write(tmp_path, "turned", gl.moved(gl.row(ABBA), 1, 5, 0), turn=True)
+    rc, out = run(capsys, path, "A,B")
+    assert rc == 1
+    assert [line for line in out if line.startswith("centroid FAIL")][0].endswith("dx=0 nm, dy=2.5 nm")
+
+
+def test_rotated_end_finger_is_no_dummy_of_the_row(tmp_path, capsys):
+    # The VSS finger left of the row is turned by 90 degrees: it forms a row of its own.
+    fingers = [gl.Finger(-2500, 300, "VSS", rotated=True)] + gl.row(["A", "B", "B", "A", "VSS"])
+    rc, out = run(capsys, gl.write(tmp_path, "mixed", fingers), "A,B")
+    assert rc == 1
+    assert out[0].startswith("devices: 6 MOS gates in 2 rows")
+    assert [line for line in out if line.startswith("dummies FAIL")] == [
+        "dummies FAIL: row 0 (y=0.000..1.000 um): first device at x=0.065 um is on A, not a dummy"]
+
+
+@pytest.mark.parametrize("covered, message", [
+    (False, "has diffusion on all four sides"),
+    (True, "has no diffusion beside it"),
+])
+def test_gate_of_unclear_direction_exits_2(tmp_path, capsys, covered, message):
+    rc, out = run(capsys, gl.write_gate_pad(tmp_path, "pad", covered), "G", supplies="")
+    assert rc == 2
+    assert message in out[-1]
+
+
+@pytest.mark.parametrize("fingers, shown", [
+    (gl.row(ABBA), "0.870 um"),
+    (gl.moved(gl.row(ABBA), 5, 5, 0), "0.875 um"),      # widest last
+    (gl.moved(gl.row(ABBA), 0, -5, 0), "0.875 um"),     # widest first
+    (gl.row(LEFT) + gl.row(RIGHT, x0=4130 + BREAK_NM), "2.000 um"),
+    (gl.row(["VSS"]), "none"),
+])
+def test_widest_space_in_a_row(tmp_path, capsys, fingers, shown):
+    _, out = run(capsys, gl.write(tmp_path, "space", fingers), "VSS" if len(fingers) == 1 else "A,B",
+                 supplies="" if len(fingers) == 1 else "VSS")
+    assert out[1] == f"rows: widest space between neighbouring gates {shown}; a new row past 2.000 um"

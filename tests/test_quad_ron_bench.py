@@ -1,8 +1,6 @@
-"""The quad_ron bench's arithmetic: R_k, their mean and the spread.
-
-The committed deck benches/quad_ron.sp runs in ngspice on a stand-in quad of four resistors
-(tests/cases/quad_r.spice) with known values; no transistor is simulated.
-"""
+# ----------------------------------------------------------------------------
+# test_quad_ron_bench.py  quad_ron bench arithmetic on resistor stand-ins
+# ----------------------------------------------------------------------------
 import re
 import subprocess
 from pathlib import Path
@@ -16,7 +14,7 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run_bench(tmp_path, r, subckt=True):
-    """Runs the bench on the stand-in quad with path resistances r; returns the printed figures."""
+    """Runs the committed deck with path resistances r; returns the printed figures."""
     text = DECK.read_text()
     head = [".param vdd=1.2", ".param " + " ".join(f"r{k}={v}" for k, v in enumerate(r))]
     if subckt:
@@ -48,8 +46,8 @@ def spread(r):
     (20.0, 21.0, 19.0, 20.0),      # both inside
     (19.0, 20.0, 20.0, 21.0),      # smallest first, largest last
     (21.0, 20.0, 20.0, 19.0),      # largest first, smallest last
-    (20.101, 19.9, 20.0, 20.0),    # 1.005 %: just past the row's 1 % limit
-    (20.099, 19.9, 20.0, 20.0),    # 0.995 %: just inside it
+    (20.101, 19.9, 20.0, 20.0),    # 1.005 %, just past the 1 % limit
+    (20.099, 19.9, 20.0, 20.0),    # 0.995 %, just inside it
 ])
 def test_bench_figures_match_the_arithmetic(tmp_path, r):
     rc, fig = run_bench(tmp_path, r)
@@ -69,7 +67,6 @@ def test_just_past_the_limit_reads_past_it(tmp_path):
 
 
 def test_missing_cell_prints_no_figures(tmp_path):
-    # Without a quad subcircuit ngspice cannot build the circuit: no figure may come out.
     _, fig = run_bench(tmp_path, (20.0, 20.0, 20.0, 20.0), subckt=False)
     assert "ron_spread_pct" not in fig
     assert "ron_ohm" not in fig

@@ -1,4 +1,6 @@
-"""The generators refuse sizes the kit's PCells draw broken or that do not fit the floor plan."""
+# ----------------------------------------------------------------------------
+# test_sizes.py  Size refusals of the MOS check and the quad
+# ----------------------------------------------------------------------------
 import klayout.db as db
 import pytest
 
@@ -9,7 +11,7 @@ from suiro.primitives.quad import quad
 @pytest.mark.parametrize("w, l, ng", [
     (8.4, 0.13, 2),     # the quad's old unit
     (10.0, 0.13, 2),    # the quad's unit
-    (0.3, 0.13, 1),     # a finger of 0.3 um: no 10 nm rule
+    (0.3, 0.13, 1),     # 0.3 um, free of the 10 nm rule
     (0.28, 0.13, 1),    # under 0.3 um, a multiple of 10 nm
     (0.15, 0.13, 1),    # Act.a
 ])
@@ -31,8 +33,7 @@ def test_broken_mos_sizes_fail(w, l, ng, says):
 
 
 def test_quad_refuses_a_finger_too_short_for_its_buses():
-    # Five 0.61 um buses with 0.24 um spaces end at 4.01 um; the top Via1 row ends at 4.005 um
-    # and keeps 0.05 um of strip above it: 4.055 um. 4.05 um is one grid step short.
+    # 4.05 um is one grid step short of the 4.055 um that five buses and the strip end need.
     with pytest.raises(devices.SizeError, match="buses over the active"):
         quad(db.Layout(), finger_w=4.05)
 

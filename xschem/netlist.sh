@@ -1,18 +1,12 @@
 #!/usr/bin/env bash
-# Netlists one xschem schematic in batch.
-# Usage: xschem/netlist.sh xschem/CELL.sch OUT.spice      cell netlist: .subckt CELL ... .ends
-#        xschem/netlist.sh xschem/tb_NAME.sch OUT.sp      bench deck: title line, no cell subcircuits
-# A schematic whose name starts with tb_ is a test bench; any other is a cell.
-# The bench's name is the schematic's name without tb_.
-# The cell netlist is the LVS reference and the schematic that signoff simulates.
-# The bench deck leaves out the subcircuits of its cells; signoff supplies them.
-# The first line of the output names this script and the schematic.
-# Absolute paths of this machine are removed from the output.
-# Exits non-zero when xschem fails or the output lacks the expected .subckt or title.
+# ----------------------------------------------------------------------------
+# netlist.sh  Batch netlisting of one xschem schematic
+# ----------------------------------------------------------------------------
 set -euo pipefail
 
 die() { echo "netlist.sh: $*" >&2; exit 1; }
 
+# Arguments and kit
 [ $# -eq 2 ] || die "usage: xschem/netlist.sh xschem/NAME.sch OUTPUT"
 sch_in=$1
 out=$2
@@ -32,31 +26,37 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
 rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || die "no xschemrc at $rcfile"
-# The schematic's own folder holds the project's symbols.
+# Project symbols
 export XSCHEM_USER_LIBRARY_PATH=$sch_dir
 
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
-# xschem runs with a private HOME that holds .xschem.
-# Some xschem runs exit 1 with no netlist when $HOME/.xschem is missing.
-# No user xschemrc or user symbol changes the output.
+
+# xschem runs with a private HOME holding .xschem, because it can exit 1 with no
+# netlist when that folder is missing, and user settings must not reach the output.
 mkdir -p "$tmp/home/.xschem" "$tmp/net"
 export HOME=$tmp/home
 
+# Bench or cell
 case "$name" in
   tb_*)
     kind=bench
     bench=${name#tb_}
     title="* $bench bench, generated from $sch_rel by xschem/netlist.sh; do not edit"
+    summary="Testbench deck of $bench"
     tcl='set undo_type memory'
     ;;
   *)
     kind=cell
     title="* $name schematic netlist, generated from $sch_rel by xschem/netlist.sh; do not edit"
+    summary="Schematic netlist of cell $name"
     tcl='set undo_type memory; set top_is_subckt 1'
     ;;
 esac
+rule='* ----------------------------------------------------------------------------'
+headline="* $(basename "$out")  $summary"
 
+# Netlisting
 raw=$tmp/net/$name.spice
 if ! (cd "$tmp" && xschem -n -s -q -x --rcfile "$rcfile" --tcl "$tcl" \
         -o "$tmp/net" -N "$name.spice" "$sch_abs" </dev/null) >"$tmp/xschem.log" 2>&1; then
@@ -69,11 +69,10 @@ if grep -qiE '^[[:space:]]*(\*\*[[:space:]]*)?error' "$tmp/xschem.log"; then
   die "xschem reported an error on $sch_rel"
 fi
 
-# Line 1 of xschem's output is '** sch_path: /abs/path'; it becomes the title line.
-# Bench decks: each '* expanding symbol' block up to its .ends is dropped.
-# Remaining sch_path and sym_path comments lose the absolute part of their paths.
-awk -v title="$title" -v kind="$kind" -v root="$root/" -v kit="$PDK_ROOT/" -v share="$(dirname "$(dirname "$(command -v xschem)")")/share/xschem/" '
-  NR == 1 { print title; next }
+# Title line, banner and relative paths
+# Bench decks drop the expanded cell subcircuits, because signoff supplies them.
+awk -v title="$title" -v rule="$rule" -v headline="$headline" -v kind="$kind" -v root="$root/" -v kit="$PDK_ROOT/" -v share="$(dirname "$(dirname "$(command -v xschem)")")/share/xschem/" '
+  NR == 1 { print title; print rule; print headline; print rule; next }
   kind == "bench" && /^\* expanding[ \t]+symbol:/ {
     skip = 1
     sym = $0; sub(/^\* expanding[ \t]+symbol:[ \t]*/, "", sym); sub(/[ \t]*#.*$/, "", sym); sub(/\.sym$/, "", sym)
@@ -92,7 +91,8 @@ awk -v title="$title" -v kind="$kind" -v root="$root/" -v kit="$PDK_ROOT/" -v sh
   { print }
 ' "$raw" >"$tmp/out"
 
-# xschem writes a comment, and exits 0, for an instance whose symbol it cannot find.
+# Output checks
+# xschem only writes a comment, and exits 0, for an instance whose symbol it cannot find.
 if grep -q 'IS MISSING' "$tmp/out"; then
   grep 'IS MISSING' "$tmp/out" >&2
   die "a symbol of $sch_rel is missing"
@@ -102,9 +102,10 @@ if grep -q "$root" "$tmp/out"; then
   die "output still holds the absolute path $root"
 fi
 [ "$(head -n 1 "$tmp/out")" = "$title" ] || die "output lacks the title line"
+[ "$(sed -n 3p "$tmp/out")" = "$headline" ] || die "output lacks the banner"
 
 if [ "$kind" = cell ]; then
-  # One .subckt NAME, its .ends, and the ports in the order of the symbol's pins.
+  # One .subckt, its .ends, ports in pin order
   [ "$(grep -ciE "^\.subckt[[:space:]]+$name([[:space:]]|$)" "$tmp/out")" = 1 ] \
     || die "output lacks one .subckt $name"
   grep -qiE '^\.ends' "$tmp/out" || die "output lacks .ends"
@@ -115,7 +116,7 @@ if [ "$kind" = cell ]; then
   got=$(grep -iE "^\.subckt[[:space:]]+$name([[:space:]]|$)" "$tmp/out" | awk '{ $1 = ""; $2 = ""; sub(/^  /, ""); print }')
   [ "$got" = "$want" ] || die ".subckt ports '$got' differ from the pins of $name.sym '$want'"
 else
-  # A deck carries no subcircuit, no model library and no include.
+  # No subcircuit, library or include
   if grep -qiE '^[[:space:]]*\.(subckt|lib|include|inc)([[:space:]]|$)' "$tmp/out"; then
     die "bench deck holds a .subckt, .lib or .include line"
   fi

@@ -7,7 +7,7 @@ E {}
 T {quad: four sg13_lv_nmos switches from RF to OUT0..OUT3.} 80 -300 0 0 0.4 0.4 {}
 T {Switch k: drain RF, gate Gk, source OUTk, bulk VSS.} 80 -270 0 0 0.3 0.3 {}
 T {Each switch: w=40u l=0.13u ng=8 m=1.} 80 -245 0 0 0.3 0.3 {}
-T {The layout draws each switch as four units of w=8.4u ng=2.} 80 -220 0 0 0.3 0.3 {}
+T {The layout draws each switch as four units of w=10u ng=2.} 80 -220 0 0 0.3 0.3 {}
 T {The layout dummies have every terminal on VSS; LVS drops them.} 80 -195 0 0 0.3 0.3 {}
 N 200 -100 320 -100 {lab=RF}
 N 320 -100 560 -100 {lab=RF}

@@ -1,20 +1,15 @@
 #!/usr/bin/env bash
-# Characterisation of the quad cell (architecture sections 6.3 and 6.5; design review B4 and R11).
+# ----------------------------------------------------------------------------
+# quad_char.sh  Characterisation runs and figures of the quad
+# ----------------------------------------------------------------------------
 # Usage: bash benches/char/quad_char.sh
-# It extracts the quad with signoff, writes a run folder build/char/quad/RUN/, runs ngspice in batch on one thread,
-# and prints each figure as `name = number unit`; the last line names the run.
-# Figures:
-#   device counts of sg13_lv_nmos in the schematic and the extracted netlist, fingers (ng x m) counted too;
-#   CPU time of a 0.2 us transient at tt (quad_cost.sp, tmax = 2 ps) on both netlists, per device and us;
-#   R_on of switch 0 at ss_hot (quad_ron_ss.sp), C_g of switch 0 at ff_cold on and off (quad_cg_ff.sp), their product;
-#   a hand value of C_g from the kit's PSP parameters (toxo, epsroxo, toxovo, lov), W = 40 um, L = 0.13 um.
-# It exits non-zero on a missing netlist, a failed extraction, a failed ngspice run, or a missing or non-finite figure.
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$ROOT"
 
-# The machine's default kit is another one; this kit is set here.
+# ---- Inputs -----------------------------------------------------------------
+# The kit is set here, because the machine's default PDK may be a different one.
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
 export OMP_NUM_THREADS=1
@@ -31,13 +26,14 @@ for d in $DECKS; do [ -s "benches/char/$d" ] || die "missing deck benches/char/$
 command -v ngspice >/dev/null || die "ngspice not found"
 [ -x /usr/bin/time ] || die "/usr/bin/time not found"
 
-# Extraction: signoff prints the path that it wrote.
+# ---- Extraction -------------------------------------------------------------
 extract_log=$(signoff extract signoff/primitives.toml quad 2>&1) || { echo "$extract_log" >&2; die "signoff extract failed"; }
 EXTRACTED=$(sed -n 's/^wrote \(.*quad\.spice\)$/\1/p' <<<"$extract_log" | tail -n 1)
 [ -n "$EXTRACTED" ] || { echo "$extract_log" >&2; die "signoff extract named no quad.spice"; }
 [ -s "$EXTRACTED" ] || die "missing extracted netlist $EXTRACTED"
 
-# Run folder: one sub-folder per netlist, each with the kit's .spiceinit, the decks and the netlist as quad.spice.
+# ---- Run folder -------------------------------------------------------------
+# One folder per netlist, with .spiceinit, decks and quad.spice
 RUN=build/char/quad/$(date -u +%Y%m%dT%H%M%SZ)
 mkdir -p "$RUN"
 for view in extracted schematic; do
@@ -50,7 +46,8 @@ cp "$SCHEMATIC" "$RUN/schematic/quad.spice"
 echo "signoff extract: $extract_log" >"$RUN/extract.log"
 ln -sfn "$(basename "$RUN")" build/char/quad/latest
 
-# One ngspice run: DIR DECK; the log is DECK.log, /usr/bin/time's user seconds DECK.time.
+# ---- Simulations ------------------------------------------------------------
+# One ngspice run in DIR, writing DECK.log and DECK.time
 run_deck() {
     local dir=$1 deck=$2 base=${2%.sp}
     if ! (cd "$dir" && /usr/bin/time -f '%U' -o "$base.time" ngspice -b "$deck" >"$base.log" 2>&1); then
@@ -63,7 +60,7 @@ run_deck() {
     fi
 }
 
-# The small decks first, then the two transients one after the other (no other ngspice run beside them).
+# The transients run last and one at a time, because their CPU time is measured.
 for view in extracted schematic; do
     run_deck "$RUN/$view" quad_ron_ss.sp
     run_deck "$RUN/$view" quad_cg_ff.sp
@@ -72,7 +69,7 @@ for view in schematic extracted; do
     run_deck "$RUN/$view" quad_cost.sp
 done
 
-# Figures: read the logs, count devices, compute the hand value, check every number, print.
+# ---- Figures ----------------------------------------------------------------
 python3 - "$RUN" "$EXTRACTED" "$SCHEMATIC" "$KIT_NGSPICE/models" <<'PY'
 import hashlib, math, re, sys
 from pathlib import Path
@@ -105,7 +102,7 @@ def user_seconds(path):
     return value
 
 def devices(netlist):
-    """Instances of sg13_lv_nmos, their fingers (ng x m), and those whose gate is a G port (switch fingers)."""
+    """Devices, fingers (ng x m) and fingers gated by a G port."""
     lines = []
     for raw in netlist.read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -129,7 +126,7 @@ def devices(netlist):
     return count, fingers, switch
 
 def parm(text, name):
-    """A value of the kit's nmos card; expressions keep their first number (the nominal value)."""
+    """An expression gives its first number, the nominal value."""
     m = re.search(rf"\b{name}\s*=\s*'?\s*([-+0-9.eE]+)", text)
     if not m:
         fail(f"parameter {name} not found in the kit's parameter file")
@@ -150,7 +147,7 @@ def put(name, value, unit, fmt="{:.4g}"):
         fail(f"figure {name} is not finite")
     out.append(f"{name} = {fmt.format(value)} {unit}")
 
-# 1. Device counts.
+# ---- Device counts ----------------------------------------------------------
 n_sch, f_sch, s_sch = devices(run / "schematic" / "quad.spice")
 n_ext, f_ext, s_ext = devices(run / "extracted" / "quad.spice")
 put("nmos_schematic_devices", n_sch, "devices", "{:.0f}")
@@ -161,7 +158,7 @@ put("nmos_extracted_switch_fingers", s_ext, "fingers", "{:.0f}")
 put("nmos_extracted_dummy_fingers", f_ext - s_ext, "fingers", "{:.0f}")
 put("nmos_extracted_fingers_per_device", f_ext / n_ext, "fingers", "{:.3g}")
 
-# 2. Simulation cost: 0.2 us transient at tt, tmax = 2 ps.
+# ---- Simulation cost --------------------------------------------------------
 tstop_us = 0.2
 put("tran_tstop", tstop_us, "us")
 put("tran_tmax", 2, "ps")
@@ -185,7 +182,7 @@ for view, n in (("extracted", n_ext), ("schematic", n_sch)):
     put(f"cpu_per_device_us_{view}", cpu / (n * tstop_us), "s/(device*us)")
     put(f"tran_points_{view}", points, "points", "{:.0f}")
 
-# 3. R_on(ss_hot) x C_g(ff_cold) of switch 0.
+# ---- R_on x C_g of switch 0 -------------------------------------------------
 ron = figure(run / "extracted" / "quad_ron_ss.log", "ron_ohm")
 cg_on = figure(run / "extracted" / "quad_cg_ff.log", "cg_on_ff")
 cg_off = figure(run / "extracted" / "quad_cg_ff.log", "cg_off_ff")
@@ -197,7 +194,8 @@ put("ron_schematic_ss_hot", figure(run / "schematic" / "quad_ron_ss.log", "ron_o
 put("cg_on_schematic_ff_cold", figure(run / "schematic" / "quad_cg_ff.log", "cg_on_ff"), "fF")
 put("cg_off_schematic_ff_cold", figure(run / "schematic" / "quad_cg_ff.log", "cg_off_ff"), "fF")
 
-# Hand value of C_g (on) at ff_cold: W L C_ox + 2 W C_ox,ov lov, with the extracted netlist's pre_layout = 0.
+# ---- Hand value of C_g at ff_cold -------------------------------------------
+# C_g = W L C_ox + 2 W C_ov
 card_text = (models / "sg13g2_moslv_parm.lib").read_text()
 start = card_text.find(".model sg13g2_lv_nmos_psp ")
 if start < 0:
@@ -211,7 +209,7 @@ toxov = parm(card, "toxovo") * corner_factor(corner_text, "mos_ff", "sg13g2_lv_n
 lov_expr = re.search(r"\blov\s*=\s*'([^']*)'", card)
 if not lov_expr:
     fail("lov not found in the nmos card")
-lov = eval(lov_expr.group(1).replace("pre_layout", "0"), {"__builtins__": {}})   # m, pre_layout = 0
+lov = eval(lov_expr.group(1).replace("pre_layout", "0"), {"__builtins__": {}})   # m, pre_layout = 0 as extracted
 w, l = 40e-6, 0.13e-6                                          # m
 cox = eps0 * epsrox / tox                                      # F/m2
 cov = eps0 * epsrox / toxov * lov                              # F/m per side
@@ -225,6 +223,7 @@ put("cg_hand_overlap", c_overlap * 1e15, "fF")
 put("cg_hand_on_ff_cold", c_hand * 1e15, "fF")
 put("cg_hand_minus_sim", (c_hand * 1e15 / cg_on - 1) * 100, "%", "{:+.3g}")
 
+# ---- Report -----------------------------------------------------------------
 for line in out:
     print(line)
 

@@ -1,5 +1,7 @@
-* A stand-in quad of four resistors for the tests of the quad_ron bench's arithmetic.
-* Path k has resistance {rk}; the gates are left open. No transistor is simulated.
+* ----------------------------------------------------------------------------
+* quad_r.spice  Resistor stand-in for the quad
+* ----------------------------------------------------------------------------
+* Path k is {rk}, gates open
 .subckt quad RF G0 G1 G2 G3 OUT0 OUT1 OUT2 OUT3 VSS
 R0 RF OUT0 {r0}
 R1 RF OUT1 {r1}

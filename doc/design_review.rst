@@ -1,0 +1,304 @@
+Design review table
+===================
+
+1. Scope
+--------
+This table holds every case found by a review of the plan ("Suiro architecture") and of the work built on it.
+Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, and section 7 from the
+review of the quad's landing. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. A row that no test or run covers yet names the plan issue that will
+cover it, numbered as in "Suiro architecture", section 11.
+
+Severity is graded as follows.
+
+- high: a row, a fault or CI gives a wrong verdict, or a budget is broken.
+- medium: a check misses or misreads a class of layouts or figures, or a margin rests on one number.
+- low: a figure or a method is weaker than it could be, and no verdict depends on it.
+
+2. Ordinary operation
+---------------------
+The cases of the first reader, on ordinary operation, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - Separate contacts never merge, so a ring check on contacts fails every DRC-clean guard ring, and the
+       planted ring_gap has no clean copy that passes.
+     - high
+     - Merged Activ and merged Metal1 each one polygon with one hole. Contacts grown by half the largest contact
+       spacing merge into one polygon with one hole.
+     - Open. Plan issue 2 (guardring) adds the ring check, its four tests and the ring_gap fault.
+   * - R2
+     - At 0.2 a fault aimed at spec:gain turns nothing from pass to fail, and at 0.3 a patch that edits only the
+       schematic fails LVS instead of gain.
+     - high
+     - Faults name spec:ROW/schematic at 0.2 and spec:ROW from 0.3. Each mixer patch edits the schematic and the
+       layout generator together, and its build remakes netlists and GDS.
+     - Open. Plan issues 8b (switch_w_quarter faults) and 10 (lo_driver_open faults).
+   * - R3
+     - IRR computed from the phase difference reads 0 dB for a perfect quad. Folding the sign lets a swapped
+       quadrature pass.
+     - high
+     - dphi = wrap(phi_Q - phi_I - 90 degrees), Q leading I for the upper sideband, no absolute value.
+     - Open. Plan issue 7 (measure.py tests, Q leading and Q lagging) and plan issue 9 (quadrature_swap).
+   * - R4
+     - The out-of-band IIP3 tones come out in the loads' stopband. Extrapolating from them reads IIP3 about 5 dB
+       low, and a memoryless cubic test cannot see it.
+     - high
+     - A second small-tone transient in the same deck gives the in-band gain at 1 MHz as the reference. The test
+       cubic has a low-pass after it.
+     - Open. Plan issue 7 (cubic and low-pass test) and plan issue 9 (iip3 bench).
+   * - R5
+     - CI run count.
+     - high
+     - As B1.
+     - As B1.
+
+3. Limits, errors and mode changes
+----------------------------------
+The cases of the second reader, at limits, errors and mode changes, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R6
+     - Five faults on one core each, run after every other check, with quadrature_swap re-running 40 irr samples,
+       exceed signoff's time-out, and every landing fails.
+     - high
+     - A cost table for every bench on the extracted netlist, -j above the core count where the replay needs it,
+       and shorter windows instead of fewer rows.
+     - Partly. doc/quad.md, section 5.2, gives the measured cost of the extracted quad (run
+       build/char/quad/20261219T204252Z). The replay comes with plan issues 8b to 10.
+   * - R7
+     - When the layout lands, a row still missed after extraction makes its fault report that it fails without
+       the fault too, and no pending row allows that.
+     - high
+     - Locked pending rows mixer:faults:switch_w_quarter_gain, switch_w_quarter_s11, quadrature_swap and
+       lo_driver_open_gain.
+     - Covered for the list. signoff/pending holds the rows, and ``signoff lock`` passes in every CI run. The
+       faults come with the mixer.
+   * - R8
+     - IRR at mean - 3 sigma needs about 0.4 degrees of phase sigma, and with 0.85 degrees only 1 % of 40-sample
+       draws pass.
+     - high
+     - A mismatch budget split over divider, phase gates, drivers, switches and loads, with device areas from
+       the kit's mismatch models, and the power budget redone with those areas.
+     - Open. Plan issues 7 (synthetic 40-sample test), 8a and 9.
+   * - R9
+     - With "c" extraction res_ratio_err reads 0 % for any layout of equal segments.
+     - medium
+     - resarray is extracted with "rc", or with the project's own klayout.db R-and-C netlist where Magic fails.
+     - Open. Plan issue 5 (resarray).
+   * - R10
+     - At R_sw = 15 Ohm and R_B = 200 Ohm the quarter-width switch still passes gain, so the gain faults are
+       caught by 0.1 dB at one corner.
+     - medium
+     - Design point R_sw = 20 Ohm and R_B = 120 to 150 Ohm. model.py checks that the quarter-width switch and one
+       dead switch miss gain at tt and the clean design meets every row at ss_hot.
+     - Open. Plan issue 7 (model.py sizing conditions).
+
+4. Budgets
+----------
+The cases of the third reader, against the budgets, and the lead's own case are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B1
+     - One whole mixer run of 131 transients at 5 to 10 CPU-min each takes 74 to 149 minutes on 8 cores.
+     - high
+     - Phase-stepped snapshots over a fixed part of the IF period, stretch rows at tt only, and a wall-clock
+       replay of at most 40 minutes for the mixer.
+     - Partly. The primitives' sign-off runs whole in CI (86 s for the whole of .ci/run on this machine). The
+       mixer's replay comes with plan issues 8b to 10.
+   * - B2
+     - On a 2-core machine the same work takes over 3 hours.
+     - medium
+     - None. No plan that keeps every row, sample and fault fits 60 minutes on 2 cores, and the plan is sized for
+       the 8-core machine this kind has now.
+     - None.
+   * - B3
+     - An issue cannot hold the flow runs of irr with quadrature_swap within its time.
+     - medium
+     - Each issue lists its whole runs, irr and quadrature_swap get an issue of their own, and benches are
+       iterated with ``signoff sim`` at one corner.
+     - "Suiro architecture", section 11.
+   * - B4
+     - Four 130 fF switch gates and their driver chains take 3.9 to 4.2 mW at ff_cold against 3 mW.
+     - high
+     - A capacitance budget with 2 f_LO nodes counted twice and 10 % held back, and the 20 Ohm switch of about
+       100 fF. R_on(ss_hot) x C_g(ff_cold) must be at or below about 2.2 ps.
+     - Partly. doc/quad.md, section 5.3, run build/char/quad/20261219T204252Z: 2.13 ps. The power budget is
+       redone with the LO path in plan issue 8a.
+   * - B5
+     - A Verilog-A check inside ``make test`` would need its own transistor runs before any extraction exists.
+     - medium
+     - The check runs after ``signoff run`` and reads the transistor figures from report.json.
+     - Partly. ``make test`` runs unit tests only (Makefile). The check comes with plan issue 12.
+   * - R11
+     - Magic may extract one device per finger, so every cost estimate from the schematic is several times low.
+     - medium
+     - The quad's extracted device count and CPU time are measured, and the mixer's finger counts are chosen
+       against them.
+     - Covered for the quad. doc/quad.md, section 5.1, run build/char/quad/20261219T204252Z: 40 devices
+       extracted against 4 in the schematic.
+
+5. Second reading of the plan
+-----------------------------
+The case of the second reading is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - D1
+     - A divider ring of four clocked inverters started at I = Ib = 0 and Q = Qb = 1 never divides, and a bench
+       started in a complementary state never shows it.
+     - high
+     - lo_div2 holds I against Ib and Q against Qb with cross-coupled inverters. The bench lo_start starts it
+       from both equal states and the operating point.
+     - Open. doc/mixer.md, section 2, holds the rule. The row lo_start comes with plan issue 8a and stands in
+       signoff/pending as mixer:spec:lo_start.
+
+6. Benches, start-up and simulation cost
+----------------------------------------
+The cases of the review of the changed plan are listed below, with the severities that it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - E1
+     - The three phase-stepped runs of a symmetric netlist can settle in different divider states. A run 180
+       degrees apart reads gain 4.8 dB low and IRR at -6 dB.
+     - high
+     - Every bench starts the divider by .ic in one state on its cycle, and the post script fails when P0's phase
+       differs between runs by more than 1 degree.
+     - Open. Plan issues 8b and 9. doc/mixer.md, section 3, holds the rule.
+   * - E2
+     - An exactly equal pair leaves the equal state only through round-off, the plain operating point was not
+       tried, and counting pulses passes a stuck state whose four phases are one waveform.
+     - medium to high
+     - lo_start starts from both equal states and the operating point, each seeded with 1 mV in both signs, and
+       passes only for P0 to P3 in order a quarter period apart, never two high, and abs(I - Ib) above 0.8 vdd.
+     - Open. Plan issue 8a. doc/mixer.md, section 2, holds the rule.
+   * - E3
+     - The wall-clock budget left out the wait for the faults, which run after every other check on one core
+       each.
+     - high
+     - The budget is a wall-clock replay of both phases, at most 40 minutes for the mixer, recorded in
+       doc/mixer.md, with -j from the replay and minutes = 60 on the 1 us benches.
+     - Open. Plan issues 8b to 10.
+   * - E4
+     - Ideal pulse sources put a time point at every edge, so a quad under pulses cannot choose the time step.
+     - medium
+     - The step and window study runs on the extracted quad driven by extracted phase gates and driver chains from
+       sine sources, within 0.05 dB and 0.05 degrees of a 1 ps reference.
+     - Open. Plan issue 7.
+   * - E5
+     - The divide-by-two runs from a clock of up to 4.964 GHz and must divide at ss_hot. Two sketches divided by
+       about 3 or only at ff_cold.
+     - high
+     - lo_start passes only when P0 to P3 give one pulse each per LO period at every corner, and the divider is
+       proven first, with its power counted in the 3 mW budget.
+     - Open. Plan issue 8a.
+
+7. Review of the quad's landing
+-------------------------------
+The cases found after the quad landed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - G1
+     - Every finger at one height formed one row, so two separate islands side by side were checked as one row,
+       and a missing dummy at an inner island end passed.
+     - medium
+     - A space wider than 2.0 um between neighbouring gates starts a new row (doc/geometry.md, section 4).
+     - tests/test_geometry.py, test_islands_at_one_height_split_by_space (2.000 um and 2.005 um) and
+       test_islands_each_with_dummies_pass.
+   * - G2
+     - A finger with its gate on a supply counted as a dummy whatever its diffusions were on, so a dummy whose
+       drain sits on a signal net passed.
+     - medium
+     - A dummy's diffusions may lie only on a supply, its own gate's net or an unlabelled net.
+     - tests/test_geometry.py, test_dummy_with_drain_on_a_signal_net_fails and
+       test_tied_dummy_with_drain_on_a_signal_net_fails.
+   * - G3
+     - A device rotated by 90 degrees was not handled. Each finger of a turned array formed a row of its own, so a
+       clean turned array failed.
+     - medium
+     - The channel direction is read from the diffusion beside each gate, and rows run along x or along y by it.
+       A gate of unclear direction is an input error.
+     - tests/test_geometry.py, the rotated tests and test_gate_of_unclear_direction_exits_2.
+   * - G4
+     - The check knows a signal net only by its label, so a dummy whose drain is on an unlabelled signal net
+       passes.
+     - low
+     - None yet. Every port of a reference cell is labelled, so the case shows only in a cell with unlabelled
+       inner nets.
+     - Listed miss, test_dummy_with_drain_on_an_unlabelled_net_fails (strict expected failure).
+   * - G5
+     - The only terminal that decides a group is the gate, and the mirror's groups are told apart by their
+       drains.
+     - low
+     - The drain terminal comes with the mirror.
+     - Open. Plan issue 4 (mirror).
+   * - G6
+     - The extracted quad costs 25.2 CPU-s per device and microsecond at tmax = 2 ps, where the first plan assumed
+       4.6.
+     - high
+     - The plan's cost section was resized on measured probes, and the mixer's benches set their windows and time
+       step on the extracted quad.
+     - doc/quad.md, section 5.2, run build/char/quad/20261219T204252Z. The study comes with plan issue 7.
+   * - G7
+     - Switches A and D tap their strips at the buses' outer slots and read 0.018 Ohm above B and C at tt.
+     - low
+     - None. The spread is 0.109 % against the 1 % row.
+     - quad_ron_spread in every ``signoff run signoff/primitives.toml``.
+   * - G8
+     - The quad generator has been built and DRC-checked at 5.0 um fingers only.
+     - low
+     - None yet. Only the reference instance is used, and the generator refuses fingers under 4.055 um.
+     - tests/test_sizes.py (refusals). DRC of other widths is not run.
+   * - G9
+     - The hand value of C_g from the drawn length is 34 % above the simulated 82.0 fF.
+     - low
+     - None. A second estimate from PSP's effective length is 14 % under, and the two bracket the simulation
+       tightly enough to show a factor of 2.
+     - doc/quad.md, section 5.4, run build/char/quad/20261219T204252Z.

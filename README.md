@@ -10,7 +10,8 @@ On a fresh machine, from the repository's root:
 
     make        # sets up .venv, builds every layout and netlist, runs the geometry check,
                 # runs `signoff run` on every configuration in signoff/, prints signoff/pending
-    make test   # sets up .venv and runs the unit tests (no transistor simulation)
+    make test   # sets up .venv and runs the unit tests (no transistor simulation);
+                # a listed miss (strict expected failure) is printed with its reason
 
 `.ci/run` installs what it uses and calls both.
 
@@ -27,20 +28,20 @@ On a fresh machine, from the repository's root:
 
 | cell | what it is | sign-off |
 |---|---|---|
-| quad | four sg13_lv_nmos switches, 40 um each, from RF to OUT0..OUT3, for the N-path mixer | signoff/primitives.toml |
+| quad | four sg13_lv_nmos switches, 40 um each, from RF to OUT0..OUT3, for the N-path mixer | signoff/primitives.toml, doc/quad.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 
 ## Layout
 
     suiro/            tech.py (layers, rule values), devices.py (kit PCells), draw.py (wires, vias, labels),
-                      primitives/ (one generator each), geometry.py (centroid and dummy check)
+                      primitives/ (one generator each), geometry.py (centroid and dummy check, doc/geometry.md)
     layout/build.py   writes build/gds/CELL.gds
     xschem/           CELL.sch, CELL.sym, tb_*.sch; netlist.sh netlists them in batch
     benches/          bench decks netlisted from xschem/tb_*.sch (generated, committed); char/ characterisation
     signoff/          configurations, the locked *.limits.toml copies, pending
-    docs/             review table, design notes and reports
-    tests/            unit tests; cases/ (inputs the project writes), fixtures/, faults/ (deliberate-bug patches)
+    doc/              design_review.rst (the review table), one datasheet-style note per cell
+    tests/            unit tests; cases/ (inputs the project writes), faults/ (deliberate-bug patches)
 
 build/ holds every generated layout, netlist, waveform and log; it is never committed.
 

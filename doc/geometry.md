@@ -1,0 +1,87 @@
+# geometry: centroid and dummy check of matched cells
+
+## 1. Design
+The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m suiro.geometry`) judges a matched
+cell from its GDS alone. It reads a file, a cell name and the port names of the matched groups and supplies, and it
+never reads a generator's parameters. Every later primitive with matched devices is held to it, and the reference
+instance of the quad runs it in `make check-geometry`.
+
+The cell is flattened and its nets are extracted with klayout.db.LayoutToNetlist. Diffusion (Activ minus GatPoly)
+and GatPoly connect to Metal1 through Cont, and every metal connects to the next through its via, from Metal1 up
+to TopMetal2. A port is a text on a metal's text layer (x/25) or pin layer (x/2), and it names the net of that
+metal's drawing shape under the text's origin.
+
+## 2. Devices
+A MOS gate is GatPoly over Activ. Each connected region of that overlap is one finger, and one finger is one
+device. A device's group is the port whose net its gate reaches. The gate is the only terminal handled so far.
+The mirror will need the drain as well.
+
+The channel direction of a finger is read from its diffusion. Diffusion left and right of the gate makes a finger
+whose rows run along x, and diffusion above and below makes one whose rows run along y. A gate with diffusion on all
+four sides, or with none beside it, is refused as an input error.
+
+## 3. Centroid coincidence
+Each group keeps twice its gate area and six times its area-weighted centroid coordinates, all as integers in
+database units (the shoelace sums of every gate polygon). Two groups coincide when the cross products of these
+sums are equal in x and in y. There is no tolerance, so one unit moved by one 5 nm grid step fails however many
+units a group has.
+
+On a miss, the largest set of coinciding groups is the reference and every group outside it is named. Between sets
+of equal size, the set nearer the centroid of the devices in no group is taken. This only chooses the name in the
+message, and the verdict does not depend on it.
+
+## 4. Rows and dummies
+Fingers of one direction whose extents across it overlap lie at one height. At one height, a space between
+neighbouring gates wider than 2.0 um (ROW_BREAK) starts a new row, so two separate islands form two rows and each
+needs its own dummies. The quad's widest space between neighbouring gates is 0.920 um, as printed by
+`make check-geometry` on build/gds/quad.gds.
+
+In every row that holds a device of a group, the first and the last finger must be dummies. The first finger of
+a row along x is its leftmost, and that of a row along y its lowest. A finger is a dummy when all of the
+following hold:
+- it is in no group
+- its gate is on a supply, or on the net of a diffusion beside it (gate tied to source)
+- none of its diffusions is on a labelled net other than a supply or its own gate's net
+
+## 5. Command
+The command is run as shown below.
+
+    python -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS
+
+Its exit codes are listed below.
+
+| code | meaning |
+|------|---------|
+| 0    | every check passed |
+| 1    | a centroid, dummy or port check failed, and each failure is printed |
+| 2    | an input error (missing or garbled file, missing cell, no MOS gate, a port with no label on metal, a group with no device, a gate of unclear direction) |
+
+## 6. Tests
+The tests in tests/test_geometry.py draw plain rectangles with tests/cases/geometry_layouts.py into a temporary
+folder, in 1 nm database units. The cases are listed below.
+
+| case | expected |
+|------|----------|
+| hand-placed gates of known centroids (2412.5, 500) and (1315, 1250) nm | both centroids exact, the moved group named |
+| ABBA, 16 x ABBA and four-group rows with dummies | pass |
+| one unit moved by 5 nm, left or right, up, in 2- and 16-unit groups | fail, naming the moved group and the shift |
+| a row end on a group or on a free gate, first and last | fail |
+| gate tied to its diffusion at both ends | pass |
+| two cross-coupled rows, and the same with one row end on A | pass, then fail in row 1 only |
+| two islands at one height, 2.000 um apart and 2.005 um apart | one row (pass), then two rows each missing its inner dummy (fail) |
+| two islands 20 um apart, each with its dummies | pass, two rows |
+| an end dummy whose drain is on a signal net, first and last, gate on VSS or tied | fail |
+| an end dummy whose drain is on VSS | pass |
+| an end dummy whose drain is on a net with no label | listed miss (section 7) |
+| the whole layout turned by 90 degrees: clean, two rows, end on A first and last, unit moved | pass, pass, fail, fail |
+| one end dummy turned by 90 degrees in a row along x | fail, because it forms a row of its own |
+| gate with diffusion on four sides, gate with none | exit 2 |
+| widest space 0.870, 0.875 um (first and last), 2.000 um, single finger | printed as such |
+| port on two nets, two ports on one net | fail |
+| missing, garbled, truncated file; missing cell, port, label or group; empty port name | exit 2 |
+
+## 7. Known misses
+A net is known as a signal only by its label. A dummy whose drain lies on an unlabelled signal net is taken as a
+dummy. The case stands in tests/test_geometry.py as a strict expected failure
+(test_dummy_with_drain_on_an_unlabelled_net_fails), and `make test` lists it. In a reference cell every port is
+labelled, so it shows only in a cell that leaves inner nets unlabelled.
