@@ -128,8 +128,8 @@ The cases of the third reader, against the budgets, and the lead's own case are 
      - high
      - Phase-stepped snapshots over a fixed part of the IF period, stretch rows at tt only, and a wall-clock
        replay of at most 40 minutes for the mixer.
-     - Partly. The primitives' sign-off runs whole in CI (86 s for the whole of .ci/run on this machine). The
-       mixer's replay comes with plan issues 8b to 10.
+     - Partly. The primitives' sign-off runs whole in CI, and the whole of .ci/run took 72 s on a clean clone
+       of 70ef22e. The mixer's replay comes with plan issues 8b to 10.
    * - B2
      - On a 2-core machine the same work takes over 3 hours.
      - medium
