@@ -34,7 +34,7 @@ message, and the verdict does not depend on it.
 Fingers of one direction whose extents across it overlap lie at one height. At one height, a space between
 neighbouring gates wider than 2.0 um (ROW_BREAK) starts a new row, so two separate islands form two rows and each
 needs its own dummies. The quad's widest space between neighbouring gates is 0.920 um, as printed by
-`make check-geometry` on build/gds/quad.gds.
+`make check-geometry` in the CI run on a clean clone of 952d3c6.
 
 In every row that holds a device of a group, the first and the last finger must be dummies. The first finger of
 a row along x is its leftmost, and that of a row along y its lowest. A finger is a dummy when all of the

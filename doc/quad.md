@@ -83,8 +83,9 @@ of section 4's 40 um row. The extracted netlist is Magic's, with R and C, from
 ### 5.1 Device counts
 The schematic holds 4 sg13_lv_nmos of ng = 8, which is 32 fingers. The extracted netlist holds 40 sg13_lv_nmos of
 ng = 1 and w = 5 um, 32 switch fingers and 8 dummy fingers, so Magic gives one device per finger. LVS drops the
-dummies, but the simulation keeps them. `signoff run` reports 169.4 fF of extracted wiring and 261 resistors
-(pex item).
+dummies, but the simulation keeps them. The `signoff run signoff/primitives.toml` of CI on a clean clone of
+952d3c6 reports 169.4 fF of extracted wiring (quad.wiring_fF), and its extracted netlist
+(build/signoff/primitives/netlists/quad.spice) holds 261 resistors and 40 sg13_lv_nmos.
 
 ### 5.2 Simulation cost
 The cost deck runs a 0.2 us transient at tt with tmax = 2 ps. Four 25 % gate pulses at 2.441 GHz swing 0 to 1.2 V
