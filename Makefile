@@ -18,7 +18,7 @@ CONFIGS := $(wildcard signoff/primitives.toml signoff/mixer.toml signoff/cppfd.t
 JOBS    ?= $(shell nproc)
 
 # Cells and xschem benches
-CELLS   := quad
+CELLS   := quad guardring guardring_n
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
 .PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad clean
@@ -56,8 +56,18 @@ update-benches: benches
 	cp $(BENCHES:%=build/benches/%.sp) benches/
 
 # ---- Checks -----------------------------------------------------------------
+# Every cell is checked even after a failure, and make fails at the end.
+GEOMETRY := \
+  "quad --groups G0,G1,G2,G3 --supplies VSS --ring VSS" \
+  "guardring --ring VSS" \
+  "guardring_n --ring VDD --ring-kind n"
+
 check-geometry: venv gds
-	$(PY) -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS
+	@rc=0; for args in $(GEOMETRY); do \
+	  set -- $$args; cell=$$1; shift; \
+	  echo "$(PY) -m suiro.geometry build/gds/$$cell.gds --cell $$cell $$*"; \
+	  $(PY) -m suiro.geometry build/gds/$$cell.gds --cell $$cell "$$@" || rc=1; \
+	done; exit $$rc
 
 # Every configuration is run even after a FAIL verdict, and make fails at the end.
 signoff:

@@ -4,8 +4,8 @@ Design review table
 1. Scope
 --------
 This table holds every case found by a review of the plan ("Suiro architecture") and of the work built on it.
-Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, and section 7 from the
-review of the quad's landing. Each row gives the failing case, its severity, the fix or the reason
+Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
+review of the quad's landing, and section 8 from the landing of the guard ring. Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. A row that no test or run covers yet names the plan issue that will
 cover it, numbered as in "Suiro architecture", section 11.
 
@@ -33,8 +33,10 @@ The cases of the first reader, on ordinary operation, are listed below.
        planted ring_gap has no clean copy that passes.
      - high
      - Merged Activ and merged Metal1 each one polygon with one hole. Contacts grown by half the largest contact
-       spacing merge into one polygon with one hole.
-     - Open. Plan issue 2 (guardring) adds the ring check, its four tests and the ring_gap fault.
+       spacing (0.18 um, tech.RING_CNT_SPACE_MAX) merge into one polygon with one hole. The growth runs along
+       each axis apart (H1).
+     - tests/test_ring.py: test_clean_ring_passes, test_one_missing_contact_fails, test_gap_in_activ_fails and
+       test_gap_in_metal1_fails. The fault ring_gap in every ``signoff run signoff/primitives.toml``.
    * - R2
      - At 0.2 a fault aimed at spec:gain turns nothing from pass to fail, and at 0.3 a patch that edits only the
        schematic fails LVS instead of gain.
@@ -80,8 +82,9 @@ The cases of the second reader, at limits, errors and mode changes, are listed b
      - high
      - A cost table for every bench on the extracted netlist, -j above the core count where the replay needs it,
        and shorter windows instead of fewer rows.
-     - Partly. doc/quad.md, section 5.2, gives the measured cost of the extracted quad (run
-       build/char/quad/20261219T204252Z). The replay comes with plan issues 8b to 10.
+     - Partly. doc/quad.md, section 5.2, gives the measured cost of the extracted quad (runs
+       build/char/quad/20261219T204252Z and, with the guard ring, 20261219T215631Z). The replay comes with plan
+       issues 8b to 10.
    * - R7
      - When the layout lands, a row still missed after extraction makes its fault report that it fails without
        the fault too, and no pending row allows that.
@@ -147,7 +150,8 @@ The cases of the third reader, against the budgets, and the lead's own case are 
      - high
      - A capacitance budget with 2 f_LO nodes counted twice and 10 % held back, and the 20 Ohm switch of about
        100 fF. R_on(ss_hot) x C_g(ff_cold) must be at or below about 2.2 ps.
-     - Partly. doc/quad.md, section 5.3, run build/char/quad/20261219T204252Z: 2.13 ps. The power budget is
+     - Partly. doc/quad.md, section 5.3, runs build/char/quad/20261219T204252Z and 20261219T215631Z (with the
+       guard ring): 2.13 ps in both. The power budget is
        redone with the LO path in plan issue 8a.
    * - B5
      - A Verilog-A check inside ``make test`` would need its own transistor runs before any extraction exists.
@@ -159,8 +163,8 @@ The cases of the third reader, against the budgets, and the lead's own case are 
      - medium
      - The quad's extracted device count and CPU time are measured, and the mixer's finger counts are chosen
        against them.
-     - Covered for the quad. doc/quad.md, section 5.1, run build/char/quad/20261219T204252Z: 40 devices
-       extracted against 4 in the schematic.
+     - Covered for the quad. doc/quad.md, section 5.1, runs build/char/quad/20261219T204252Z and 20261219T215631Z
+       (with the guard ring): 40 devices extracted against 4 in the schematic.
 
 5. Second reading of the plan
 -----------------------------
@@ -280,12 +284,13 @@ The cases found after the quad landed are listed below.
      - The drain terminal comes with the mirror.
      - Open. Plan issue 4 (mirror).
    * - G6
-     - The extracted quad costs 25.2 CPU-s per device and microsecond at tmax = 2 ps, where the first plan assumed
-       4.6.
+     - The extracted quad costs 25.2 CPU-s per device and microsecond at tmax = 2 ps (22.6 with the guard ring,
+       run build/char/quad/20261219T215631Z), where the first plan assumed 4.6.
      - high
      - The plan's cost section was resized on measured probes, and the mixer's benches set their windows and time
        step on the extracted quad.
-     - doc/quad.md, section 5.2, run build/char/quad/20261219T204252Z. The study comes with plan issue 7.
+     - doc/quad.md, section 5.2, runs build/char/quad/20261219T204252Z and 20261219T215631Z. The study comes with
+       plan issue 7.
    * - G7
      - Switches A and D tap their strips at the buses' outer slots and read 0.018 Ohm above B and C at tt.
      - low
@@ -301,4 +306,49 @@ The cases found after the quad landed are listed below.
      - low
      - None. A second estimate from PSP's effective length is 14 % under, and the two bracket the simulation
        tightly enough to show a factor of 2.
-     - doc/quad.md, section 5.4, run build/char/quad/20261219T204252Z.
+     - doc/quad.md, section 5.4, runs build/char/quad/20261219T204252Z and 20261219T215631Z.
+
+8. Landing of the guard ring
+----------------------------
+The cases found while the guard ring and its check were built are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - H1
+     - Contacts grown by 0.18 um as squares join the two neighbours of a missing corner contact across the
+       diagonal, so a ring with one corner contact missing passed.
+     - medium
+     - Each contact is grown along x and along y apart, and the result is merged with minimum coherence, so
+       shapes that meet only at a corner stay apart.
+     - tests/test_ring.py, test_one_missing_contact_fails at both bottom corners.
+   * - H2
+     - The ring is found as the outermost tap, so a closed ring with a separate tap of its kind outside it fails
+       as two polygons.
+     - low
+     - None yet. The case errs toward a failure, and no reference cell has a tap outside its ring.
+     - Listed miss, test_separate_tap_outside_a_closed_ring_passes (strict expected failure).
+   * - H3
+     - The kit's pmos PCell draws its Metal1 strips and its gate twice, so devices.Mos read four strips and two
+       gates for ng = 1 and refused the device.
+     - low
+     - Strips and gates are read as distinct boxes.
+     - guardring_n, built by ``make gds`` and signed off in every ``signoff run signoff/primitives.toml``.
+   * - H4
+     - The quad's ring adds 110.3 um2 of area (766.4 to 876.7 um2) and 61 resistors on VSS to the extracted
+       netlist (261 to 322).
+     - low
+     - None. The ring is required, and its cost in simulation is measured in doc/quad.md, section 5.2.
+     - doc/quad.md, section 5, and the CI run of doc/guardring.md, section 4.
+   * - H5
+     - An ntap ring's NWell covers all that the ring surrounds, and the generator does not refuse a cell that
+       holds nMOS.
+     - low
+     - None yet. No cell needs an ntap ring around nMOS.
+     - Not covered. No test or run draws such a cell.

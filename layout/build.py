@@ -11,12 +11,46 @@ sys.path.insert(0, root)
 
 import klayout.db as db  # noqa: E402
 
+from suiro import devices, draw, tech  # noqa: E402
+from suiro.primitives.guardring import guardring  # noqa: E402
 from suiro.primitives.quad import quad  # noqa: E402
 
+
+# ---- Guard-ring references --------------------------------------------------
+def ringed_mos(ly, name, kind):
+    """One w = 1 um, l = 0.13 um transistor, ports D G S on Metal1, inside a guard ring.
+
+    kind "nmos": ptap ring tied to VSS; "pmos": ntap ring in an NWell tied to VDD.
+    """
+    top = ly.create_cell(name)
+    mos = devices.Mos(ly, kind, 1.0, 0.13, 1)
+    top.insert(db.CellInstArray(mos.cell.cell_index(), db.Trans()))
+    ay2 = mos.active[3]
+    gx1, _, gx2, _ = mos.gates[0]
+    gcx = round((gx1 + gx2) / 2, 4)
+
+    # Poly pad above the active, one contact (Gat.d, Cnt.d, Cnt.e); Metal1 pad at M1.d
+    draw.rect(top, tech.GATPOLY, gcx - 0.15, ay2 + 0.10, gcx + 0.15, ay2 + 0.48)
+    draw.rect(top, tech.CONT, gcx - 0.08, ay2 + 0.25, gcx + 0.08, ay2 + 0.41)
+    draw.rect(top, tech.METAL1, gcx - 0.105, ay2 + 0.20, gcx + 0.105, ay2 + 0.65)
+    draw.label(top, "Metal1", "G", gcx - 0.105, ay2 + 0.20, gcx + 0.105, ay2 + 0.65)
+
+    # Source left, drain right, labelled on the kit's strips
+    for port, (x1, y1, x2, y2) in zip(("S", "D"), mos.strips):
+        draw.label(top, "Metal1", port, x1, y1, x2, y2)
+
+    if kind == "nmos":
+        return guardring(top, kind="p", tie="VSS")
+    return guardring(top, kind="n", tie="VDD")
+
+
+# ---- Cells ------------------------------------------------------------------
 # Reference instances of signoff/primitives.toml
 # The quad uses 5.0 um fingers (40 um a switch) for the reason given in doc/quad.md.
 CELLS = {
     "quad": lambda ly: quad(ly, "quad", finger_w=5.0),
+    "guardring": lambda ly: ringed_mos(ly, "guardring", "nmos"),
+    "guardring_n": lambda ly: ringed_mos(ly, "guardring_n", "pmos"),
 }
 
 

@@ -54,11 +54,11 @@ class Mos:
         m1 = layout.layer(*tech.METAL1)
         gp = layout.layer(*tech.GATPOLY)
         act = layout.layer(*tech.ACTIV)
-        # Source/drain strips and gates, left to right
-        self.strips = sorted((s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
-                             for s in self.cell.shapes(m1).each() if s.is_box())
-        self.gates = sorted((s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
-                            for s in self.cell.shapes(gp).each() if s.is_box())
+        # Source/drain strips and gates, left to right; the pmos PCell draws each twice
+        self.strips = sorted({(s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
+                              for s in self.cell.shapes(m1).each() if s.is_box()})
+        self.gates = sorted({(s.box.left * d, s.box.bottom * d, s.box.right * d, s.box.top * d)
+                             for s in self.cell.shapes(gp).each() if s.is_box()})
         ab = db.Region(self.cell.begin_shapes_rec(act)).merged().bbox()
         self.active = (ab.left * d, ab.bottom * d, ab.right * d, ab.top * d)
         if len(self.strips) != ng + 1 or len(self.gates) != ng:

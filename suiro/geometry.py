@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# geometry.py  Centroid and dummy check of matched cells
+# geometry.py  Centroid, dummy and guard-ring check of cells
 # ----------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse
 import sys
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -42,6 +43,10 @@ VIA_STACK = (
 )
 
 
+# Ring kinds: tap name and the MOS kind it guards
+RING_KINDS = {"p": ("ptap", "n"), "n": ("ntap", "p")}
+
+
 class InputError(Exception):
     """An input the check cannot use; the command exits with code 2."""
 
@@ -59,6 +64,7 @@ class Device:
     gate: int                 # net id of the finger's GatPoly
     sides: frozenset[int]     # net ids of the diffusion regions touching the gate
     axis: str = "x"           # "x": diffusion left and right, rows run along x; "y": above and below
+    kind: str = "n"           # "p" where the gate lies in pSD
 
 
 @dataclass
@@ -69,6 +75,8 @@ class Geometry:
     devices: list[Device]
     labels: dict[str, set[int]]     # label text -> net ids under its labels
     stray: dict[str, list[str]]     # label text -> labels on no shape of their metal
+    regions: dict[str, db.Region] = field(default_factory=dict)     # flat drawn layers by name
+    metal1_net: Callable[[db.Point], int | None] | None = None      # net of the Metal1 shape at a point
 
     def um(self, v) -> float:
         return float(v) * self.dbu
@@ -212,6 +220,7 @@ def load(path, cell: str) -> Geometry:
 
     # Fingers
     f_activ, f_poly = flat(tech.ACTIV), flat(tech.GATPOLY)
+    f_psd = flat(tech.PSD)
     f_gate = (f_activ & f_poly).merged()
     f_diff = (f_activ - f_poly).merged()
     gates = sorted(f_gate.each_merged(), key=lambda g: (g.bbox().bottom, g.bbox().left))
@@ -228,8 +237,9 @@ def load(path, cell: str) -> Geometry:
             n = net_at(diff, _inner_point(d))
             if n is not None:
                 sides.add(n)
+        kind = "n" if (db.Region(g) & f_psd).is_empty() else "p"
         devices.append(Device(i, g.bbox(), a2, sx6, sy6, gate_net, frozenset(sides),
-                              _axis(g, f_diff, ly.dbu)))
+                              _axis(g, f_diff, ly.dbu), kind))
 
     # Labels
     labels: dict[str, set[int]] = {}
@@ -249,7 +259,14 @@ def load(path, cell: str) -> Geometry:
                 else:
                     labels.setdefault(s.text_string, set()).add(n)
 
-    return Geometry(str(path), cell, ly.dbu, devices, labels, stray)
+    # Copies that outlive the layout
+    regions = {}
+    for name, ld in (("Activ", tech.ACTIV), ("GatPoly", tech.GATPOLY), ("pSD", tech.PSD),
+                     ("NWell", tech.NWELL), ("Cont", tech.CONT), ("Metal1", tech.METAL1)):
+        regions[name] = db.Region()
+        regions[name].insert(top.begin_shapes_rec(ly.layer(*ld)))
+    return Geometry(str(path), cell, ly.dbu, devices, labels, stray, regions,
+                    lambda point: net_at(metals[0], point))
 
 
 # ---- Ports and roles --------------------------------------------------------
@@ -488,13 +505,110 @@ def check_dummies(geo: Geometry, roles: Roles) -> tuple[list[str], int]:
     return failures, checked
 
 
+# ---- Guard ring -------------------------------------------------------------
+def _shape(region: db.Region) -> tuple[int, int]:
+    """Polygons and holes of a region merged with minimum coherence: shapes that meet
+    only at a corner stay apart."""
+    polys = list(region.merged(True, 0).each())
+    return len(polys), sum(p.holes() for p in polys)
+
+
+def check_ring(geo: Geometry, tie: str, tie_net: int, kind: str = "p") -> tuple[list[str], list[str]]:
+    """Report lines and failures of the guard ring around the cell's devices.
+
+    The ring is every tap Activ polygon that reaches the bounding box of all tap
+    Activ of its kind, so taps inside the ring are left out. Its Activ, its Metal1
+    over that Activ, and its contacts grown by half of tech.RING_CNT_SPACE_MAX must
+    each be one polygon with one hole, and every guarded gate must lie in the hole.
+    """
+    if kind not in RING_KINDS:
+        raise InputError(f"ring kind {kind!r}: not one of {', '.join(RING_KINDS)}")
+    tap_name, guarded_kind = RING_KINDS[kind]
+    r = geo.regions
+    for name in ("Activ", "pSD", "NWell", "Cont", "Metal1"):
+        if name not in r:
+            raise InputError(f"{geo.path}: layer {name} was not read")
+    guarded = [d for d in geo.devices if d.kind == guarded_kind]
+    if not guarded:
+        raise InputError(f"cell {geo.cell}: no {guarded_kind}MOS gate for a {tap_name} ring to guard")
+    if kind == "p":
+        tap = ((r["Activ"] & r["pSD"]) - r["NWell"]).merged()
+        where = "Activ 1/0 in pSD 14/0, out of NWell 31/0"
+    else:
+        tap = ((r["Activ"] & r["NWell"]) - r["pSD"]).merged()
+        where = "Activ 1/0 in NWell 31/0, out of pSD 14/0"
+    grow = round(tech.RING_CNT_SPACE_MAX / 2 / geo.dbu)
+    lines = [f"ring: {tap_name} tied to {tie}; contacts grown by {geo.um(grow):.3f} um"]
+    if tap.is_empty():
+        return lines, [f"no {tap_name} Activ ({where}) in cell {geo.cell}: the ring is missing"]
+
+    # The outermost tap polygons
+    b = tap.bbox()
+    edges = db.Region()
+    for e in (db.Box(b.left, b.bottom, b.left + 1, b.top), db.Box(b.right - 1, b.bottom, b.right, b.top),
+              db.Box(b.left, b.bottom, b.right, b.bottom + 1), db.Box(b.left, b.top - 1, b.right, b.top)):
+        edges.insert(e)
+    ring = tap.interacting(edges)
+    m1 = (r["Metal1"] & ring).merged(True, 0)
+    cont = r["Cont"] & ring
+    # Along x and along y apart, never into the corners: a square growth joins the two
+    # neighbours of a missing corner contact across the diagonal.
+    grown = (cont.sized(grow, 0, 2) + cont.sized(0, grow, 2)).merged(True, 0)
+
+    failures = []
+    for what, region in (("Activ", ring), ("Metal1 on the ring's Activ", m1),
+                         (f"{_count(cont.count(), 'contact')} grown by {geo.um(grow):.3f} um", grown)):
+        n, holes = _shape(region)
+        lines.append(f"ring {what}: {_count(n, 'polygon')}, {_count(holes, 'hole')}")
+        if (n, holes) != (1, 1):
+            failures.append(f"{what}: {_count(n, 'polygon')} with {_count(holes, 'hole')} in all;"
+                            " a closed ring is one polygon with one hole")
+
+    # Tie net of the ring's Metal1
+    for poly in m1.each():
+        net = geo.metal1_net(_inner_point(poly)) if geo.metal1_net else None
+        if net != tie_net:
+            bb = poly.bbox()
+            failures.append(f"ring Metal1 at ({geo.um(bb.left):.3f}, {geo.um(bb.bottom):.3f}) um is on"
+                            f" {'no net' if net is None else geo.net_name(net)}, not on the tie {tie}")
+
+    # Guarded gates in the hole
+    polys = list(ring.merged(True, 0).each())
+    if len(polys) == 1 and polys[0].holes() == 1:
+        hole = db.Region(db.Polygon(list(polys[0].each_point_hole(0))))
+        outside = [d for d in guarded if db.Region(d.box).inside(hole).is_empty()]
+        for d in outside:
+            failures.append(f"{guarded_kind}MOS gate at ({geo.um(d.box.left):.3f}, {geo.um(d.box.bottom):.3f}) um"
+                            " lies outside the ring's hole")
+        inside = len(guarded) - len(outside)
+        lines.append(f"ring hole: {inside} of {_count(len(guarded), f'{guarded_kind}MOS gate')} inside")
+    else:
+        failures.append(f"{_count(len(guarded), f'{guarded_kind}MOS gate')} not judged: the ring's Activ has no"
+                        " single hole")
+    return lines, failures
+
+
 # ---- Check ------------------------------------------------------------------
-def check(path, cell: str, groups, supplies=(), terminal: str = "gate") -> Report:
-    """Every check on one cell; input errors raise InputError."""
+def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring: str | None = None,
+          ring_kind: str = "p") -> Report:
+    """Every check asked for on one cell; input errors raise InputError.
+
+    groups: the centroid and dummy checks; ring: the tie port of a guard ring.
+    """
     groups = _names(groups, "groups")
     supplies = _names(supplies, "supplies")
-    if not groups:
-        raise InputError("groups: no port name given")
+    if ring is not None:
+        ring = ring.strip()
+        if not ring:
+            raise InputError("ring: empty tie port name")
+        if ring in groups:
+            raise InputError(f"port {ring} is both a group and the ring's tie")
+        if ring_kind not in RING_KINDS:
+            raise InputError(f"ring kind {ring_kind!r}: not one of {', '.join(RING_KINDS)}")
+    if not groups and ring is None:
+        raise InputError("nothing to check: give matched groups, a ring's tie port, or both")
+    if not groups and supplies:
+        raise InputError("supplies given without groups")
     both = sorted(set(groups) & set(supplies))
     if both:
         raise InputError(f"port {both[0]} is both a group and a supply")
@@ -509,15 +623,35 @@ def check(path, cell: str, groups, supplies=(), terminal: str = "gate") -> Repor
     shown = "none" if widest is None else f"{geo.um(widest):.3f} um"
     rep.lines.append(f"rows: widest space between neighbouring gates {shown}; a new row past {ROW_BREAK:.3f} um")
 
-    nets, failures = port_nets(geo, groups + supplies)
+    names = groups + supplies + ([ring] if ring is not None and ring not in supplies else [])
+    nets, failures = port_nets(geo, names)
     if failures:
         rep.failures += failures
         rep.lines += [f"ports FAIL: {f}" for f in failures]
-        rep.lines.append("centroid FAIL: not run, the ports failed")
-        rep.lines.append("dummies FAIL: not run, the ports failed")
+        if groups:
+            rep.lines.append("centroid FAIL: not run, the ports failed")
+            rep.lines.append("dummies FAIL: not run, the ports failed")
+        if ring is not None:
+            rep.lines.append("ring FAIL: not run, the ports failed")
         return rep
-    rep.lines.append(f"ports: {' '.join(groups + supplies)} on {len(nets)} separate nets")
+    rep.lines.append(f"ports: {' '.join(names)} on {_count(len(nets), 'separate net')}")
 
+    if groups:
+        _check_groups(geo, rep, nets, groups, supplies, terminal)
+    if ring is not None:
+        lines, failures = check_ring(geo, ring, nets[ring], ring_kind)
+        rep.lines += lines
+        if failures:
+            rep.failures += failures
+            rep.lines += [f"ring FAIL: {f}" for f in failures]
+        else:
+            rep.lines.append(f"ring PASS: {RING_KINDS[ring_kind][0]} ring on {ring} closed in Activ, Metal1 and"
+                             " contacts, every guarded gate inside")
+    return rep
+
+
+def _check_groups(geo: Geometry, rep: Report, nets: dict[str, int], groups: list[str], supplies: list[str],
+                  terminal: str) -> None:
     roles = classify(geo, nets, groups, supplies, terminal)
     cents = centroids(geo, roles)
     counts = ", ".join(f"{g} {c.count}" for g, c in cents.items())
@@ -539,22 +673,25 @@ def check(path, cell: str, groups, supplies=(), terminal: str = "gate") -> Repor
         rep.lines += [f"dummies FAIL: {f}" for f in failures]
     else:
         rep.lines.append(f"dummies PASS: {_count(checked, 'row')} with group devices; each row end is a dummy")
-    return rep
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(
         prog="suiro-geometry",
-        description="Centroid coincidence and dummy presence of MOS groups in a GDS cell.")
+        description="Centroid coincidence and dummy presence of MOS groups, and guard-ring continuity,"
+                    " in a GDS cell.")
     ap.add_argument("gds", help="GDS file")
     ap.add_argument("--cell", required=True, help="cell name")
-    ap.add_argument("--groups", required=True, help="matched group port names, comma-separated")
+    ap.add_argument("--groups", default="", help="matched group port names, comma-separated")
     ap.add_argument("--supplies", default="", help="supply port names, comma-separated")
     ap.add_argument("--terminal", default="gate", choices=TERMINALS,
                     help="device terminal that decides a device's group")
+    ap.add_argument("--ring", default=None, metavar="TIE", help="tie port of the guard ring around the devices")
+    ap.add_argument("--ring-kind", default="p", choices=list(RING_KINDS),
+                    help="p: ptap ring around nMOS; n: ntap ring around pMOS")
     a = ap.parse_args(argv)
     try:
-        rep = check(a.gds, a.cell, a.groups, a.supplies, a.terminal)
+        rep = check(a.gds, a.cell, a.groups, a.supplies, a.terminal, a.ring, a.ring_kind)
     except InputError as e:
         print(f"geometry FAIL {a.cell}: {e}")
         return 2

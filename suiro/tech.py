@@ -11,6 +11,7 @@ ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
 CONT        = (6, 0)
 PSD         = (14, 0)
+NWELL       = (31, 0)
 METAL1      = (8, 0)
 METAL1_PIN  = (8, 2)
 METAL1_TEXT = (8, 25)
@@ -57,12 +58,27 @@ MN_SPACE          = 0.21     # Mn.b
 MN_SPACE_WIDE     = 0.24     # Mn.e, wires wider than 0.39 um
 MN_MIN_AREA       = 0.144    # Mn.d, um^2
 M1_MIN_AREA       = 0.09     # M1.d, um^2
+CNT_ACT_ENC       = 0.07     # Cnt.c, Activ enclosure of Cont
+PSD_ACT_ENC       = 0.03     # pSD.c1, pSD enclosure of p+Activ in PWell
+PSD_SPACE         = 0.31     # pSD.b
+NW_TIE_ENC        = 0.24     # NW.e, NWell enclosure of an NWell tie
 
 # ---- Transistor sizes -------------------------------------------------------
 # A finger under 0.3 um must also be a multiple of 10 nm, because the kit's
 # PCell draws it without contacts otherwise (signoff help drawn).
 NMOS_LMIN = 0.13    # Gat.a
 NMOS_WMIN = 0.15    # Act.a
+
+# ---- Guard ring -------------------------------------------------------------
+# The ring generator draws one row of contacts at a pitch from Cnt.a + Cnt.b up
+# to Cnt.a + RING_CNT_SPACE_MAX. The ring check grows every contact by half of
+# RING_CNT_SPACE_MAX, so neighbours at any pitch the generator draws merge, and
+# one missing contact leaves a gap of at least Cnt.a + 2 x Cnt.b.
+RING_CNT_SPACE_MAX = 0.36    # 2 x Cnt.b, largest Cont space in a ring
+RING_WIDTH_MIN     = 0.30    # Cnt.a + 2 x Cnt.c, narrowest Activ that holds a contact
+# The ring's pSD keeps pSD.b (0.31 um) from any pSD inside; that also keeps
+# pSD.j (0.30 um) from every NFET gate and NW.f (0.24 um) from any NWell.
+RING_SPACE_MIN     = 0.34    # pSD.b + pSD.c1, inner box to the ring's Activ
 
 # ---- Upper metal stack (sg13g2.map) -----------------------------------------
 # The geometry check follows nets through these layers.

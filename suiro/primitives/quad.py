@@ -6,6 +6,7 @@ import math
 import klayout.db as db
 
 from suiro import devices, draw, tech
+from suiro.primitives.guardring import guardring
 
 # ---- Arrangement ------------------------------------------------------------
 SWITCHES = 4
@@ -48,11 +49,15 @@ RAIL_L       = 0.60    # ptap1 rail height
 RAIL_START   = 2.45    # above the active top, past the fourth gate bus
 VSS_STRAP_W  = 1.00    # Metal1 strap joining the two rails
 END_MARGIN   = 0.60    # gate and OUT straps to the VSS straps
+RING_LINK_H  = 1.00    # Metal1 link from each VSS strap to the guard ring
 
 
 # ---- Generator --------------------------------------------------------------
-def quad(layout, name="quad", finger_w=5.0, l=0.13):
-    """Each switch is four ng = 2 units of w = 2 x finger_w, two in each row."""
+def quad(layout, name="quad", finger_w=5.0, l=0.13, ring=True):
+    """Each switch is four ng = 2 units of w = 2 x finger_w, two in each row.
+
+    ring: a ptap guard ring around the whole quad, joined to both VSS straps.
+    """
     # Bus slots from the centre side, as (bottom, height)
     slots, y = {}, 0.0
     for slot in (4, 3, 2, 1, 0):
@@ -207,6 +212,12 @@ def quad(layout, name="quad", finger_w=5.0, l=0.13):
         draw.rect(top, tech.METAL1, xs, -ry, xs + VSS_STRAP_W, ry)
     rail_mid = gy(0, wf + RAIL_START + RAIL_L / 2)
     draw.label(top, "Metal1", "VSS", xc - 0.4, rail_mid - 0.2, xc + 0.4, rail_mid + 0.2)
+
+    # Guard ring, joined to the VSS straps at mid height
+    if ring:
+        links = [(xs, -RING_LINK_H / 2, xs + VSS_STRAP_W, RING_LINK_H / 2)
+                 for xs in (x_far_left, x_far_right - VSS_STRAP_W)]
+        guardring(top, kind="p", tie="VSS", links=links)
     return top
 
 

@@ -28,14 +28,16 @@ On a fresh machine, from the repository's root:
 
 | cell | what it is | sign-off |
 |---|---|---|
-| quad | four sg13_lv_nmos switches, 40 um each, from RF to OUT0..OUT3, for the N-path mixer | signoff/primitives.toml, doc/quad.md |
+| quad | four sg13_lv_nmos switches, 40 um each, from RF to OUT0..OUT3, for the N-path mixer, inside a ptap ring | signoff/primitives.toml, doc/quad.md |
+| guardring | one sg13_lv_nmos inside a closed ptap guard ring tied to VSS | signoff/primitives.toml, doc/guardring.md |
+| guardring_n | one sg13_lv_pmos inside a closed ntap guard ring in an NWell, tied to VDD | signoff/primitives.toml, doc/guardring.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 
 ## Layout
 
     suiro/            tech.py (layers, rule values), devices.py (kit PCells), draw.py (wires, vias, labels),
-                      primitives/ (one generator each), geometry.py (centroid and dummy check, doc/geometry.md)
+                      primitives/ (one generator each), geometry.py (centroid, dummy and ring check, doc/geometry.md)
     layout/build.py   writes build/gds/CELL.gds
     xschem/           CELL.sch, CELL.sym, tb_*.sch; netlist.sh netlists them in batch
     benches/          bench decks netlisted from xschem/tb_*.sch (generated, committed); char/ characterisation

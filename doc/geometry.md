@@ -1,10 +1,11 @@
-# geometry: centroid and dummy check of matched cells
+# geometry: centroid, dummy and guard-ring check
 
 ## 1. Design
-The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m suiro.geometry`) judges a matched
-cell from its GDS alone. It reads a file, a cell name and the port names of the matched groups and supplies, and it
-never reads a generator's parameters. Every later primitive with matched devices is held to it, and the reference
-instance of the quad runs it in `make check-geometry`.
+The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m suiro.geometry`) judges a cell
+from its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, and the tie
+port of a guard ring, and it never reads a generator's parameters. Every later primitive with matched devices or
+a ring is held to it. `make check-geometry` runs it on the quad (groups and ring) and on the two guard-ring
+reference cells (ring), and goes on to the next cell after a failure.
 
 The cell is flattened and its nets are extracted with klayout.db.LayoutToNetlist. Diffusion (Activ minus GatPoly)
 and GatPoly connect to Metal1 through Cont, and every metal connects to the next through its via, from Metal1 up
@@ -43,20 +44,41 @@ following hold:
 - its gate is on a supply, or on the net of a diffusion beside it (gate tied to source)
 - none of its diffusions is on a labelled net other than a supply or its own gate's net
 
-## 5. Command
-The command is run as shown below.
+## 5. Guard-ring continuity
+A ptap is Activ in pSD and out of NWell, and an ntap is Activ in NWell and out of pSD. The ring is every merged
+tap polygon of the asked kind that reaches the bounding box of all tap Activ of that kind, so tap rails inside
+the ring are left out. The ring passes when all of the following hold:
+- its Activ is one polygon with one hole
+- the Metal1 over its Activ is one polygon with one hole
+- its contacts, each grown by 0.18 um (half of tech.RING_CNT_SPACE_MAX, which is 2 x Cnt.b) once along x and
+  once along y, merge into one polygon with one hole
+- every guarded gate (nMOS in a ptap ring, pMOS in an ntap ring) lies in the Activ's hole
+- every Metal1 polygon of the ring is on the net of the tie port
 
-    python -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS
+A gate is a pMOS when it lies in pSD. The regions are merged with minimum coherence, so shapes that meet only at a
+corner stay apart. The contacts are grown along each axis apart, not into the corners, because a square growth
+joins the two neighbours of a missing corner contact across the diagonal, and the ring would pass with that
+contact missing. The guard-ring generator draws contact spaces from Cnt.b (0.18 um) to 0.36 um, which merge,
+and one missing contact leaves a gap of at least 0.52 um, which does not.
+
+A cell with no tap of the asked kind fails with "the ring is missing". A cell with no gate of the guarded kind is
+an input error.
+
+## 6. Command
+The command is run as shown below, once with groups and a ring and once with a ring only.
+
+    python -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS --ring VSS
+    python -m suiro.geometry build/gds/guardring_n.gds --cell guardring_n --ring VDD --ring-kind n
 
 Its exit codes are listed below.
 
 | code | meaning |
 |------|---------|
 | 0    | every check passed |
-| 1    | a centroid, dummy or port check failed, and each failure is printed |
-| 2    | an input error (missing or garbled file, missing cell, no MOS gate, a port with no label on metal, a group with no device, a gate of unclear direction) |
+| 1    | a centroid, dummy, ring or port check failed, and each failure is printed |
+| 2    | an input error (missing or garbled file, missing cell, no MOS gate, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups) |
 
-## 6. Tests
+## 7. Tests
 The tests in tests/test_geometry.py draw plain rectangles with tests/cases/geometry_layouts.py into a temporary
 folder, in 1 nm database units. The cases are listed below.
 
@@ -80,8 +102,31 @@ folder, in 1 nm database units. The cases are listed below.
 | port on two nets, two ports on one net | fail |
 | missing, garbled, truncated file; missing cell, port, label or group; empty port name | exit 2 |
 
-## 7. Known misses
+The ring cases are in tests/test_ring.py, drawn by tests/cases/ring_layouts.py around one finger in 1 nm units.
+They are listed below.
+
+| case | expected |
+|------|----------|
+| ptap ring around an nMOS, ntap ring around a pMOS | pass |
+| 40 contacts on a 3.4 um square at 0.34 um pitch (4 x 11, less 4 counted twice at the corners) | 40 printed |
+| a tap rail inside the hole | pass |
+| one contact missing: either bottom corner, mid-side on three sides | fail in the contacts only |
+| a gap in Activ, in Metal1, in pSD (ptap) or under a pSD patch (ntap) | fail |
+| ring in two pieces, a rail joined to both sides (two holes) | fail |
+| no ring, an ntap ring asked of a cell with none | fail, the ring is missing |
+| a second nMOS 3 um outside the ring | fail, naming it |
+| ring Metal1 apart from the tie label | fail |
+| contact space 0.360 um, and 0.365 um | pass, then fail |
+| no guarded gate, missing or garbled file, no tie label, bad arguments | exit 2 |
+| an ABBA row with groups and a ring asked, no ring drawn | centroid and dummies pass, ring fails |
+
+## 8. Known misses
 A net is known as a signal only by its label. A dummy whose drain lies on an unlabelled signal net is taken as a
 dummy. The case stands in tests/test_geometry.py as a strict expected failure
 (test_dummy_with_drain_on_an_unlabelled_net_fails), and `make test` lists it. In a reference cell every port is
 labelled, so it shows only in a cell that leaves inner nets unlabelled.
+
+The ring is found as the outermost tap, so a tap of the same kind outside the ring makes a closed ring fail as
+two polygons. This errs toward a failure, and it stands as the strict expected failure
+test_separate_tap_outside_a_closed_ring_passes in tests/test_ring.py. The ring check judges the gates of one kind only, so a pMOS outside a
+ptap ring is not reported.

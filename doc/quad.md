@@ -5,12 +5,13 @@ The quad holds four sg13_lv_nmos switches of w = 40 um and l = 0.13 um, from one
 four-phase passive mixer. Each switch is drawn as four units of ng = 2 with 5.0 um fingers. The units stand in two
 rows of ten, dummy A B C D D C B A dummy, where switch k is A, B, C, D for k = 0, 1, 2, 3. Row 2 is row 1 mirrored
 about the array's centre line. Every terminal of a dummy is on VSS. A ptap1 rail runs above and below the rows,
-and Metal1 straps join the two rails at both ends.
+and Metal1 straps join the two rails at both ends. A closed ptap guard ring (doc/guardring.md) surrounds the
+whole quad, and a 1 um Metal1 link joins each VSS strap to it at mid height.
 
 The generator is suiro/primitives/quad.py, the schematic xschem/quad.sch and the bench xschem/tb_quad_ron.sch
 (netlisted into benches/quad_ron.sp). The cell is signed off in signoff/primitives.toml with parasitics "rc".
 
-The floor plan is shown below, top to bottom.
+The floor plan is shown below, top to bottom, inside the guard ring.
 
     VSS tap rail
     gate buses (Metal2), order outward A B C D
@@ -31,11 +32,11 @@ The ports are listed below.
 | RF        | inout     | common RF node, labelled at the centre of its Metal3 strap |
 | G0..G3    | input     | switch gates, labelled on their Metal3 gate straps |
 | OUT0..OUT3| inout     | switch outputs, labelled at the centre of their Metal4 lines |
-| VSS       | supply    | substrate ties and dummies, labelled on the upper tap rail |
+| VSS       | supply    | substrate ties and dummies, labelled on the upper tap rail and on the ring's bottom side |
 
 ## 3. Symmetry of the four paths
-All four switches' gate centroids lie at the array centre, as the geometry check confirms in
-`make check-geometry` (doc/geometry.md).
+All four switches' gate centroids lie at the array centre, and the guard ring is closed around all 40 gates, as
+the geometry check confirms in `make check-geometry` (doc/geometry.md).
 
 Five Metal2 buses cross each row's active, RF in the middle and the four OUT buses around it. A net at the
 centre-side edge in row 1 sits at the gate-side edge in row 2, so every OUT strap spans the same distance between
@@ -76,16 +77,17 @@ and the generator refuses fingers under 4.055 um.
 
 ## 5. Characterisation
 `make char-quad` runs benches/char/quad_char.sh with the decks quad_cost.sp, quad_ron_ss.sp and quad_cg_ff.sp, on
-one thread. The figures of this section come from run build/char/quad/20261219T204252Z (2026-12-19), on the layout
-of section 4's 40 um row. The extracted netlist is Magic's, with R and C, from
+one thread. The figures of this section come from run build/char/quad/20261219T215631Z (2026-12-19), on the layout
+of section 4's 40 um row inside its guard ring. The extracted netlist is Magic's, with R and C, from
 `signoff extract signoff/primitives.toml quad`.
 
 ### 5.1 Device counts
 The schematic holds 4 sg13_lv_nmos of ng = 8, which is 32 fingers. The extracted netlist holds 40 sg13_lv_nmos of
 ng = 1 and w = 5 um, 32 switch fingers and 8 dummy fingers, so Magic gives one device per finger. LVS drops the
 dummies, but the simulation keeps them. The `signoff run signoff/primitives.toml` of CI on a clean clone of
-952d3c6 reports 169.4 fF of extracted wiring (quad.wiring_fF), and its extracted netlist
-(build/signoff/primitives/netlists/quad.spice) holds 261 resistors and 40 sg13_lv_nmos.
+the commit that added the ring reports 169.5 fF of extracted wiring (quad.wiring_fF), and its extracted netlist
+(build/signoff/primitives/netlists/quad.spice) holds 322 resistors and 40 sg13_lv_nmos. Before the ring it held
+261 resistors (CI run on a clean clone of 952d3c6), and the ring's 61 are all on VSS.
 
 ### 5.2 Simulation cost
 The cost deck runs a 0.2 us transient at tt with tmax = 2 ps. Four 25 % gate pulses at 2.441 GHz swing 0 to 1.2 V
@@ -94,16 +96,18 @@ CPU time is ngspice's rusage total analysis time. The results are listed below.
 
 | netlist   | devices | time points | CPU time | CPU per device and us |
 |-----------|---------|-------------|----------|-----------------------|
-| extracted | 40      | 117172      | 201.6 s  | 25.2 s                |
-| schematic | 4       |             | 13.2 s   | 16.5 s                |
+| extracted | 40      | 117172      | 181.0 s  | 22.6 s                |
+| schematic | 4       | 117172      | 12.6 s   | 15.8 s                |
 
-The extracted quad costs 15.3 times the schematic quad. A one-off run outside the script, in a scratch folder
+The extracted quad costs 14.4 times the schematic quad. The run before the ring
+(build/char/quad/20261219T204252Z, not kept) gave 201.6 s extracted and 13.2 s schematic, so the ring's 61
+resistors did not raise the cost in these runs, and the two runs differ by 10 % on the extracted netlist. A one-off run outside the script, in a scratch folder
 that was not kept, took 96.7 CPU-s with the 40 extracted devices and no R and C, and it overlapped other ngspice
 runs for about 20 s. By that run the device count makes about 7 times the schematic's cost and the R and C
 network about 2 times more.
 
 The first version of the plan assumed 4.6 CPU-s per device and us, and design review R6 capped one extracted
-run at 1 CPU-min. One extracted quad alone takes 3.4 CPU-min for 0.2 us. "Suiro architecture", section 6.5, has
+run at 1 CPU-min. One extracted quad alone takes 3.0 CPU-min for 0.2 us. "Suiro architecture", section 6.5, has
 since been sized on measured probes, and the mixer's benches measure their cost on the extracted quad and set
 their windows and time step there. Rows, corners, samples and faults stay.
 
