@@ -50,8 +50,8 @@ transistor alone with its bulk on the tie port. The quad's reference instance is
 well (doc/quad.md).
 
 ## 4. Sign-off figures
-The figures below come from `signoff run signoff/primitives.toml` in CI on a clean clone of the commit that
-added the ring (build/signoff/primitives/report.json). DRC, LVS and pex pass for all three cells, with
+The figures below come from `signoff run signoff/primitives.toml` in CI on a clean clone of 82b0f8d
+(build/signoff/primitives/report.json). DRC, LVS and pex pass for all three cells, with
 parasitics "c" for the two reference cells and "rc" for the quad.
 
 | cell | area | extracted wiring | ring contacts | ring check |

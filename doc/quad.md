@@ -65,7 +65,7 @@ The widths tried are listed below.
 Each row of the table is one run of `signoff sim signoff/primitives.toml quad_ron --corner tt,ss_hot,ff_cold`
 (extracted) or of the same with `--schematic`, 2026-12-19. The last extracted row is also the figure of
 `signoff run signoff/primitives.toml` (build/signoff/primitives/report.json), quad_ron_spread 0.1087 % at ff_cold
-and quad_ron 20.08 Ohm at tt.
+and quad_ron 20.08 Ohm at tt, before the guard ring and again with it in CI on a clean clone of 82b0f8d.
 
 The 40 um switch with 5.0 um fingers was chosen. At 33.6 um the wiring added 6.5 Ohm to the 18.7 Ohm of the
 schematic, because Magic gives a contact 17 Ohm and a via 9 Ohm and the first layout had 0.61 um straps with four
@@ -85,7 +85,7 @@ of section 4's 40 um row inside its guard ring. The extracted netlist is Magic's
 The schematic holds 4 sg13_lv_nmos of ng = 8, which is 32 fingers. The extracted netlist holds 40 sg13_lv_nmos of
 ng = 1 and w = 5 um, 32 switch fingers and 8 dummy fingers, so Magic gives one device per finger. LVS drops the
 dummies, but the simulation keeps them. The `signoff run signoff/primitives.toml` of CI on a clean clone of
-the commit that added the ring reports 169.5 fF of extracted wiring (quad.wiring_fF), and its extracted netlist
+82b0f8d reports 169.5 fF of extracted wiring (quad.wiring_fF), and its extracted netlist
 (build/signoff/primitives/netlists/quad.spice) holds 322 resistors and 40 sg13_lv_nmos. Before the ring it held
 261 resistors (CI run on a clean clone of 952d3c6), and the ring's 61 are all on VSS.
 
