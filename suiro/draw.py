@@ -65,13 +65,13 @@ def via_array(cell, lower, upper, x1, y1, x2, y2):
         raise ValueError(f"no {lower}-{upper} via fits in {w:.3f} x {h:.3f} um")
     span_x = nx * size + (nx - 1) * space
     span_y = ny * size + (ny - 1) * space
-    x0 = _snap(min(x1, x2) + (w - span_x) / 2)
-    y0 = _snap(min(y1, y2) + (h - span_y) / 2)
+    x0 = grid_down(min(x1, x2) + (w - span_x) / 2)
+    y0 = grid_down(min(y1, y2) + (h - span_y) / 2)
     for i in range(nx):
         for j in range(ny):
             xa = x0 + i * (size + space)
             ya = y0 + j * (size + space)
-            rect(cell, layer, _snap(xa), _snap(ya), _snap(xa + size), _snap(ya + size))
+            rect(cell, layer, grid_down(xa), grid_down(ya), grid_down(xa + size), grid_down(ya + size))
     return nx * ny
 
 
@@ -89,6 +89,11 @@ def via_stack(cell, lower, upper, x1, y1, x2, y2):
     return n
 
 
-def _snap(x):
+# ---- Grid -------------------------------------------------------------------
+def grid_down(x):
     """Rounds down to the 5 nm grid rather than to the nearest point."""
-    return math.floor(round(x / tech.GRID, 6)) * tech.GRID
+    return round(math.floor(round(x / tech.GRID, 6)) * tech.GRID, 4)
+
+
+def grid_up(x):
+    return round(math.ceil(round(x / tech.GRID, 6)) * tech.GRID, 4)

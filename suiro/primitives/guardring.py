@@ -32,8 +32,8 @@ class Frame:
     def contacts(self) -> list[tuple[float, float]]:
         """Contact centres: the four corners, then every pitch along each side."""
         p = self.pitch
-        xs = [_snap(self.x0 + i * p) for i in range(self.nx + 1)]
-        ys = [_snap(self.y0 + j * p) for j in range(self.ny + 1)]
+        xs = [draw.grid_down(self.x0 + i * p) for i in range(self.nx + 1)]
+        ys = [draw.grid_down(self.y0 + j * p) for j in range(self.ny + 1)]
         out = [(x, ys[0]) for x in xs] + [(x, ys[-1]) for x in xs]
         out += [(xs[0], y) for y in ys[1:-1]] + [(xs[-1], y) for y in ys[1:-1]]
         return out
@@ -80,8 +80,8 @@ def frame(box, width: float = WIDTH, pitch: float = PITCH, space: float = SPACE)
     x0, nx = _axis(x1, x2, width, pitch, space)
     y0, ny = _axis(y1, y2, width, pitch, space)
     h = width / 2
-    outer = (_snap(x0 - h), _snap(y0 - h), _snap(x0 + nx * pitch + h), _snap(y0 + ny * pitch + h))
-    inner = (_snap(outer[0] + width), _snap(outer[1] + width), _snap(outer[2] - width), _snap(outer[3] - width))
+    outer = (draw.grid_down(x0 - h), draw.grid_down(y0 - h), draw.grid_down(x0 + nx * pitch + h), draw.grid_down(y0 + ny * pitch + h))
+    inner = (draw.grid_down(outer[0] + width), draw.grid_down(outer[1] + width), draw.grid_down(outer[2] - width), draw.grid_down(outer[3] - width))
     return Frame(outer, inner, x0, y0, nx, ny, pitch)
 
 
@@ -89,7 +89,7 @@ def _axis(lo: float, hi: float, width: float, pitch: float, space: float) -> tup
     """Centre-line start and pitch count along one axis."""
     n = max(1, math.ceil((hi - lo + 2 * space + width) / pitch - 1e-9))
     while True:
-        c0 = _snap((lo + hi) / 2 - n * pitch / 2)
+        c0 = draw.grid_down((lo + hi) / 2 - n * pitch / 2)
         if c0 + width / 2 <= lo - space + 1e-9 and c0 + n * pitch - width / 2 >= hi + space - 1e-9:
             return c0, n
         n += 1
@@ -137,7 +137,7 @@ def guardring(cell: db.Cell, around=None, kind: str = "p", width: float = WIDTH,
         _link(cell, f, width, link)
 
     # Tie port on the bottom side
-    xm = _snap((f.outer[0] + f.outer[2]) / 2)
+    xm = draw.grid_down((f.outer[0] + f.outer[2]) / 2)
     draw.label(cell, "Metal1", tie, xm - 0.2, f.outer[1], xm + 0.2, f.inner[1])
     return cell
 
@@ -161,8 +161,8 @@ def _link(cell, f: Frame, width: float, link) -> None:
         raise devices.SizeError(f"link ({x1}, {y1}, {x2}, {y2}) um is narrower than M1.a ({tech.M1_WIDTH} um)")
     h = width / 2
     gaps = {"left": x1 - ix1, "right": ix2 - x2, "bottom": y1 - iy1, "top": iy2 - y2}
-    side = min(gaps, key=lambda k: (gaps[k], list(gaps).index(k)))
-    xm, ym = _snap((x1 + x2) / 2), _snap((y1 + y2) / 2)
+    side = min(gaps, key=gaps.get)
+    xm, ym = draw.grid_down((x1 + x2) / 2), draw.grid_down((y1 + y2) / 2)
     if side == "left":
         draw.rect(cell, tech.METAL1, ix1 - h, y1, xm, y2)
     elif side == "right":
@@ -175,9 +175,5 @@ def _link(cell, f: Frame, width: float, link) -> None:
 
 # ---- Grid helpers -----------------------------------------------------------
 def _grow(b, d):
-    return (_snap(b[0] - d), _snap(b[1] - d), _snap(b[2] + d), _snap(b[3] + d))
-
-
-def _snap(x: float) -> float:
-    """Rounds down to the 5 nm grid."""
-    return round(math.floor(round(x / tech.GRID, 6)) * tech.GRID, 4)
+    x1, y1, x2, y2 = (draw.grid_down(v) for v in (b[0] - d, b[1] - d, b[2] + d, b[3] + d))
+    return x1, y1, x2, y2

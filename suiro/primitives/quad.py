@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # quad.py  Four-switch N-path quad generator
 # ----------------------------------------------------------------------------
-import math
-
 import klayout.db as db
 
 from suiro import devices, draw, tech
@@ -79,7 +77,7 @@ def quad(layout, name="quad", finger_w=5.0, l=0.13, ring=True):
     uw = ax2 - ax1
     wf = ay2 - ay1
     # The pitch adds 0.03 um to Act.b to keep M1.b between the widened strips.
-    pitch = _grid_up(uw + tech.ACT_SPACE + 0.03)
+    pitch = draw.grid_up(uw + tech.ACT_SPACE + 0.03)
     n_units = len(PATTERN) + 2
     row_w = (n_units - 1) * pitch + uw
     xc = row_w / 2
@@ -175,7 +173,7 @@ def quad(layout, name="quad", finger_w=5.0, l=0.13, ring=True):
         R(tech.METAL1, row, x_far_left, ry + 0.05, x_far_right, ry + RAIL_L - 0.05)
 
     # RF strap at the centre
-    sx1 = _grid_down(xc - STRAP_W / 2)
+    sx1 = draw.grid_down(xc - STRAP_W / 2)
     sx2 = sx1 + STRAP_W
     top_y = gy(0, slot_top(RF_SLOT)) + 0.045
     draw.rect(top, tech.METAL3, sx1, -top_y, sx2, top_y)
@@ -195,7 +193,7 @@ def quad(layout, name="quad", finger_w=5.0, l=0.13, ring=True):
             draw.via_array(top, "Metal3", "Metal4", xs + 0.005, ly + 0.05, xs + STRAP_W - 0.005, ly + LINE_W - 0.05)
         x1, x2 = left_strap[k], right_strap[k] + STRAP_W
         draw.rect(top, tech.METAL4, x1, ly, x2, ly + LINE_W)
-        mid = _grid_down((x1 + x2) / 2)
+        mid = draw.grid_down((x1 + x2) / 2)
         draw.label(top, "Metal4", f"OUT{k}", mid - 0.4, ly, mid + 0.4, ly + LINE_W)
 
     # Gate straps
@@ -219,12 +217,3 @@ def quad(layout, name="quad", finger_w=5.0, l=0.13, ring=True):
                  for xs in (x_far_left, x_far_right - VSS_STRAP_W)]
         guardring(top, kind="p", tie="VSS", links=links)
     return top
-
-
-# ---- Grid helpers -----------------------------------------------------------
-def _grid_up(x):
-    return math.ceil(round(x / tech.GRID, 6)) * tech.GRID
-
-
-def _grid_down(x):
-    return math.floor(round(x / tech.GRID, 6)) * tech.GRID

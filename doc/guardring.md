@@ -50,9 +50,10 @@ transistor alone with its bulk on the tie port. The quad's reference instance is
 well (doc/quad.md).
 
 ## 4. Sign-off figures
-The figures below come from `signoff run signoff/primitives.toml` in CI on a clean clone of 82b0f8d
-(build/signoff/primitives/report.json). DRC, LVS and pex pass for all three cells, with
-parasitics "c" for the two reference cells and "rc" for the quad.
+The figures below come from the CI run on a clean clone of 82b0f8d. Area, wiring and the DRC, LVS and pex
+verdicts are from its `signoff run signoff/primitives.toml` (build/signoff/primitives/report.json), with
+parasitics "c" for the two reference cells and "rc" for the quad. The contact counts and the ring verdicts are
+from its `make check-geometry`. DRC, LVS and pex pass for all three cells.
 
 | cell | area | extracted wiring | ring contacts | ring check |
 |------|------|------------------|---------------|------------|
@@ -60,8 +61,8 @@ parasitics "c" for the two reference cells and "rc" for the quad.
 | guardring_n | 15.41 um2  | 0.92 fF  | 36  | pass |
 | quad        | 876.70 um2 | 169.5 fF | 352 | pass |
 
-The contact counts are printed by `make check-geometry`. The ring adds 110.3 um2 (14 %) to the quad, whose
-bounding box without a ring is 766.39 um2, read from the GDS built at 9b98562.
+The ring adds 110.3 um2 (14 %) to the quad, whose bounding box without a ring is 766.39 um2, read from the GDS
+built at 9b98562.
 
 ## 5. Planted fault
 tests/faults/ring_gap.patch leaves a 1 um gap in the middle of the top side of every ring, on Activ, Metal1 and
