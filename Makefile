@@ -18,10 +18,10 @@ CONFIGS := $(wildcard signoff/primitives.toml signoff/mixer.toml signoff/cppfd.t
 JOBS    ?= $(shell nproc)
 
 # Cells and xschem benches
-CELLS   := quad guardring guardring_n
+CELLS   := quad guardring guardring_n diffpair diffpair_p
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad clean
+.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair clean
 
 all: venv gds netlists benches check-geometry signoff
 
@@ -60,7 +60,9 @@ update-benches: benches
 GEOMETRY := \
   "quad --groups G0,G1,G2,G3 --supplies VSS --ring VSS" \
   "guardring --ring VSS" \
-  "guardring_n --ring VDD --ring-kind n"
+  "guardring_n --ring VDD --ring-kind n" \
+  "diffpair --groups GA,GB --supplies VSS --ring VSS" \
+  "diffpair_p --groups GA,GB --supplies VDD --ring VDD --ring-kind n"
 
 check-geometry: venv gds
 	@rc=0; for args in $(GEOMETRY); do \
@@ -83,6 +85,10 @@ pending:
 # It is left out of `make` because it takes about 4 CPU minutes on one core.
 char-quad: gds netlists
 	bash benches/char/quad_char.sh
+
+# Net capacitance balance of the diffpair (doc/diffpair.md)
+char-diffpair: gds netlists
+	bash benches/char/dp_char.sh
 
 # ---- Tests ------------------------------------------------------------------
 test: venv

@@ -5,8 +5,8 @@ Design review table
 --------
 This table holds every case found by a review of the plan ("Suiro architecture") and of the work built on it.
 Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
-review of the quad's landing, and section 8 from the landing of the guard ring. Each row gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. A row that no test or run covers yet names the plan issue that will
+review of the quad's landing, section 8 from the landing of the guard ring, and section 9 from the landing of
+the differential pair. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row that no test or run covers yet names the plan issue that will
 cover it, numbered as in "Suiro architecture", section 11.
 
 Severity is graded as follows.
@@ -352,3 +352,53 @@ The cases found while the guard ring and its check were built are listed below.
      - low
      - None yet. No cell needs an ntap ring around nMOS.
      - Not covered. No test or run draws such a cell.
+
+9. Landing of the differential pair
+-----------------------------------
+The cases found while the differential pair, its bench and its second reference cell were built are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - J1
+     - In a one-row pair, each Metal3 strap spans one bus only, and the 0.40 x 0.30 um gate strap was under
+       Mn.d (0.144 um2). DRC of diffpair_p failed with M3.d.
+     - low
+     - A strap shorter than Mn.d is lengthened about its centre.
+     - DRC of diffpair_p in every ``signoff run signoff/primitives.toml``.
+   * - J2
+     - Drain and gate buses that stopped at their own side's last unit passed over different gates of the other
+       side, so the extracted wiring capacitance of DA and DB differed by 2.5 % (4.82 and 4.70 fF) and the cross
+       couplings DA-GB and DB-GA by a factor of 2.4 (0.31 and 0.13 fF). dp_vos_sys is a DC row and cannot see it.
+     - medium
+     - Every drain and gate bus spans all signal units of its row. The sides now differ by 0.02 % (DA, DB) and
+       0.03 % (GA, GB), and the cross couplings by 0.4 %, for 1.67 fF more wiring in all.
+     - ``make char-diffpair`` (doc/diffpair.md, section 5). No row gates it.
+   * - J3
+     - The layout's systematic offset is under 1 nV, and feeding S at the end of its bar instead of its centre
+       left it under 1 nV, so the 0.1 mV limit of dp_vos_sys cannot see a source-wiring fault of a cross-coupled
+       pair. The common centroid cancels the linear IR gradient of the bar.
+     - low
+     - None. The limit is the specification's. A unit moved off the centroid is caught by the geometry check
+       (fault dp_unit_moved), not by the row.
+     - The source-feed run of doc/diffpair.md, section 5.
+   * - J4
+     - The kit's mismatch of l and w is absolute for each device instance and not scaled by area, so the current
+       factor's share of the offset depends on how a netlist splits the fingers. The extracted pair holds 16
+       fingers of 1 um and the schematic two devices of 8 um, whose hand sigmas are 5.50 and 5.84 mV.
+     - low
+     - None. dp_vos_sigma is measured on the extracted netlist, and its hand value follows that netlist.
+     - doc/diffpair.md, section 7.
+   * - J5
+     - diffpair_p, the one-row ABBA pMOS pair, has no offset bench. Its source bar is fed at the centre, where
+       the outer A units see more bar resistance than the inner B units, a term that the pattern does not cancel.
+     - low
+     - None yet. dp_offset holds the nMOS reference only, and no block uses a pMOS pair yet.
+     - Not covered. DRC, LVS, pex and the geometry check run on diffpair_p.

@@ -12,6 +12,7 @@ sys.path.insert(0, root)
 import klayout.db as db  # noqa: E402
 
 from suiro import devices, draw, tech  # noqa: E402
+from suiro.primitives.diffpair import diffpair  # noqa: E402
 from suiro.primitives.guardring import guardring  # noqa: E402
 from suiro.primitives.quad import quad  # noqa: E402
 
@@ -46,11 +47,14 @@ def ringed_mos(ly, name, kind):
 
 # ---- Cells ------------------------------------------------------------------
 # Reference instances of signoff/primitives.toml
-# The quad uses 5.0 um fingers (40 um a switch) for the reason given in doc/quad.md.
+# The quad uses 5.0 um fingers (40 um a switch) for the reason given in doc/quad.md,
+# and the diffpair the size of doc/diffpair.md.
 CELLS = {
     "quad": lambda ly: quad(ly, "quad", finger_w=5.0),
     "guardring": lambda ly: ringed_mos(ly, "guardring", "nmos"),
     "guardring_n": lambda ly: ringed_mos(ly, "guardring_n", "pmos"),
+    "diffpair": lambda ly: diffpair(ly, "diffpair", "nmos", w=8.0, l=0.13, units=4, rows=2),
+    "diffpair_p": lambda ly: diffpair(ly, "diffpair_p", "pmos", w=4.0, l=0.13, units=2, rows=1),
 }
 
 

@@ -160,6 +160,32 @@ def test_two_rows_cross_coupled(tmp_path, capsys):
         "dummies FAIL: row 1 (y=6.000..7.000 um): last device at x=3.065 um is on A, not a dummy"]
 
 
+# Rows of the diffpair's reference cell: ABAB over BABA, two fingers a unit
+CROSS_LOW = ["VSS", "VSS", "A", "A", "B", "B", "A", "A", "B", "B", "VSS", "VSS"]
+CROSS_HIGH = ["VSS", "VSS", "B", "B", "A", "A", "B", "B", "A", "A", "VSS", "VSS"]
+
+
+@pytest.mark.parametrize("index, dx, dy, shift", [
+    (2, -5, 0, "dx=-0.625 nm, dy=0 nm"),                   # A in the lower row, left
+    (6, 5, 0, "dx=0.625 nm, dy=0 nm"),                     # A in the lower row, right
+    (12 + 4, 0, 5, "dx=0 nm, dy=0.625 nm"),                # A in the upper row, up
+    (12 + 9, 0, -5, "dx=0 nm, dy=-0.625 nm"),              # A in the upper row, down
+])
+def test_cross_coupled_unit_of_a_moved_fails(tmp_path, capsys, index, dx, dy, shift):
+    fingers = gl.row(CROSS_LOW) + gl.row(CROSS_HIGH, y=gl.ROW_PITCH)
+    path = gl.write(tmp_path, "cross", fingers)
+    rc, out = run(capsys, path, "A,B")
+    assert rc == 0, out
+
+    assert fingers[index].net == "A"
+    rc, out = run(capsys, gl.write(tmp_path, "cross_moved", gl.moved(fingers, index, dx, dy)), "A,B")
+    assert rc == 1
+    fails = [line for line in out if line.startswith("centroid FAIL")]
+    assert len(fails) == 1, out
+    assert fails[0].startswith("centroid FAIL: centroid of A (")
+    assert fails[0].endswith(shift)
+
+
 # ---- Ports and inputs -------------------------------------------------------
 @pytest.mark.parametrize("extra, groups, message", [
     ([("B", "A")], "A,B", "ports FAIL: port B: labels on 2 separate nets"),

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 7 80 -40 100 -40 {}
+L 7 80 40 100 40 {}
+L 7 -100 -40 -80 -40 {}
+L 7 -100 40 -80 40 {}
+L 7 0 80 0 100 {}
+L 7 0 -100 0 -80 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=DA dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=DB dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=GA dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=GB dir=in}
+B 5 -2.5 97.5 2.5 102.5 {name=S dir=inout}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+T {@symname} -45 -115 0 0 0.3 0.3 {}
+T {@name} 85 -105 0 0 0.2 0.2 {}
+T {DA} 75 -44 0 1 0.2 0.2 {}
+T {DB} 75 36 0 1 0.2 0.2 {}
+T {GA} -75 -44 0 0 0.2 0.2 {}
+T {GB} -75 36 0 0 0.2 0.2 {}
+T {S} -4 60 0 0 0.2 0.2 {}
+T {VDD} -12 -75 0 0 0.2 0.2 {}

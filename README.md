@@ -31,6 +31,8 @@ On a fresh machine, from the repository's root:
 | quad | four sg13_lv_nmos switches, 40 um each, from RF to OUT0..OUT3, for the N-path mixer, inside a ptap ring | signoff/primitives.toml, doc/quad.md |
 | guardring | one sg13_lv_nmos inside a closed ptap guard ring tied to VSS | signoff/primitives.toml, doc/guardring.md |
 | guardring_n | one sg13_lv_pmos inside a closed ntap guard ring in an NWell, tied to VDD | signoff/primitives.toml, doc/guardring.md |
+| diffpair | common-centroid sg13_lv_nmos pair, 8 um a side, two cross-coupled rows, inside a ptap ring | signoff/primitives.toml, doc/diffpair.md |
+| diffpair_p | common-centroid sg13_lv_pmos pair, 4 um a side, one ABBA row, inside an ntap ring | signoff/primitives.toml, doc/diffpair.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 

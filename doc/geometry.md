@@ -4,8 +4,8 @@
 The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m suiro.geometry`) judges a cell
 from its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, and the tie
 port of a guard ring, and it never reads a generator's parameters. Every later primitive with matched devices or
-a ring is held to it. `make check-geometry` runs it on the quad (groups and ring) and on the two guard-ring
-reference cells (ring), and goes on to the next cell after a failure.
+a ring is held to it. `make check-geometry` runs it on the quad and the two differential pairs (groups and ring)
+and on the two guard-ring reference cells (ring), and goes on to the next cell after a failure.
 
 The cell is flattened and its nets are extracted with klayout.db.LayoutToNetlist. Diffusion (Activ minus GatPoly)
 and GatPoly connect to Metal1 through Cont, and every metal connects to the next through its via, from Metal1 up
@@ -90,6 +90,7 @@ folder, in 1 nm database units. The cases are listed below.
 | a row end on a group or on a free gate, first and last | fail |
 | gate tied to its diffusion at both ends | pass |
 | two cross-coupled rows, and the same with one row end on A | pass, then fail in row 1 only |
+| the diffpair's rows, ABAB over BABA in two-finger units, one finger of A moved by 5 nm in either row, along x or y | pass, then fail naming A with a 0.625 nm shift |
 | two islands at one height, 2.000 um apart and 2.005 um apart | one row (pass), then two rows each missing its inner dummy (fail) |
 | two islands 20 um apart, each with its dummies | pass, two rows |
 | an end dummy whose drain is on a signal net, first and last, gate on VSS or tied | fail |
