@@ -89,6 +89,25 @@ def via_stack(cell, lower, upper, x1, y1, x2, y2):
     return n
 
 
+# ---- Mirrored rows ----------------------------------------------------------
+class Rows:
+    """Row-local y to cell y: row 0 at y0 + y, row 1 mirrored at -(y0 + y)."""
+
+    def __init__(self, cell, y0):
+        self.cell = cell
+        self.y0 = y0
+
+    def y(self, row, y):
+        return self.y0 + y if row == 0 else -(self.y0 + y)
+
+    def rect(self, layer, row, x1, y1, x2, y2):
+        rect(self.cell, layer, x1, self.y(row, y1), x2, self.y(row, y2))
+
+    def vias(self, lower, upper, row, x1, y1, x2, y2):
+        a, b = self.y(row, y1), self.y(row, y2)
+        return via_array(self.cell, lower, upper, x1, min(a, b), x2, max(a, b))
+
+
 # ---- Grid -------------------------------------------------------------------
 def grid_down(x):
     """Rounds down to the 5 nm grid rather than to the nearest point."""

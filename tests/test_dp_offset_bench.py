@@ -2,16 +2,15 @@
 # test_dp_offset_bench.py  dp_offset bench figures on a square-law stand-in
 # ----------------------------------------------------------------------------
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dp_offset.sp"
 STANDIN = ROOT / "tests" / "cases" / "dp_square.spice"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # ---- Bench point ------------------------------------------------------------
 TAIL = 200e-6     # A, Itail
@@ -21,19 +20,10 @@ VT   = 0.3        # V
 
 def run_bench(tmp_path, ka=K, kb=K, vta=VT, vtb=VT, subckt=True):
     """Runs the committed deck on the stand-in; returns the exit code and the printed figures."""
-    lines = DECK.read_text().splitlines()
     head = [".param vdd=1.2", f".param ka={ka} kb={kb} vta={vta} vtb={vtb}"]
     if subckt:
         head.append(f".include {STANDIN}")
-    path = tmp_path / "dp_offset.sp"
-    path.write_text("\n".join([lines[0]] + head + lines[1:]) + "\n")
-    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in out.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return out.returncode, figures
+    return deck.run(DECK, tmp_path, head)
 
 
 def offset_mv(ka, kb, vta, vtb):

@@ -1,35 +1,23 @@
 # ----------------------------------------------------------------------------
 # test_quad_ron_bench.py  quad_ron bench arithmetic on resistor stand-ins
 # ----------------------------------------------------------------------------
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import deck
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "quad_ron.sp"
 STANDIN = ROOT / "tests" / "cases" / "quad_r.spice"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run_bench(tmp_path, r, subckt=True):
     """Runs the committed deck with path resistances r; returns the printed figures."""
-    text = DECK.read_text()
     head = [".param vdd=1.2", ".param " + " ".join(f"r{k}={v}" for k, v in enumerate(r))]
     if subckt:
         head.append(f".include {STANDIN}")
-    lines = text.splitlines()
-    deck = "\n".join([lines[0]] + head + lines[1:]) + "\n"
-    path = tmp_path / "quad_ron.sp"
-    path.write_text(deck)
-    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in out.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    return out.returncode, figures
+    return deck.run(DECK, tmp_path, head)
 
 
 def spread(r):

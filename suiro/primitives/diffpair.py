@@ -97,15 +97,8 @@ def diffpair(layout, name: str = "diffpair", kind: str = "nmos", w: float = 8.0,
         bar = (-SBAR_SPACE - SBAR_H, -SBAR_SPACE)
     y0 = bar[1] + SBAR_SPACE
 
-    def gy(row, y):
-        return y0 + y if row == 0 else -(y0 + y)
-
-    def R(layer, row, x1, y1, x2, y2):
-        draw.rect(top, layer, x1, gy(row, y1), x2, gy(row, y2))
-
-    def V(lower, upper, row, x1, y1, x2, y2):
-        a, b = gy(row, y1), gy(row, y2)
-        return draw.via_array(top, lower, upper, x1, min(a, b), x2, max(a, b))
+    mirrored = draw.Rows(top, y0)
+    gy, R, V = mirrored.y, mirrored.rect, mirrored.vias
 
     def gbus(index):
         return wf + GBUS_START + index * GBUS_PITCH

@@ -83,16 +83,9 @@ def quad(layout, name="quad", finger_w=5.0, l=0.13, ring=True):
     xc = row_w / 2
     y0 = ROW_GAP / 2
 
-    def gy(row, y):
-        """Row-local y (active bottom 0, gates on top) to global y; row 2 is mirrored."""
-        return y0 + y if row == 0 else -(y0 + y)
-
-    def R(layer, row, x1, y1, x2, y2):
-        draw.rect(top, layer, x1, gy(row, y1), x2, gy(row, y2))
-
-    def V(lower, upper, row, x1, y1, x2, y2):
-        a, b = gy(row, y1), gy(row, y2)
-        return draw.via_array(top, lower, upper, x1, min(a, b), x2, max(a, b))
+    # Row-local y: active bottom at 0, gates on top; row 2 is mirrored
+    mirrored = draw.Rows(top, y0)
+    gy, R, V = mirrored.y, mirrored.rect, mirrored.vias
 
     def slot_y(slot):
         return slots[slot][0]

@@ -38,8 +38,9 @@ The open items, and every cell, fault and view not built yet, stand in signoff/p
 
 ## Layout
 
-    suiro/            tech.py (layers, rule values), devices.py (kit PCells), draw.py (wires, vias, labels),
-                      primitives/ (one generator each), geometry.py (centroid, dummy and ring check, doc/geometry.md)
+    suiro/            tech.py (layers, rule values), devices.py (kit PCells),
+                      draw.py (wires, vias, labels, mirrored rows), primitives/ (one generator each),
+                      geometry.py (centroid, dummy and ring check, doc/geometry.md)
     layout/build.py   writes build/gds/CELL.gds
     xschem/           CELL.sch, CELL.sym, tb_*.sch; netlist.sh netlists them in batch
     benches/          bench decks netlisted from xschem/tb_*.sch (generated, committed); char/ characterisation

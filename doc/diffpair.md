@@ -117,8 +117,9 @@ whose offset and gm have closed forms. It covers equal sides, a threshold or a c
 side, offsets of 0.1005 and 0.0995 mV, gm at two current factors and at a 20 mV offset, and a deck with no cell,
 which prints no figure.
 
-The figures of the extracted pair at each corner are listed below, from `signoff run signoff/primitives.toml`
-(build/signoff/primitives/report.json and the run logs under build/signoff/primitives/spec/dp_offset).
+The figures of the extracted pair at each corner are listed below, from the `signoff run
+signoff/primitives.toml` of CI on a clean clone of 011a022 (build/signoff/primitives/report.json and the run logs
+under build/signoff/primitives/spec/dp_offset).
 
 | corner | vos_sys_mv | gm_ms | id_gm_mv |
 |--------|------------|-------|----------|
@@ -132,7 +133,7 @@ that the offset is below 1 nV, not its value.
 
 ## 7. Mismatch
 dp_vos_sigma is the sigma of vos_mv over 40 fixed-seed mismatch samples at tt. It is 5.352 mV on the extracted
-pair, with a sample mean of 1.55 mV, and 5.340 mV on the schematic (`signoff sim signoff/primitives.toml
+pair in the same CI run, with a sample mean of 1.55 mV, and 5.340 mV on the schematic (`signoff sim signoff/primitives.toml
 dp_offset --corner tt --schematic`, 2026-12-19).
 
 The hand value follows Pelgrom's law with the kit's mismatch parameters (sg13g2_moslv_mismatch.lib). Each device
@@ -157,9 +158,9 @@ The schematic holds each side as one device of w = 8 um and ng = 8, which draws 
 then 1.54 % a side, and its hand sigma 5.85 mV. The samples gave 5.34 mV.
 
 ## 8. Sign-off figures
-The figures below are from `signoff run signoff/primitives.toml` (build/signoff/primitives/report.json), with
-parasitics "rc" for diffpair and "c" for diffpair_p. DRC, LVS and pex pass for both cells, and
-`make check-geometry` passes both, groups GA and GB with their dummies and the ring.
+The figures below are from the `signoff run signoff/primitives.toml` of CI on a clean clone of 011a022
+(build/signoff/primitives/report.json), with parasitics "rc" for diffpair and "c" for diffpair_p. DRC, LVS and pex pass for both cells, and
+the `make check-geometry` of that run passes both, groups GA and GB with their dummies and the ring.
 
 | cell | area | extracted wiring | extracted devices |
 |------|------|------------------|-------------------|

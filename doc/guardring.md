@@ -12,7 +12,8 @@ takes the smallest such ring whose inner edge keeps the given space from the box
 contact space in the ring equals the pitch less 0.16 um. The ring check of doc/geometry.md relies on that.
 
 A link joins a Metal1 box of the tie net inside the ring to the nearest side of the ring, with a straight
-Metal1 strap as wide as the box. The quad uses two links to join its VSS straps to its ring.
+Metal1 strap as wide as the box. The quad uses two links to join its VSS straps to its ring, and the
+differential pairs one from each dummy's tie bar (doc/diffpair.md).
 
 The generator is suiro/primitives/guardring.py, and it draws into the cell that it is given.
 
