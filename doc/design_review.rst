@@ -5,9 +5,10 @@ Design review table
 --------
 This table holds every case found by a review of the plan ("Suiro architecture") and of the work built on it.
 Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
-review of the quad's landing, section 8 from the landing of the guard ring, and section 9 from the landing of
-the differential pair. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row that no test or run covers yet names the plan issue that will
-cover it, numbered as in "Suiro architecture", section 11.
+review of the quad's landing, section 8 from the landing of the guard ring, and section 9 from the landing of the
+differential pair. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
+"Suiro architecture", section 11.
 
 Severity is graded as follows.
 

@@ -53,7 +53,8 @@ The ports are listed below.
 | VSS    | supply | bulk, dummies and ptap ring of the nMOS pair (VDD and an ntap ring for pmos) |
 
 ## 4. Reference cells
-Two reference cells are signed off in signoff/primitives.toml, each with its own xschem schematic.
+Two reference cells are signed off in signoff/primitives.toml, each with its own xschem schematic. The sizes are
+the bounding boxes of the GDS built at 011a022.
 
 | cell | schematic | devices | pattern | ring | size |
 |------|-----------|---------|---------|------|------|
@@ -62,9 +63,9 @@ Two reference cells are signed off in signoff/primitives.toml, each with its own
 
 The size of diffpair is that of the input pair of the differential amplifier ahead of the LO divider ("Suiro
 architecture", section 10), which must pass a clock of up to 4.964 GHz. At the bench's 100 uA a side the pair
-gives gm = 1.03 mS at tt, a gain of 2.1 into 2 kOhm loads, and l stays at its minimum for speed. Its 16 signal
-fingers of 1 um keep the gate resistance of each finger low. diffpair_p has no bench. It is there so that the
-generator's pMOS and one-row paths pass DRC, LVS and pex as well.
+gives gm = 1.03 mS at tt (section 6), a gain of 2.1 into 2 kOhm loads, and l stays at its minimum for speed. Its
+16 signal fingers of 1 um keep the gate resistance of each finger low. diffpair_p has no bench. It is there so
+that the generator's pMOS and one-row paths pass DRC, LVS and pex as well.
 
 ## 5. Symmetry of the two sides
 The source bar, with every source strip of both rows, is symmetric about both centre lines, and S is fed at its
@@ -127,14 +128,14 @@ under build/signoff/primitives/spec/dp_offset).
 | ss_hot  | 5.16e-07 | 0.975 | 102.6 |
 | ff_cold | 5.76e-07 | 1.112 | 89.9  |
 
-dp_vos_sys is met at every corner, four orders below its 0.1 mV limit. A figure under 1e-6 mV (1 nV) is at the
-resolution of the extraction, whose mirrored source resistors differ by 0.4 mOhm, and of the simulator. It shows
-that the offset is below 1 nV, not its value.
+dp_vos_sys is met at every corner, more than five orders below its 0.1 mV limit. A figure under 1e-6 mV (1 nV) is
+at the resolution of the extraction, whose mirrored source resistors differ by 0.4 mOhm, and of the simulator. It
+shows that the offset is below 1 nV, not its value.
 
 ## 7. Mismatch
 dp_vos_sigma is the sigma of vos_mv over 40 fixed-seed mismatch samples at tt. It is 5.352 mV on the extracted
-pair in the same CI run, with a sample mean of 1.55 mV, and 5.340 mV on the schematic (`signoff sim signoff/primitives.toml
-dp_offset --corner tt --schematic`, 2026-12-19).
+pair in the same CI run, with a sample mean of 1.55 mV, and 5.340 mV on the schematic
+(`signoff sim signoff/primitives.toml dp_offset --corner tt --schematic`, 2026-12-19).
 
 The hand value follows Pelgrom's law with the kit's mismatch parameters (sg13g2_moslv_mismatch.lib). Each device
 instance of the mismatch library draws its own threshold shift, of sigma 3.9 mV um / sqrt(W L), its own mobility
@@ -159,8 +160,10 @@ then 1.54 % a side, and its hand sigma 5.85 mV. The samples gave 5.34 mV.
 
 ## 8. Sign-off figures
 The figures below are from the `signoff run signoff/primitives.toml` of CI on a clean clone of 011a022
-(build/signoff/primitives/report.json), with parasitics "rc" for diffpair and "c" for diffpair_p. DRC, LVS and pex pass for both cells, and
-the `make check-geometry` of that run passes both, groups GA and GB with their dummies and the ring.
+(build/signoff/primitives/report.json), with parasitics "rc" for diffpair and "c" for diffpair_p. DRC, LVS and
+pex pass for both cells, and the `make check-geometry` of that run passes both, groups GA and GB with their
+dummies and the ring. The device counts are those of the extracted netlists of that run, where a dummy has its
+drain, gate and source on one net.
 
 | cell | area | extracted wiring | extracted devices |
 |------|------|------------------|-------------------|
