@@ -18,10 +18,10 @@ CONFIGS := $(wildcard signoff/primitives.toml signoff/mixer.toml signoff/cppfd.t
 JOBS    ?= $(shell nproc)
 
 # Cells and xschem benches
-CELLS   := quad guardring guardring_n diffpair diffpair_p
+CELLS   := quad guardring guardring_n diffpair diffpair_p mirror mirror_p
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair clean
+.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror clean
 
 all: venv gds netlists benches check-geometry signoff
 
@@ -35,8 +35,11 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # ---- Layouts and netlists ---------------------------------------------------
+# The kit's PCell library writes its preprocessed code to one fixed name in the temp
+# folder and deletes it after loading, so KLayout runs started together (the faults of
+# signoff run in parallel) can lose each other's file. Each build gets a temp folder of its own.
 gds:
-	klayout -zz -rd root=. -r layout/build.py
+	@tmp=$$(mktemp -d); TMPDIR=$$tmp klayout -zz -rd root=. -r layout/build.py; rc=$$?; rm -rf "$$tmp"; exit $$rc
 
 # LVS reference and schematic netlists
 netlists: $(CELLS:%=build/netlist/%.spice)
@@ -62,7 +65,9 @@ GEOMETRY := \
   "guardring --ring VSS" \
   "guardring_n --ring VDD --ring-kind n" \
   "diffpair --groups GA,GB --supplies VSS --ring VSS" \
-  "diffpair_p --groups GA,GB --supplies VDD --ring VDD --ring-kind n"
+  "diffpair_p --groups GA,GB --supplies VDD --ring VDD --ring-kind n" \
+  "mirror --groups IN,OUT --supplies VSS --terminal drain --ring VSS" \
+  "mirror_p --groups IN,OUT --supplies VDD --terminal drain --ring VDD --ring-kind n"
 
 check-geometry: venv gds
 	@rc=0; for args in $(GEOMETRY); do \
@@ -89,6 +94,10 @@ char-quad: gds netlists
 # Net capacitance balance of the diffpair (doc/diffpair.md)
 char-diffpair: gds netlists
 	bash benches/char/dp_char.sh
+
+# Channel-length study of the mirror (doc/mirror.md)
+char-mirror:
+	bash benches/char/mirror_char.sh
 
 # ---- Tests ------------------------------------------------------------------
 test: venv

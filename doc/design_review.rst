@@ -5,8 +5,8 @@ Design review table
 --------
 This table holds every case found by a review of the plan ("Suiro architecture") and of the work built on it.
 Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
-review of the quad's landing, section 8 from the landing of the guard ring, and section 9 from the landing of the
-differential pair. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+review of the quad's landing, section 8 from the landing of the guard ring, section 9 from the landing of the
+differential pair, and section 10 from the landing of the current mirror. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
 "Suiro architecture", section 11.
 
@@ -282,8 +282,10 @@ The cases found after the quad landed are listed below.
      - The only terminal that decides a group is the gate, and the mirror's groups are told apart by their
        drains.
      - low
-     - The drain terminal comes with the mirror.
-     - Open. Plan issue 4 (mirror).
+     - ``--terminal drain`` groups a device by the group port that one of its diffusions reaches. A device with
+       diffusions on two groups fails the check.
+     - tests/test_geometry.py, the drain grouping tests. ``make check-geometry`` on mirror and mirror_p in every
+       ``make``.
    * - G6
      - The extracted quad costs 25.2 CPU-s per device and microsecond at tmax = 2 ps (22.6 with the guard ring,
        run build/char/quad/20261219T215631Z), where the first plan assumed 4.6.
@@ -403,3 +405,61 @@ below.
      - low
      - None yet. dp_offset holds the nMOS reference only, and no block uses a pMOS pair yet.
      - Not covered. DRC, LVS, pex and the geometry check run on diffpair_p.
+
+10. Landing of the current mirror
+---------------------------------
+The cases found while the current mirror, its bench and its second reference cell were built are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - K1
+     - The mirror's Metal3 IN strap is 0.62 um wide, and two Via2 columns on the 0.24 um gate bus left 0.01 um of
+       Metal2 at the bus end. The first DRC of mirror and mirror_p failed V2.c1.
+     - low
+     - The gate bus takes one Via2 column in the middle of the strap.
+     - DRC of mirror and mirror_p in every ``signoff run signoff/primitives.toml``.
+   * - K2
+     - A simple mirror changes its ratio by 15.1 % at tt (-3.7 % to +11.3 %) as its output moves over the charge
+       pump's 0.3 to 0.9 V, and only to 12.5 % at four times the length. Matched simple mirrors for the up and
+       down currents cannot keep cp_mismatch within 2 % across that window.
+     - medium
+     - None in the primitive. The charge pump (plan issue 13) needs a cascoded output or a loop that holds its
+       drain voltages equal.
+     - ratio_lo_pct and ratio_hi_pct of mirror_ratio at every corner, and ``make char-mirror``
+       (doc/mirror.md, section 5).
+   * - K3
+     - The extracted mirror reads -0.032 % at tt, of which the source bar gives about 0.022 % and the drain wiring
+       about 0.009 %. The bar is fed at its centre, where the input units stand, and that even gradient is not
+       cancelled by the common centroid.
+     - low
+     - None. The error is 25 times below the 1 % limit at every corner.
+     - mirror_ratio_err in every ``signoff run signoff/primitives.toml``, and the scratch runs of doc/mirror.md,
+       section 6.
+   * - K4
+     - The 40-sample sigma of the schematic mirror read 0.851 % against a hand value of 1.078 %. With 300 samples
+       it read 1.088 %. A 40-sample sigma spreads by about 11 %, so a stretch row can land 20 % off its value.
+     - low
+     - None. The sample count is the specification's, and the extracted mirror's 40 samples read 1.074 % against
+       a hand value of 1.075 %.
+     - doc/mirror.md, section 7.
+   * - K5
+     - mirror_p, the one-row pMOS mirror, has no ratio bench, and its units are not sized for a block.
+     - low
+     - None yet. mirror_ratio holds the nMOS reference only, and the charge pump will size its own pMOS mirror.
+     - Not covered. DRC, LVS, pex and the geometry check run on mirror_p.
+   * - K6
+     - The kit's PCell library writes its preprocessed code to one fixed file name in the temp folder and deletes
+       it after loading. With four faults, signoff's parallel ``make gds`` runs lost each other's file, and the
+       first CI run of the mirror failed three faults with FileNotFoundError. Six KLayout builds started together
+       failed 2 times in 18 with the shared temp folder.
+     - high
+     - ``make gds`` runs KLayout with a temp folder of its own. The same six builds then failed 0 times in 18.
+     - The faults in every ``signoff run signoff/primitives.toml``. The race runs (six parallel builds of
+       guardring, three rounds each way, 2026-12-19) are not part of CI.

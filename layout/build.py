@@ -14,6 +14,7 @@ import klayout.db as db  # noqa: E402
 from suiro import devices, draw, tech  # noqa: E402
 from suiro.primitives.diffpair import diffpair  # noqa: E402
 from suiro.primitives.guardring import guardring  # noqa: E402
+from suiro.primitives.mirror import mirror  # noqa: E402
 from suiro.primitives.quad import quad  # noqa: E402
 
 
@@ -48,13 +49,15 @@ def ringed_mos(ly, name, kind):
 # ---- Cells ------------------------------------------------------------------
 # Reference instances of signoff/primitives.toml
 # The quad uses 5.0 um fingers (40 um a switch) for the reason given in doc/quad.md,
-# and the diffpair the size of doc/diffpair.md.
+# the diffpair and the mirror the sizes of doc/diffpair.md and doc/mirror.md.
 CELLS = {
     "quad": lambda ly: quad(ly, "quad", finger_w=5.0),
     "guardring": lambda ly: ringed_mos(ly, "guardring", "nmos"),
     "guardring_n": lambda ly: ringed_mos(ly, "guardring_n", "pmos"),
     "diffpair": lambda ly: diffpair(ly, "diffpair", "nmos", w=8.0, l=0.13, units=4, rows=2),
     "diffpair_p": lambda ly: diffpair(ly, "diffpair_p", "pmos", w=4.0, l=0.13, units=2, rows=1),
+    "mirror": lambda ly: mirror(ly, "mirror", "nmos", w=4.0, l=2.0, ratio=4, units_in=2, rows=2),
+    "mirror_p": lambda ly: mirror(ly, "mirror_p", "pmos", w=8.0, l=2.0, ratio=4, units_in=1, rows=1),
 }
 
 

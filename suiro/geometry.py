@@ -16,7 +16,7 @@ from suiro import tech
 
 # ---- Constants --------------------------------------------------------------
 GDS_HEADER = b"\x00\x06\x00\x02"    # HEADER record: length 6, type 0x00, data 0x02
-TERMINALS  = ("gate",)
+TERMINALS  = ("gate", "drain")
 
 # A wider space between neighbouring gates at one height starts a new row, whose ends
 # then need dummies of their own. The quad's widest space is 0.92 um (make check-geometry).
@@ -114,6 +114,7 @@ class Roles:
     group: list[str | None]         # by device index
     dummy: list[bool]               # by device index
     why: list[str] = field(default_factory=list)   # by device index: why it is no dummy
+    split: list[str] = field(default_factory=list)  # devices with diffusions on two groups
 
 
 @dataclass
@@ -311,6 +312,10 @@ def classify(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: 
              terminal: str = "gate") -> Roles:
     """Group and dummy state of every device.
 
+    With terminal "drain" a device's group is the one its diffusions reach; source and
+    drain look alike in a layout, so either diffusion counts. A device whose diffusions
+    reach two groups is in neither and is listed in Roles.split.
+
     A dummy's gate is on a supply or tied to a diffusion beside it, and none of its
     diffusions is on a labelled net other than a supply or its own gate's net.
     """
@@ -319,13 +324,21 @@ def classify(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: 
     group_of_net = {ports[g]: g for g in groups}
     supply_nets = {ports[s] for s in supplies}
     labelled = geo.labelled()
-    group, dummy, why = [], [], []
+    group, dummy, why, split = [], [], [], []
     for d in geo.devices:
-        g = group_of_net.get(d.gate)
+        if terminal == "gate":
+            hits = [group_of_net[d.gate]] if d.gate in group_of_net else []
+        else:
+            hits = [g for g in groups if ports[g] in d.sides]
+        g = hits[0] if len(hits) == 1 else None
         signal = sorted(geo.net_name(s) for s in d.sides
                         if s in labelled and s != d.gate and s not in supply_nets)
         if g:
             reason = f"is on {g}"
+        elif hits:
+            reason = f"has diffusions on {', '.join(hits[:-1])} and {hits[-1]}"
+            x, y = Fraction(d.box.left + d.box.right, 2), Fraction(d.box.bottom + d.box.top, 2)
+            split.append(f"device at x={geo.um(x):.3f}, y={geo.um(y):.3f} um {reason}")
         elif d.gate not in supply_nets and d.gate not in d.sides:
             reason = f"has its gate on {geo.net_name(d.gate)}, neither a supply nor a diffusion beside it"
         elif signal:
@@ -335,7 +348,7 @@ def classify(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: 
         group.append(g)
         dummy.append(reason is None)
         why.append(reason)
-    return Roles(ports, groups, supplies, group, dummy, why)
+    return Roles(ports, groups, supplies, group, dummy, why, split)
 
 
 # ---- Centroids --------------------------------------------------------------
@@ -653,11 +666,24 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
 def _check_groups(geo: Geometry, rep: Report, nets: dict[str, int], groups: list[str], supplies: list[str],
                   terminal: str) -> None:
     roles = classify(geo, nets, groups, supplies, terminal)
-    cents = centroids(geo, roles)
-    counts = ", ".join(f"{g} {c.count}" for g, c in cents.items())
+    counts = ", ".join(f"{g} {roles.group.count(g)}" for g in groups)
     n_dummy = sum(roles.dummy)
-    n_other = len(geo.devices) - n_dummy - sum(c.count for c in cents.values())
+    n_other = len(geo.devices) - n_dummy - sum(g is not None for g in roles.group)
     rep.lines.append(f"groups ({terminal}): {counts}; dummies {n_dummy}; other {n_other}")
+    if roles.split:
+        rep.failures += roles.split
+        rep.lines += [f"groups FAIL: {f}" for f in roles.split]
+
+    # A group emptied by devices between two groups is a layout fault, not an input error
+    try:
+        cents = centroids(geo, roles)
+    except InputError as e:
+        if not roles.split:
+            raise
+        rep.failures.append(str(e))
+        rep.lines.append(f"centroid FAIL: not run, {e}")
+        rep.lines.append("dummies FAIL: not run, a group is empty")
+        return
 
     failures = check_centroids(cents, reference_point(geo, roles), geo.dbu)
     if failures:
@@ -685,7 +711,8 @@ def main(argv=None) -> int:
     ap.add_argument("--groups", default="", help="matched group port names, comma-separated")
     ap.add_argument("--supplies", default="", help="supply port names, comma-separated")
     ap.add_argument("--terminal", default="gate", choices=TERMINALS,
-                    help="device terminal that decides a device's group")
+                    help="device terminal that decides a device's group; drain means either"
+                         " diffusion, since the layout does not tell source from drain")
     ap.add_argument("--ring", default=None, metavar="TIE", help="tie port of the guard ring around the devices")
     ap.add_argument("--ring-kind", default="p", choices=list(RING_KINDS),
                     help="p: ptap ring around nMOS; n: ntap ring around pMOS")

@@ -20,10 +20,12 @@ ABBA_16 = ["VSS"] + ["A", "B", "B", "A"] * 8 + ["VSS"]
 G4 = ["VSS", "G0", "G1", "G2", "G3", "G3", "G2", "G1", "G0", "VSS"]
 
 
-def run(capsys, path, groups, supplies="VSS", cell="TOP"):
+def run(capsys, path, groups, supplies="VSS", cell="TOP", terminal=None):
     argv = [str(path), "--cell", cell, "--groups", groups]
     if supplies:
         argv += ["--supplies", supplies]
+    if terminal:
+        argv += ["--terminal", terminal]
     rc = geometry.main(argv)
     return rc, capsys.readouterr().out.splitlines()
 
@@ -378,3 +380,101 @@ def test_widest_space_in_a_row(tmp_path, capsys, fingers, shown):
     _, out = run(capsys, gl.write(tmp_path, "space", fingers), "VSS" if len(fingers) == 1 else "A,B",
                  supplies="" if len(fingers) == 1 else "VSS")
     assert out[1] == f"rows: widest space between neighbouring gates {shown}; a new row past 2.000 um"
+
+
+# ---- Drain grouping ---------------------------------------------------------
+# Mirror rows: two-finger units on gate IN, each around its drain, sources on VSS.
+# Finger i's gate centroid lies at x = 1000 i + 65 nm, y = 500 nm.
+MIRROR = ["OUT", "IN", "OUT"]
+MIRROR_4 = ["OUT", "OUT", "IN", "OUT", "OUT"]
+
+
+@pytest.mark.parametrize("units, counts", [
+    (MIRROR, "IN 2, OUT 4"),
+    (MIRROR_4, "IN 2, OUT 8"),
+])
+def test_clean_mirror_passes(tmp_path, capsys, units, counts):
+    rc, out = run(capsys, gl.write(tmp_path, "mirror", gl.mirror(units)), "IN,OUT", terminal="drain")
+    assert rc == 0, out
+    assert f"groups (drain): {counts}; dummies 2; other 0" in out
+    assert out[-1] == "geometry PASS TOP"
+
+
+@pytest.mark.parametrize("units, indices, dx, name, ref, moved_at, ref_at, shift", [
+    # OUT fingers 1, 2, 5, 6 and IN fingers 3, 4 both sit at 3565 nm, as do the dummies.
+    # One OUT unit (two of four fingers) moved by 5 nm: 10 / 4 = 2.5 nm.
+    (MIRROR, (5, 6), 5, "OUT", "IN", "3.567500", "3.565000", "dx=2.5 nm"),
+    (MIRROR, (1, 2), -5, "OUT", "IN", "3.562500", "3.565000", "dx=-2.5 nm"),
+    # The IN unit moved instead: 10 / 2 = 5 nm.
+    (MIRROR, (3, 4), 5, "IN", "OUT", "3.570000", "3.565000", "dx=5 nm"),
+    # 1:4, centroids at 5565 nm: one OUT unit of four moved, 10 / 8 = 1.25 nm.
+    (MIRROR_4, (9, 10), 5, "OUT", "IN", "5.566250", "5.565000", "dx=1.25 nm"),
+])
+def test_mirror_unit_moved_one_grid_step_fails(tmp_path, capsys, units, indices, dx, name, ref,
+                                               moved_at, ref_at, shift):
+    fingers = gl.mirror(units)
+    assert fingers[indices[0]].drain == name
+    for i in indices:
+        fingers = gl.moved(fingers, i, dx)
+    rc, out = run(capsys, gl.write(tmp_path, "moved", fingers), "IN,OUT", terminal="drain")
+    assert rc == 1
+    assert [line for line in out if line.startswith("centroid FAIL")] == [
+        f"centroid FAIL: centroid of {name} (x={moved_at}, y=0.500000 um) differs from"
+        f" {ref} (x={ref_at}, y=0.500000 um) by {shift}, dy=0 nm"]
+
+
+@pytest.mark.parametrize("units, in_x, out_x", [
+    # IN fingers 1, 2: 1565 nm; OUT fingers 3 to 6: 4565 nm
+    (["IN", "OUT", "OUT"], 1565, 4565),
+    # OUT fingers 1 to 4: 2565 nm; IN fingers 5, 6: 5565 nm
+    (["OUT", "OUT", "IN"], 5565, 2565),
+])
+def test_drain_grouping_picks_the_group(tmp_path, units, in_x, out_x):
+    geo = geometry.load(gl.write(tmp_path, "order", gl.mirror(units)), "TOP")
+    nets, _ = geometry.port_nets(geo, ["IN", "OUT", "VSS"])
+    cents = geometry.centroids(geo, geometry.classify(geo, nets, ["IN", "OUT"], ["VSS"], "drain"))
+    assert (cents["IN"].count, cents["IN"].x, cents["IN"].y) == (2, Fraction(in_x), Fraction(500))
+    assert (cents["OUT"].count, cents["OUT"].x, cents["OUT"].y) == (4, Fraction(out_x), Fraction(500))
+
+
+@pytest.mark.parametrize("fingers, more", [
+    # Finger 2: OUT on its left, IN on its right
+    (gl.with_drain(gl.mirror(MIRROR), 2, "IN"), None),
+    # Finger 2: IN on its left, OUT on its right
+    (gl.with_drain(gl.mirror(["IN", "OUT", "OUT"]), 2, "OUT"), None),
+    # Finger 2 is the only device on OUT, so OUT has no unit left
+    ([gl.Finger(0, 0, "VSS", drain="VSS"), gl.Finger(1000, 0, "IN", drain="IN"),
+      gl.Finger(2000, 0, "IN", drain="OUT")],
+     "centroid FAIL: not run, group OUT: no MOS gate on its net"),
+])
+def test_device_between_two_groups_fails(tmp_path, capsys, fingers, more):
+    rc, out = run(capsys, gl.write(tmp_path, "split", fingers), "IN,OUT", terminal="drain")
+    assert rc == 1
+    message = "device at x=2.065, y=0.500 um has diffusions on IN and OUT"
+    assert [line for line in out if line.startswith("groups FAIL")] == [f"groups FAIL: {message}"]
+    assert out[-1].startswith(f"geometry FAIL TOP: {message}")
+    if more:
+        assert more in out
+
+
+def test_gate_terminal_finds_no_output_unit(tmp_path, capsys):
+    path = gl.write(tmp_path, "mirror", gl.mirror(MIRROR))
+    rc, out = run(capsys, path, "IN,OUT", terminal="gate")
+    assert rc == 2
+    assert out[-1] == "geometry FAIL TOP: group OUT: no MOS gate on its net"
+    rc, out = run(capsys, path, "IN,OUT", terminal="drain")
+    assert rc == 0, out
+
+
+@pytest.mark.parametrize("terminal", ["source", "Drain", ""])
+def test_unknown_terminal_is_refused(tmp_path, capsys, terminal):
+    path = gl.write(tmp_path, "mirror", gl.mirror(MIRROR))
+    with pytest.raises(SystemExit) as exit_info:
+        geometry.main([str(path), "--cell", "TOP", "--groups", "IN,OUT", "--terminal", terminal])
+    assert exit_info.value.code == 2
+    with pytest.raises(geometry.InputError, match="not one of gate, drain"):
+        geometry.check(path, "TOP", "IN,OUT", "VSS", terminal=terminal)
+    geo = geometry.load(path, "TOP")
+    nets, _ = geometry.port_nets(geo, ["IN", "OUT", "VSS"])
+    with pytest.raises(geometry.InputError, match="not one of gate, drain"):
+        geometry.classify(geo, nets, ["IN", "OUT"], ["VSS"], terminal)

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_sizes.py  Size refusals of the MOS check, quad and diffpair
+# test_sizes.py  Size refusals of the MOS check, quad, diffpair and mirror
 # ----------------------------------------------------------------------------
 import klayout.db as db
 import pytest
 
 from suiro import devices
-from suiro.primitives import diffpair
+from suiro.primitives import diffpair, mirror
 from suiro.primitives.quad import quad
 
 
@@ -88,3 +88,75 @@ def test_diffpair_pattern_is_common_centroid(units, rows):
     if rows == 2:
         for line in grid:
             assert line[::-1] == line.translate(str.maketrans("AB", "BA"))
+
+
+# ---- Current mirror ---------------------------------------------------------
+@pytest.mark.parametrize("kind, w, l, ratio, units_in, rows, says", [
+    ("nmos", 4.0, 2.0, 3, 1, 1, "both odd"),                 # 1 + 3 units: no palindrome
+    ("nmos", 4.0, 2.0, 1, 3, 1, "both odd"),
+    ("nmos", 4.0, 2.0, 4, 1, 2, "two rows need an even"),    # one input unit cannot be halved
+    ("nmos", 4.0, 2.0, 3, 2, 2, None),                       # 2 and 6 units: allowed
+    ("nmos", 4.0, 2.0, 0, 2, 2, "whole number of at least 1"),
+    ("nmos", 4.0, 2.0, 2.5, 2, 2, "whole number of at least 1"),
+    ("nmos", 4.0, 2.0, 4, 0, 1, "whole number of at least 1"),
+    ("nmos", 4.0, 2.0, 4, 2, 3, "1 row or 2 rows"),
+    ("nmos", 1.68, 2.0, 4, 2, 2, "below 0.845 um"),          # 0.840 um fingers, one grid step short
+    ("nmos", 4.002, 2.0, 4, 2, 2, "grid"),
+    ("pmos", 4.0, 0.125, 4, 2, 2, "Gat.a"),
+])
+def test_mirror_refuses(kind, w, l, ratio, units_in, rows, says):
+    if says is None:
+        mirror.check_size(kind, w, l, ratio, units_in, rows)
+        return
+    with pytest.raises(devices.SizeError, match=says):
+        mirror.check_size(kind, w, l, ratio, units_in, rows)
+
+
+def test_mirror_refuses_an_unknown_kind():
+    with pytest.raises(ValueError, match="not one of nmos, pmos"):
+        mirror.check_size("nokit", 4.0, 2.0, 4, 2, 2)
+
+
+@pytest.mark.parametrize("w, finger", [(1.69, 0.845), (4.0, 2.0)])
+def test_mirror_sizes_pass(w, finger):
+    assert mirror.check_size("nmos", w, 2.0, 4, 2, 2) == pytest.approx(finger)
+
+
+@pytest.mark.parametrize("units_in, ratio, rows, want", [
+    (1, 4, 1, ["BBABB"]),
+    (2, 4, 2, ["BBABB", "BBABB"]),
+    (2, 4, 1, ["BBABBBBABB"]),
+    (2, 3, 1, ["BBABBABB"]),
+    (2, 1, 2, ["BA", "AB"]),
+    (4, 2, 2, ["BABBAB", "BABBAB"]),
+])
+def test_mirror_pattern(units_in, ratio, rows, want):
+    assert mirror.pattern(units_in, ratio, rows) == want
+
+
+def _drawable(units_in, ratio, rows):
+    try:
+        mirror.check_size("nmos", 4.0, 2.0, ratio, units_in, rows)
+    except devices.SizeError:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_mirror_pattern_is_common_centroid(rows):
+    checked = 0
+    for units_in in range(1, 7):
+        for ratio in range(1, 9):
+            if not _drawable(units_in, ratio, rows):
+                continue
+            grid = mirror.pattern(units_in, ratio, rows)
+            cells = [(x, y, s) for y, line in enumerate(grid) for x, s in enumerate(line)]
+            n = len(grid[0])
+            assert all(len(line) == n for line in grid)
+            for side, count in (("A", units_in), ("B", units_in * ratio)):
+                mine = [(x, y) for x, y, s in cells if s == side]
+                assert len(mine) == count, (units_in, ratio, grid)
+                assert (sum(x for x, _ in mine) * 2, sum(y for _, y in mine) * 2) == \
+                    ((n - 1) * count, (len(grid) - 1) * count), (units_in, ratio, grid)
+            checked += 1
+    assert checked > 10

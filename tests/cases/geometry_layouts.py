@@ -40,6 +40,16 @@ def row(nets, y: int = 0, x0: int = 0) -> list[Finger]:
     return [Finger(x0 + i * PITCH, y, n) for i, n in enumerate(nets)]
 
 
+def mirror(units, gate: str = "IN", source: str = "VSS", y: int = 0, x0: int = 0) -> list[Finger]:
+    """A row of two-finger units, each around its drain net in units, with an end dummy
+    on source at each end. The units share gate and source."""
+    nets = [(source, source)]
+    for drain in units:
+        nets += [(gate, drain), (gate, source)]
+    nets.append((source, None))
+    return [Finger(x0 + i * PITCH, y, n, drain=d) for i, (n, d) in enumerate(nets)]
+
+
 def with_drain(fingers: list[Finger], index: int, net: str) -> list[Finger]:
     out = list(fingers)
     out[index] = replace(out[index], drain=net)

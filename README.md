@@ -33,13 +33,16 @@ On a fresh machine, from the repository's root:
 | guardring_n | one sg13_lv_pmos inside a closed ntap guard ring in an NWell, tied to VDD | signoff/primitives.toml, doc/guardring.md |
 | diffpair | common-centroid sg13_lv_nmos pair, 8 um a side, two cross-coupled rows, inside a ptap ring | signoff/primitives.toml, doc/diffpair.md |
 | diffpair_p | common-centroid sg13_lv_pmos pair, 4 um a side, one ABBA row, inside an ntap ring | signoff/primitives.toml, doc/diffpair.md |
+| mirror | 1:4 sg13_lv_nmos current mirror, units of 4 um / 2 um, two rows with the input in the middle, inside a ptap ring | signoff/primitives.toml, doc/mirror.md |
+| mirror_p | 1:4 sg13_lv_pmos current mirror, units of 8 um / 2 um, one row, inside an ntap ring | signoff/primitives.toml, doc/mirror.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 
 ## Layout
 
     suiro/            tech.py (layers, rule values), devices.py (kit PCells),
-                      draw.py (wires, vias, labels, mirrored rows), primitives/ (one generator each),
+                      draw.py (wires, vias, labels, mirrored rows), primitives/ (one generator each,
+                      units.py the rows of ng = 2 units that the pair and the mirror share),
                       geometry.py (centroid, dummy and ring check, doc/geometry.md)
     layout/build.py   writes build/gds/CELL.gds
     xschem/           CELL.sch, CELL.sym, tb_*.sch; netlist.sh netlists them in batch

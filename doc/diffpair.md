@@ -11,7 +11,8 @@ Two patterns are drawn. In two rows, row 1 holds A B A B and row 2 holds B A B A
 vertical centre line then turns every A unit into a B unit, and the centroids of A and B coincide at the array
 centre in x and in y. In one row, the units run A B B A, repeated, and the centroids coincide in x.
 
-The generator is suiro/primitives/diffpair.py.
+The generator is suiro/primitives/diffpair.py. It draws its units with suiro/primitives/units.py, which the
+current mirror uses as well (doc/mirror.md).
 
     diffpair(layout, name="diffpair", kind="nmos", w=8.0, l=0.13, units=4, rows=2)
 

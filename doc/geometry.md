@@ -4,8 +4,9 @@
 The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m suiro.geometry`) judges a cell
 from its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, and the tie
 port of a guard ring, and it never reads a generator's parameters. Every later primitive with matched devices or
-a ring is held to it. `make check-geometry` runs it on the quad and the two differential pairs (groups and ring)
-and on the two guard-ring reference cells (ring), and goes on to the next cell after a failure.
+a ring is held to it. `make check-geometry` runs it on the quad and the two differential pairs (groups by gate, and
+ring), on the two current mirrors (groups by drain, and ring) and on the two guard-ring reference cells (ring),
+and goes on to the next cell after a failure.
 
 The cell is flattened and its nets are extracted with klayout.db.LayoutToNetlist. Diffusion (Activ minus GatPoly)
 and GatPoly connect to Metal1 through Cont, and every metal connects to the next through its via, from Metal1 up
@@ -14,8 +15,12 @@ metal's drawing shape under the text's origin.
 
 ## 2. Devices
 A MOS gate is GatPoly over Activ. Each connected region of that overlap is one finger, and one finger is one
-device. A device's group is the port whose net its gate reaches. The gate is the only terminal handled so far.
-The mirror will need the drain as well.
+device. By default a device's group is the port whose net its gate reaches. With `--terminal drain` it is the
+port whose net one of its diffusions reaches instead, as in a current mirror whose units share one gate net and
+differ in their drain net. Source and drain look alike in a layout, so "drain" means either diffusion. A device
+whose diffusions reach two groups is in neither, and the check fails naming its position and both groups
+("device at x=2.065, y=0.500 um has diffusions on IN and OUT"). When this leaves a group with no device, the
+centroid and dummy checks are not run and the cell still fails with exit code 1.
 
 The channel direction of a finger is read from its diffusion. Diffusion left and right of the gate makes a finger
 whose rows run along x, and diffusion above and below makes one whose rows run along y. A gate with diffusion on all
@@ -75,7 +80,7 @@ Its exit codes are listed below.
 | code | meaning |
 |------|---------|
 | 0    | every check passed |
-| 1    | a centroid, dummy, ring or port check failed, and each failure is printed |
+| 1    | a centroid, dummy, ring or port check failed, or a device has diffusions on two groups, and each failure is printed |
 | 2    | an input error (missing or garbled file, missing cell, no MOS gate, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups) |
 
 ## 7. Tests
@@ -95,13 +100,19 @@ folder, in 1 nm database units. The cases are listed below.
 | two islands 20 um apart, each with its dummies | pass, two rows |
 | an end dummy whose drain is on a signal net, first and last, gate on VSS or tied | fail |
 | an end dummy whose drain is on VSS | pass |
-| an end dummy whose drain is on a net with no label | listed miss (section 7) |
+| an end dummy whose drain is on a net with no label | listed miss (section 8) |
 | the whole layout turned by 90 degrees: clean, two rows, end on A first and last, unit moved | pass, pass, fail, fail |
 | one end dummy turned by 90 degrees in a row along x | fail, because it forms a row of its own |
 | gate with diffusion on four sides, gate with none | exit 2 |
 | widest space 0.870, 0.875 um (first and last), 2.000 um, single finger | printed as such |
 | port on two nets, two ports on one net | fail |
 | missing, garbled, truncated file; missing cell, port, label or group; empty port name | exit 2 |
+| mirror rows of two-finger units by drain, OUT IN OUT and OUT OUT IN OUT OUT | pass, IN 2 and OUT 4 or 8 fingers |
+| one mirror unit moved by 5 nm, OUT left or right, IN, and OUT in the 1:4 row | fail, naming the moved group and the shift |
+| inputs left of outputs, and right of them | IN and OUT at their exact centroids |
+| a finger with one diffusion on IN and one on OUT, either way round, and as the only OUT device | fail, naming the device and both groups |
+| the mirror grouped by gate | exit 2, OUT has no device |
+| an unknown terminal | refused by the command (exit 2) and by check() and classify() |
 
 The ring cases are in tests/test_ring.py, drawn by tests/cases/ring_layouts.py around one finger in 1 nm units.
 They are listed below.
