@@ -66,7 +66,7 @@ sense the source current. The benches tie S to the bulk.
 
 ## 4. Reference cells
 Two reference cells are signed off in signoff/primitives.toml, each with its own xschem schematic. The sizes are
-the bounding boxes of the GDS built by `make` at RUN_COMMIT.
+the bounding boxes of the GDS built in the CI run on a clean clone of 6b992b2.
 
 | cell | schematic | devices | pattern | ring | size |
 |------|-----------|---------|---------|------|------|
@@ -127,7 +127,7 @@ output 1 % strong and 1 % weak, deviations of 1.05 % in both signs and of 0.95 %
 channel-length modulation, and a deck with no cell, which prints no figure.
 
 The figures of the extracted mirror at each corner are listed below, from the `signoff run
-signoff/primitives.toml` of CI on a clean clone of RUN_COMMIT (build/signoff/primitives/report.json and the run
+signoff/primitives.toml` of CI on a clean clone of 6b992b2 (build/signoff/primitives/report.json and the run
 logs under build/signoff/primitives/spec/mirror_ratio).
 
 | corner | ratio_err_pct | iout_ua | vin_mv | ratio_lo_pct | ratio_hi_pct |
@@ -174,7 +174,7 @@ an l term of 0.1 % each, and its hand sigma is 1.078 %. Its 40 samples gave 0.85
 their hand values, so the low 40-sample figure of the schematic is a draw of its seeds.
 
 ## 8. Sign-off figures
-The figures below are from the `signoff run signoff/primitives.toml` of CI on a clean clone of RUN_COMMIT
+The figures below are from the `signoff run signoff/primitives.toml` of CI on a clean clone of 6b992b2
 (build/signoff/primitives/report.json), with parasitics "rc" for mirror and "c" for mirror_p. DRC, LVS and pex
 pass for both cells, and the `make check-geometry` of that run passes both, groups IN and OUT by drain with their
 dummies and the ring. The device counts are those of the extracted netlists of that run, where a dummy has its
