@@ -36,7 +36,7 @@ def pattern(units_in: int, ratio: int, rows: int) -> list[str]:
     a, b = units_in, units_in * ratio
     if rows == 1:
         half = (a + b) // 2
-        places = _spread(a // 2, half) if a // 2 else set()
+        places = _spread(a // 2, half)
         left = "".join("A" if i in places else "B" for i in range(half))
         middle = "" if (a + b) % 2 == 0 else ("A" if a % 2 else "B")
         return [left + middle + left[::-1]]

@@ -133,6 +133,7 @@ class UnitRows:
         """Via2 from a bus up to the Metal3 strap at x, between row-local y1 and y2."""
         self.rows.vias("Metal2", "Metal3", row, x + 0.005, y1, x + width - 0.005, y2)
 
+
 def strap(top, x1: float, width: float, y1: float, y2: float, text: str) -> None:
     """Metal3 strap labelled half way; one over a single bus is lengthened to Mn.d."""
     if (y2 - y1) * width < tech.MN_MIN_AREA:
