@@ -136,13 +136,13 @@ logs under build/signoff/primitives/spec/mirror_ratio).
 | ss_hot  | 0.0266 | 99.973 | 454.25 | -4.34 | +9.11  |
 | ff_cold | 0.0390 | 99.961 | 386.29 | -3.17 | +14.24 |
 
-mirror_ratio_err is met at every corner, 25 times below its 1 % limit. Every deviation is negative. On the
-schematic the error is under 0.0006 % at every corner (`signoff sim signoff/primitives.toml mirror_ratio
---samples 0 --schematic`, 2026-12-19), so the 0.03 % comes from the wiring resistance of the extraction. A
-scratch run at tt on the netlist of `signoff extract signoff/primitives.toml mirror`, with every resistor between
-two pieces of S set to 1 mOhm, gave -0.0096 %, and with those of IN and OUT set to 1 mOhm instead, -0.0224 %.
-The source bar therefore accounts for about 0.022 % and the drain wiring for about 0.009 %. The bar is fed at its
-centre, where the input units stand, so the outer output units sit at a slightly higher source voltage and draw
+mirror_ratio_err is met at every corner, 25 times below its 1 % limit, and ratio_dev_pct is negative at each. On
+the schematic the error is under 0.0006 % at every corner (`signoff sim signoff/primitives.toml mirror_ratio
+--samples 0 --schematic`, 2026-12-19), so the 0.03 % comes from the wiring resistance of the extraction. A scratch
+run at tt (2026-12-19) on the netlist of `signoff extract signoff/primitives.toml mirror`, with every resistor
+between two pieces of S set to 1 mOhm, gave -0.0096 %, and with those of IN and OUT set to 1 mOhm instead,
+-0.0224 %. The source bar therefore accounts for about 0.022 % and the drain wiring for about 0.009 %. The bar is fed at
+its centre, where the input units stand, so the outer output units sit at a slightly higher source voltage and draw
 less current, which matches the sign of the deviation. That gradient is even about the centre, and a common
 centroid cancels only odd gradients.
 
