@@ -6,7 +6,8 @@ Design review table
 This table holds every case found by a review of the plan ("Suiro architecture") and of the work built on it.
 Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
 review of the quad's landing, section 8 from the landing of the guard ring, section 9 from the landing of the
-differential pair, and section 10 from the landing of the current mirror. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+differential pair, section 10 from the landing of the current mirror, and section 11 from the landing of the
+capacitor array. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
 "Suiro architecture", section 11.
 
@@ -463,3 +464,71 @@ The cases found while the current mirror, its bench and its second reference cel
      - ``make gds`` runs KLayout with a temp folder of its own. The same six builds then failed 0 times in 18.
      - The faults in every ``signoff run signoff/primitives.toml``. The race runs (six parallel builds of
        guardring, three rounds each way, 2026-12-19) are not part of CI.
+
+11. Landing of the capacitor array
+----------------------------------
+The cases found while the capacitor array, its bench and the 30 pF size check were built are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - L1
+     - Each top plate's whole load is not a ratio of unit counts. The tracks of A and B couple by 33.2 fF, and each
+       plate has a load to VSS and the substrate, none of which grows with the units. Measured that way, the
+       reference ratio reads -7.7 % at tt.
+     - medium
+     - cap_ratio measures the plate-to-plate capacitance, the charge that reaches BOT, which is what a stage
+       whose top plates are driven from low impedances transfers. It prints c_ab_ff, ca_node_ff and cb_node_ff
+       apart, and doc/caparray.md, section 5 states them for a block that leaves a top plate at high impedance.
+     - tests/test_cap_ratio_bench.py: test_coupling_and_plate_loads_stay_out_of_the_ratio. cap_ratio in every
+       ``signoff run signoff/primitives.toml``.
+   * - L2
+     - The extracted reference reads -0.108 % at tt. A's one unit has 2.248 fF of wiring to BOT and B's units
+       1.596 fF each. Moving the tracks 1.5 um further from the bottom-plate strips removes only 0.015 %.
+     - low
+     - None. The error is four times below the 0.5 % limit at every corner, and a wider shield costs 10 % of
+       the area.
+     - cap_ratio_err in every ``signoff run signoff/primitives.toml``, and the scratch run of doc/caparray.md,
+       section 7.
+   * - L3
+     - The kit's PCell draws its TopMetal1 over one Vmim column only 1.26 um wide, under TM1.a (1.64 um). A
+       scratch DRC of 1:8 arrays failed TM1.a for units of 2.0 to 2.2 um, and for 2.5 x 2.0 um units whose stub
+       started inside the pad.
+     - medium
+     - The stub starts at the pad's left edge, so a pad of one Vmim row lies inside it, and w must be 2.4 um or
+       more (two Vmim columns). Units from 2.4 x 2.0 um up then passed.
+     - tests/test_sizes.py: test_caparray_refuses_unit. The scratch DRC of doc/caparray.md, section 2.
+   * - L4
+     - A ring check that takes the first and last unit of every row and column passes an array with a corner
+       dummy missing, because every core unit still has a dummy on each of its four sides.
+     - medium
+     - An edge unit is one that lacks any of its eight neighbours, so the core's corner unit becomes an edge
+       unit and fails.
+     - tests/test_geometry.py: test_missing_mim_dummy_fails. The fault cap_dummy_missing in every
+       ``signoff run signoff/primitives.toml``.
+   * - L5
+     - signoff refused the first cap_ratio deck because it never used {vdd}, and the row that could carry the
+       reason is in the locked file. A capacitor bench has no supply of its own.
+     - low
+     - Both top plates sit at vdd / 2, as a loop-filter or baseband node does. The kit's cap_cmim has no voltage
+       coefficient, so the bias changes no figure.
+     - cap_ratio in every ``signoff run signoff/primitives.toml``.
+   * - L6
+     - The dummy ring is made of full units. It takes 16 of the reference's 25 units and 34 of the 30 pF array's
+       84, which holds 0.59 fF/um2 against the kit's 1.5 fF/um2.
+     - low
+     - None yet. Full-size dummies keep every edge unit's surroundings those of a unit. A block short of area can
+       take larger units, which lower the ring's share.
+     - doc/caparray.md, section 8.
+   * - L7
+     - A one-row core has no gap between core rows for the bottom plate's Via4 row, whose vias must keep 0.81 um
+       from every MIM.
+     - low
+     - The generator refuses a pattern of one row with that reason.
+     - tests/test_sizes.py: test_caparray_refuses_pattern.

@@ -12,6 +12,7 @@ sys.path.insert(0, root)
 import klayout.db as db  # noqa: E402
 
 from suiro import devices, draw, tech  # noqa: E402
+from suiro.primitives.caparray import caparray  # noqa: E402
 from suiro.primitives.diffpair import diffpair  # noqa: E402
 from suiro.primitives.guardring import guardring  # noqa: E402
 from suiro.primitives.mirror import mirror  # noqa: E402
@@ -58,6 +59,8 @@ CELLS = {
     "diffpair_p": lambda ly: diffpair(ly, "diffpair_p", "pmos", w=4.0, l=0.13, units=2, rows=1),
     "mirror": lambda ly: mirror(ly, "mirror", "nmos", w=4.0, l=2.0, ratio=4, units_in=2, rows=2),
     "mirror_p": lambda ly: mirror(ly, "mirror_p", "pmos", w=8.0, l=2.0, ratio=4, units_in=1, rows=1),
+    "caparray": lambda ly: caparray(ly, "caparray", w=20.0, l=20.0, caps=["A", "B"], counts=[1, 8]),
+    "caparray_30p": lambda ly: caparray(ly, "caparray_30p", w=20.0, l=20.0, caps=["BB"], counts=[50]),
 }
 
 

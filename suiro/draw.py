@@ -43,6 +43,7 @@ VIAS = {
     ("Metal1", "Metal2"): (tech.VIA1, tech.V1_SIZE, tech.V1_SPACE),
     ("Metal2", "Metal3"): (tech.VIA2, tech.VN_SIZE, tech.VN_SPACE),
     ("Metal3", "Metal4"): (tech.VIA3, tech.VN_SIZE, tech.VN_SPACE),
+    ("Metal4", "Metal5"): (tech.VIA4, tech.VN_SIZE, tech.VN_SPACE),
 }
 ORDER = ["Metal1", "Metal2", "Metal3", "Metal4"]
 

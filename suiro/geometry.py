@@ -16,7 +16,7 @@ from suiro import tech
 
 # ---- Constants --------------------------------------------------------------
 GDS_HEADER = b"\x00\x06\x00\x02"    # HEADER record: length 6, type 0x00, data 0x02
-TERMINALS  = ("gate", "drain")
+TERMINALS  = ("gate", "drain", "top")
 
 # A wider space between neighbouring gates at one height starts a new row, whose ends
 # then need dummies of their own. The quad's widest space is 0.92 um (make check-geometry).
@@ -67,6 +67,19 @@ class Device:
     kind: str = "n"           # "p" where the gate lies in pSD
 
 
+@dataclass(frozen=True)
+class Mim:
+    """One cap_cmim unit: a MIM polygon, in database units."""
+
+    index: int
+    box: db.Box
+    a2: int
+    sx6: int
+    sy6: int
+    top: int                  # net id of the MIM plate, joined to TopMetal1 through Vmim
+    bottom: int | None        # net id of the Metal5 under it
+
+
 @dataclass
 class Geometry:
     path: str
@@ -77,6 +90,7 @@ class Geometry:
     stray: dict[str, list[str]]     # label text -> labels on no shape of their metal
     regions: dict[str, db.Region] = field(default_factory=dict)     # flat drawn layers by name
     metal1_net: Callable[[db.Point], int | None] | None = None      # net of the Metal1 shape at a point
+    mims: list[Mim] = field(default_factory=list)
 
     def um(self, v) -> float:
         return float(v) * self.dbu
@@ -202,8 +216,13 @@ def load(path, cell: str) -> Geometry:
     l2n.register(diff, "diffusion")
     metals = [layer(ld, name) for name, ld, _ in METAL_STACK]
     vias = [layer(ld, name) for name, ld in VIA_STACK]
-    for r in [diff, poly, cont, *metals, *vias]:
+    mim = layer(tech.MIM, "MIM")
+    vmim = layer(tech.VMIM, "Vmim")
+    for r in [diff, poly, cont, *metals, *vias, mim, vmim]:
         l2n.connect(r)
+    # The MIM plate reaches TopMetal1 through Vmim only; it never joins the Metal5 under it
+    l2n.connect(mim, vmim)
+    l2n.connect(vmim, metals[5])
     l2n.connect(diff, cont)
     l2n.connect(poly, cont)
     l2n.connect(cont, metals[0])
@@ -225,8 +244,6 @@ def load(path, cell: str) -> Geometry:
     f_gate = (f_activ & f_poly).merged()
     f_diff = (f_activ - f_poly).merged()
     gates = sorted(f_gate.each_merged(), key=lambda g: (g.bbox().bottom, g.bbox().left))
-    if not gates:
-        raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)")
     devices = []
     for i, g in enumerate(gates):
         a2, sx6, sy6 = polygon_moments(g)
@@ -241,6 +258,21 @@ def load(path, cell: str) -> Geometry:
         kind = "n" if (db.Region(g) & f_psd).is_empty() else "p"
         devices.append(Device(i, g.bbox(), a2, sx6, sy6, gate_net, frozenset(sides),
                               _axis(g, f_diff, ly.dbu), kind))
+
+    # MIM units
+    m5_index = [name for name, _, _ in METAL_STACK].index("Metal5")
+    units = sorted(flat(tech.MIM).merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    mims = []
+    for i, p in enumerate(units):
+        a2, sx6, sy6 = polygon_moments(p)
+        inner = _inner_point(p)
+        top_net = net_at(mim, inner)
+        if top_net is None:
+            raise RuntimeError(f"MIM region at {p.bbox()} has no net")
+        mims.append(Mim(i, p.bbox(), a2, sx6, sy6, top_net, net_at(metals[m5_index], inner)))
+    if not gates and not mims:
+        raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)"
+                         " and no MIM unit (MIM 36/0)")
 
     # Labels
     labels: dict[str, set[int]] = {}
@@ -267,7 +299,7 @@ def load(path, cell: str) -> Geometry:
         regions[name] = db.Region()
         regions[name].insert(top.begin_shapes_rec(ly.layer(*ld)))
     return Geometry(str(path), cell, ly.dbu, devices, labels, stray, regions,
-                    lambda point: net_at(metals[0], point))
+                    lambda point: net_at(metals[0], point), mims)
 
 
 # ---- Ports and roles --------------------------------------------------------
@@ -351,30 +383,63 @@ def classify(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: 
     return Roles(ports, groups, supplies, group, dummy, why, split)
 
 
+def classify_mims(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: list[str]) -> Roles:
+    """Group and dummy state of every MIM unit, by the net of its top plate.
+
+    A dummy's top plate is on a supply or on its own bottom plate, and its bottom
+    plate is on a supply or on its own top plate.
+    """
+    group_of_net = {ports[g]: g for g in groups}
+    supply_nets = {ports[s] for s in supplies}
+    group, dummy, why = [], [], []
+    for u in geo.mims:
+        g = group_of_net.get(u.top)
+        if g:
+            reason = f"is on {g}"
+        elif u.bottom is None:
+            reason = "has no Metal5 under it"
+        elif u.top != u.bottom and u.top not in supply_nets:
+            reason = f"has its top plate on {geo.net_name(u.top)}, neither a supply nor its bottom plate"
+        elif u.top != u.bottom and u.bottom not in supply_nets:
+            reason = f"has its bottom plate on {geo.net_name(u.bottom)}, neither a supply nor its top plate"
+        else:
+            reason = None
+        group.append(g)
+        dummy.append(reason is None)
+        why.append(reason)
+    return Roles(ports, groups, supplies, group, dummy, why)
+
+
 # ---- Centroids --------------------------------------------------------------
-def centroids(geo: Geometry, roles: Roles) -> dict[str, Centroid]:
-    """Area moments of every group; a group with no device is an input error."""
+def centroids(geo: Geometry, roles: Roles, units=None) -> dict[str, Centroid]:
+    """Area moments of every group; a group with no device is an input error.
+
+    units: the MOS gates of geo unless given (the MIM units).
+    """
+    units = geo.devices if units is None else units
+    what = "MOS gate" if units is geo.devices else "MIM unit"
     out = {}
     for g in roles.groups:
-        members = [d for d in geo.devices if roles.group[d.index] == g]
+        members = [d for d in units if roles.group[d.index] == g]
         if not members:
-            raise InputError(f"group {g}: no MOS gate on its net")
+            raise InputError(f"group {g}: no {what} on its net")
         out[g] = Centroid(g, len(members), sum(d.a2 for d in members),
                           sum(d.sx6 for d in members), sum(d.sy6 for d in members))
     return out
 
 
-def reference_point(geo: Geometry, roles: Roles) -> tuple[Fraction, Fraction]:
+def reference_point(geo: Geometry, roles: Roles, units=None) -> tuple[Fraction, Fraction]:
     """The point that names the moved group between two sets of equal size.
 
     A moved unit does not move the centroid of the devices in no group, so that is
-    taken; without such devices, the centre of all gates.
+    taken; without such devices, the centre of all units.
     """
-    rest = [d for d in geo.devices if roles.group[d.index] is None]
+    units = geo.devices if units is None else units
+    rest = [d for d in units if roles.group[d.index] is None]
     if rest:
         a2 = sum(d.a2 for d in rest)
         return Fraction(sum(d.sx6 for d in rest), 3 * a2), Fraction(sum(d.sy6 for d in rest), 3 * a2)
-    boxes = [d.box for d in geo.devices]
+    boxes = [d.box for d in units]
     return (Fraction(min(b.left for b in boxes) + max(b.right for b in boxes), 2),
             Fraction(min(b.bottom for b in boxes) + max(b.top for b in boxes), 2))
 
@@ -518,6 +583,53 @@ def check_dummies(geo: Geometry, roles: Roles) -> tuple[list[str], int]:
     return failures, checked
 
 
+def _bands(spans: list[tuple[int, int]]) -> list[int]:
+    """Index of the band of each span, where spans that overlap share a band."""
+    order = sorted(range(len(spans)), key=lambda i: spans[i])
+    band = [0] * len(spans)
+    current, reach = -1, None
+    for i in order:
+        lo, hi = spans[i]
+        if reach is None or lo >= reach:
+            current += 1
+            reach = hi
+        else:
+            reach = max(reach, hi)
+        band[i] = current
+    return band
+
+
+def grid_places(mims: list[Mim]) -> list[tuple[int, int]]:
+    """Row and column of every MIM unit: units whose y extents overlap share a row,
+    units whose x extents overlap share a column."""
+    rows_of = _bands([(u.box.bottom, u.box.top) for u in mims])
+    cols_of = _bands([(u.box.left, u.box.right) for u in mims])
+    return list(zip(rows_of, cols_of))
+
+
+def check_edges(geo: Geometry, roles: Roles) -> tuple[list[str], int]:
+    """Failures for every edge unit that is no dummy, and the number of edge units.
+
+    An edge unit lacks one of its eight neighbours in the grid of rows and columns,
+    so a missing corner dummy exposes the core's corner unit too.
+    """
+    places = grid_places(geo.mims)
+    taken = set(places)
+    failures = []
+    edges = 0
+    for u, (r, c) in zip(geo.mims, places):
+        if all((r + dr, c + dc) in taken for dr in (-1, 0, 1) for dc in (-1, 0, 1)):
+            continue
+        edges += 1
+        if roles.dummy[u.index]:
+            continue
+        x = geo.um(Fraction(u.box.left + u.box.right, 2))
+        y = geo.um(Fraction(u.box.bottom + u.box.top, 2))
+        failures.append(f"edge unit at row {r}, column {c} (x={x:.3f}, y={y:.3f} um) {roles.why[u.index]},"
+                        " not a dummy")
+    return failures, edges
+
+
 # ---- Guard ring -------------------------------------------------------------
 def _shape(region: db.Region) -> tuple[int, int]:
     """Polygons and holes of a region merged with minimum coherence: shapes that meet
@@ -629,6 +741,12 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
         raise InputError(f"terminal {terminal!r}: not one of {', '.join(TERMINALS)}")
     geo = load(path, cell)
     rep = Report()
+    if terminal == "top":
+        if ring is not None:
+            raise InputError("a guard ring is checked around MOS devices, not with terminal top")
+        return _check_mims(geo, rep, path, cell, groups, supplies)
+    if not geo.devices:
+        raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)")
     all_rows = rows(geo)
     rep.lines.append(f"devices: {_count(len(geo.devices), 'MOS gate')} in {_count(len(all_rows), 'row')}"
                      f" in cell {cell} of {path}")
@@ -663,16 +781,67 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
     return rep
 
 
+def _check_mims(geo: Geometry, rep: Report, path, cell: str, groups: list[str], supplies: list[str]) -> Report:
+    if not geo.mims:
+        raise InputError(f"{path}: cell {cell!r} holds no MIM unit (MIM 36/0)")
+    if not groups:
+        raise InputError("terminal top: give the matched groups")
+    places = grid_places(geo.mims)
+    n_rows = len({r for r, _ in places})
+    n_cols = len({c for _, c in places})
+    rep.lines.append(f"units: {_count(len(geo.mims), 'MIM unit')} in {_count(n_rows, 'row')} and"
+                     f" {_count(n_cols, 'column')} in cell {cell} of {path}")
+
+    names = groups + supplies
+    nets, failures = port_nets(geo, names)
+    if failures:
+        rep.failures += failures
+        rep.lines += [f"ports FAIL: {f}" for f in failures]
+        rep.lines.append("centroid FAIL: not run, the ports failed")
+        rep.lines.append("edges FAIL: not run, the ports failed")
+        return rep
+    rep.lines.append(f"ports: {' '.join(names)} on {_count(len(nets), 'separate net')}")
+
+    roles = classify_mims(geo, nets, groups, supplies)
+    _group_counts(rep, roles, groups, len(geo.mims), "top")
+    cents = centroids(geo, roles, geo.mims)
+    _centroid_lines(rep, geo, cents, reference_point(geo, roles, geo.mims), groups)
+
+    failures, edges = check_edges(geo, roles)
+    if failures:
+        _failed(rep, "edges", failures)
+    else:
+        rep.lines.append(f"edges PASS: {_count(edges, 'edge unit')}, each a dummy")
+    return rep
+
+
+def _failed(rep: Report, check: str, failures: list[str]) -> None:
+    rep.failures += failures
+    rep.lines += [f"{check} FAIL: {f}" for f in failures]
+
+
+def _group_counts(rep: Report, roles: Roles, groups: list[str], total: int, terminal: str) -> None:
+    counts = ", ".join(f"{g} {roles.group.count(g)}" for g in groups)
+    n_dummy = sum(roles.dummy)
+    n_other = total - n_dummy - sum(g is not None for g in roles.group)
+    rep.lines.append(f"groups ({terminal}): {counts}; dummies {n_dummy}; other {n_other}")
+
+
+def _centroid_lines(rep: Report, geo: Geometry, cents: dict[str, Centroid], center, groups: list[str]) -> None:
+    failures = check_centroids(cents, center, geo.dbu)
+    if failures:
+        _failed(rep, "centroid", failures)
+    else:
+        c = next(iter(cents.values()))
+        rep.lines.append(f"centroid PASS: {' '.join(groups)} at {_xy(c, geo.dbu)}")
+
+
 def _check_groups(geo: Geometry, rep: Report, nets: dict[str, int], groups: list[str], supplies: list[str],
                   terminal: str) -> None:
     roles = classify(geo, nets, groups, supplies, terminal)
-    counts = ", ".join(f"{g} {roles.group.count(g)}" for g in groups)
-    n_dummy = sum(roles.dummy)
-    n_other = len(geo.devices) - n_dummy - sum(g is not None for g in roles.group)
-    rep.lines.append(f"groups ({terminal}): {counts}; dummies {n_dummy}; other {n_other}")
+    _group_counts(rep, roles, groups, len(geo.devices), terminal)
     if roles.split:
-        rep.failures += roles.split
-        rep.lines += [f"groups FAIL: {f}" for f in roles.split]
+        _failed(rep, "groups", roles.split)
 
     # A group emptied by devices between two groups is a layout fault, not an input error
     try:
@@ -685,18 +854,11 @@ def _check_groups(geo: Geometry, rep: Report, nets: dict[str, int], groups: list
         rep.lines.append("dummies FAIL: not run, a group is empty")
         return
 
-    failures = check_centroids(cents, reference_point(geo, roles), geo.dbu)
-    if failures:
-        rep.failures += failures
-        rep.lines += [f"centroid FAIL: {f}" for f in failures]
-    else:
-        c = next(iter(cents.values()))
-        rep.lines.append(f"centroid PASS: {' '.join(groups)} at {_xy(c, geo.dbu)}")
+    _centroid_lines(rep, geo, cents, reference_point(geo, roles), groups)
 
     failures, checked = check_dummies(geo, roles)
     if failures:
-        rep.failures += failures
-        rep.lines += [f"dummies FAIL: {f}" for f in failures]
+        _failed(rep, "dummies", failures)
     else:
         rep.lines.append(f"dummies PASS: {_count(checked, 'row')} with group devices; each row end is a dummy")
 
@@ -704,15 +866,16 @@ def _check_groups(geo: Geometry, rep: Report, nets: dict[str, int], groups: list
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(
         prog="suiro-geometry",
-        description="Centroid coincidence and dummy presence of MOS groups, and guard-ring continuity,"
-                    " in a GDS cell.")
+        description="Centroid coincidence and dummy presence of MOS or MIM groups, and guard-ring"
+                    " continuity, in a GDS cell.")
     ap.add_argument("gds", help="GDS file")
     ap.add_argument("--cell", required=True, help="cell name")
     ap.add_argument("--groups", default="", help="matched group port names, comma-separated")
     ap.add_argument("--supplies", default="", help="supply port names, comma-separated")
     ap.add_argument("--terminal", default="gate", choices=TERMINALS,
                     help="device terminal that decides a device's group; drain means either"
-                         " diffusion, since the layout does not tell source from drain")
+                         " diffusion, since the layout does not tell source from drain; top"
+                         " takes MIM units by their top plate")
     ap.add_argument("--ring", default=None, metavar="TIE", help="tie port of the guard ring around the devices")
     ap.add_argument("--ring-kind", default="p", choices=list(RING_KINDS),
                     help="p: ptap ring around nMOS; n: ntap ring around pMOS")

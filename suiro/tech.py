@@ -94,3 +94,27 @@ TOPVIA2        = (133, 0)     # TopMetal1 to TopMetal2
 TOPMETAL2      = (134, 0)
 TOPMETAL2_PIN  = (134, 2)
 TOPMETAL2_TEXT = (134, 25)
+
+# ---- MIM capacitor ----------------------------------------------------------
+MIM  = (36, 0)       # cap_cmim top plate, over its Metal5 bottom plate
+VMIM = (129, 0)      # MIM to TopMetal1
+
+MIM_MIN       = 1.14      # MIM.a
+MIM_M5_ENC    = 0.60      # MIM.c, Metal5 enclosure of MIM
+MIM_AREA_MAX  = 5625.0    # MIM.g, um^2
+MIM_VIA4      = 0.81      # Magic's MIM to Via4 space (ihp-sg13g2-drc.tech)
+
+# ---- Top metals, um ---------------------------------------------------------
+TV1_SIZE   = 0.42    # TV1.a
+TV1_SPACE  = 0.42    # TV1.b
+TV1_M5_ENC = 0.10    # TV1.c
+TV2_SIZE   = 0.90    # TV2.a
+TM2_WIDTH  = 2.00    # TM2.a
+TM2_SPACE  = 2.00    # TM2.b
+
+# ---- Upper metals by name ---------------------------------------------------
+METALS.update({
+    "Metal5":    (METAL5, METAL5_PIN, METAL5_TEXT),
+    "TopMetal1": (TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT),
+    "TopMetal2": (TOPMETAL2, TOPMETAL2_PIN, TOPMETAL2_TEXT),
+})

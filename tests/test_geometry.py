@@ -478,3 +478,107 @@ def test_unknown_terminal_is_refused(tmp_path, capsys, terminal):
     nets, _ = geometry.port_nets(geo, ["IN", "OUT", "VSS"])
     with pytest.raises(geometry.InputError, match="not one of gate, drain"):
         geometry.classify(geo, nets, ["IN", "OUT"], ["VSS"], terminal)
+
+
+# ---- MIM arrays -------------------------------------------------------------
+RING_1_8 = ["*****", "*BBB*", "*BAB*", "*BBB*", "*****"]
+RING_2_2 = ["****", "*AB*", "*BA*", "****"]
+
+
+def run_mim(capsys, path, groups, supplies="VSS", ring=None):
+    argv = [str(path), "--cell", "TOP", "--groups", groups, "--supplies", supplies, "--terminal", "top"]
+    if ring:
+        argv += ["--ring", ring]
+    rc = geometry.main(argv)
+    return rc, capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("pattern, groups, counts", [
+    (RING_1_8, "A,B", "A 1, B 8; dummies 16; other 0"),
+    (RING_1_8, "B,A", "B 8, A 1; dummies 16; other 0"),
+    (RING_2_2, "A,B", "A 2, B 2; dummies 12; other 0"),
+    (RING_2_2, "B,A", "B 2, A 2; dummies 12; other 0"),
+])
+def test_clean_mim_array_passes(tmp_path, capsys, pattern, groups, counts):
+    rc, out = run_mim(capsys, gl.write_mims(tmp_path, "clean", pattern), groups)
+    assert rc == 0, out
+    assert f"groups (top): {counts}" in out
+    assert out[-2].startswith("edges PASS: ")
+    assert out[-1] == "geometry PASS TOP"
+
+
+# A unit of the 1:8 array moved by one 5 nm step: the dummies' centroid, which does
+# not move, names the moved group in either order of the groups.
+@pytest.mark.parametrize("groups", ["A,B", "B,A"])
+@pytest.mark.parametrize("place, dx, dy, name, ref, shift", [
+    ((2, 2), 5, 0, "A", "B", "dx=5 nm, dy=0 nm"),
+    ((2, 2), 0, -5, "A", "B", "dx=0 nm, dy=-5 nm"),
+    ((1, 1), 5, 0, "B", "A", "dx=0.625 nm, dy=0 nm"),
+    ((3, 2), 0, 5, "B", "A", "dx=0 nm, dy=0.625 nm"),
+])
+def test_mim_unit_moved_one_grid_step_fails(tmp_path, capsys, groups, place, dx, dy, name, ref, shift):
+    path = gl.write_mims(tmp_path, "moved", RING_1_8, moved={place: (dx, dy)})
+    rc, out = run_mim(capsys, path, groups)
+    assert rc == 1
+    fails = [line for line in out if line.startswith("centroid FAIL: ")]
+    assert len(fails) == 1
+    assert fails[0].startswith(f"centroid FAIL: centroid of {name} ")
+    assert f"differs from {ref} " in fails[0]
+    assert fails[0].endswith(shift)
+
+
+@pytest.mark.parametrize("pattern, first", [
+    (["**.**", "*BBB*", "*BAB*", "*BBB*", "*****"], "row 3, column 1"),     # edge dummy
+    ([".****", "*BBB*", "*BAB*", "*BBB*", "*****"], "row 3, column 1"),     # corner dummy
+    (["*****", "*BBB*", "*BAB*", "*BBB*", "****."], "row 1, column 3"),
+    (["*****", "*BBB*", "*BAB.", "*BBB*", "*****"], "row 1, column 3"),
+])
+def test_missing_mim_dummy_fails(tmp_path, capsys, pattern, first):
+    rc, out = run_mim(capsys, gl.write_mims(tmp_path, "gap", pattern), "A,B")
+    assert rc == 1
+    assert out[-1].startswith(f"geometry FAIL TOP: edge unit at {first} ")
+    assert "is on B, not a dummy" in out[-1]
+
+
+def test_edge_unit_on_another_net_or_without_plate_fails(tmp_path, capsys):
+    pattern = ["*****", "*BBB*", "CBABC", "*BBB*", "*****"]
+    path = gl.write_mims(tmp_path, "other", pattern, nets=("A", "B", "C"))
+    rc, out = run_mim(capsys, path, "A,B")
+    assert rc == 1
+    assert "groups (top): A 1, B 8; dummies 14; other 2" in out
+    fails = [line for line in out if line.startswith("edges FAIL: ")]
+    assert len(fails) == 2
+    assert all("has its top plate on C, neither a supply nor its bottom plate" in line for line in fails)
+
+    path = gl.write_mims(tmp_path, "bare", RING_1_8, no_plate={(0, 2)})
+    rc, out = run_mim(capsys, path, "A,B")
+    assert rc == 1
+    assert out[-1].startswith("geometry FAIL TOP: edge unit at row 4, column 2 ")
+    assert out[-1].endswith("has no Metal5 under it, not a dummy")
+
+
+@pytest.mark.parametrize("spans, bands", [
+    ([(0, 10), (20, 30), (5, 15)], [0, 1, 0]),
+    ([(20, 30), (0, 10), (5, 15)], [1, 0, 0]),
+    ([(0, 10), (10, 20)], [0, 1]),         # touching spans are two bands
+])
+def test_bands_of_spans(spans, bands):
+    assert geometry._bands(spans) == bands
+
+
+@pytest.mark.parametrize("make, terminal, extra, message", [
+    (lambda t: gl.write_mims(t, "m", RING_1_8), None, [], "holds no MOS gate"),
+    (lambda t: gl.write(t, "c", gl.row(ABBA)), "top", [], "holds no MIM unit (MIM 36/0)"),
+    (lambda t: gl.write_mims(t, "m", RING_1_8), "top", ["--ring", "VSS"], "not with terminal top"),
+    (lambda t: gl.write_mims(t, "m", RING_1_8, nets=("A", "B", "C")), "top", [],
+     "group C: no MIM unit on its net"),
+])
+def test_mim_bad_input_exits_2(tmp_path, capsys, make, terminal, extra, message):
+    groups = "A,B,C" if "group C" in message else "A,B"
+    argv = [str(make(tmp_path)), "--cell", "TOP", "--groups", groups, "--supplies", "VSS"] + extra
+    if terminal:
+        argv += ["--terminal", terminal]
+    rc = geometry.main(argv)
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 2
+    assert message in out[-1]

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_sizes.py  Size refusals of the MOS check, quad, diffpair and mirror
+# test_sizes.py  Size and pattern refusals of the generators
 # ----------------------------------------------------------------------------
 import klayout.db as db
 import pytest
 
 from suiro import devices
-from suiro.primitives import diffpair, mirror
+from suiro.primitives import caparray, diffpair, mirror
 from suiro.primitives.quad import quad
 
 
@@ -160,3 +160,86 @@ def test_mirror_pattern_is_common_centroid(rows):
                     ((n - 1) * count, (len(grid) - 1) * count), (units_in, ratio, grid)
             checked += 1
     assert checked > 10
+
+
+# ---- Capacitor array --------------------------------------------------------
+@pytest.mark.parametrize("w, l, pf", [
+    (2.4, 2.0, 0.007552),     # two Vmim columns, the stub's width
+    (20.0, 20.0, 0.6032),     # the reference unit
+    (72.9, 72.9, 7.98327),    # just under the PCell's 8 pF
+])
+def test_caparray_unit_sizes_pass(w, l, pf):
+    assert caparray.check_size(w, l) == pytest.approx(pf, rel=1e-5)
+
+
+@pytest.mark.parametrize("w, l, says", [
+    (2.395, 20.0, "w = 2.395 um is below 2.4 um"),     # one grid step under two Vmim columns
+    (20.0, 1.995, "l = 1.995 um is below 2.0 um"),     # one grid step under the stub
+    (20.0021, 20.0, "grid"),
+    (75.0, 75.005, "MIM.g"),             # 0.375 um^2 over 5625 um^2
+    (73.0, 73.0, "above the PCell's 8.0 pF"),
+])
+def test_caparray_refuses_unit(w, l, says):
+    with pytest.raises(devices.SizeError, match=says):
+        caparray.check_size(w, l)
+
+
+@pytest.mark.parametrize("pattern, counts, says", [
+    (["AB", "B"], [1, 2], "unequal length"),
+    (["ABBA"], [2, 2], "one row"),
+    (["AC", "CA"], [2, 2], "'C' is not one of A, B"),
+    (["AB", "BA"], [2, 3], "2 units of B, counts ask 3"),
+    (["AB", "BB"], [1, 3], "mean column of B"),
+    (["AA", "BB"], [2, 2], "mean row of B"),
+    ([], [1], "empty"),
+])
+def test_caparray_refuses_pattern(pattern, counts, says):
+    with pytest.raises(devices.SizeError, match=says):
+        caparray.check_pattern(pattern, counts)
+
+
+@pytest.mark.parametrize("counts, says", [
+    ([1, 3], "more than one odd count"),
+    ([1, 4], "5 units fit no core"),          # a prime total
+    ([3, 4], "7 units fit no core"),          # only one row holds 7 units
+])
+def test_caparray_default_pattern_refusals(counts, says):
+    with pytest.raises(devices.SizeError, match=says):
+        caparray.default_pattern(counts)
+
+
+@pytest.mark.parametrize("counts, want", [
+    ([1, 8], ["BBB", "BAB", "BBB"]),
+    ([8, 1], ["AAA", "ABA", "AAA"]),
+    ([2, 2], ["AB", "BA"]),
+    ([50], ["A" * 10] * 5),
+])
+def test_caparray_default_pattern(counts, want):
+    assert caparray.default_pattern(counts) == want
+
+
+def test_caparray_default_patterns_are_common_centroid():
+    built = 0
+    for a in range(1, 13):
+        for b in range(1, 13):
+            for counts in ([a, b], [a, b, 2]):
+                try:
+                    pattern = caparray.default_pattern(counts)
+                except devices.SizeError:
+                    continue
+                caparray.check_pattern(pattern, counts)
+                built += 1
+    assert built > 100
+
+
+@pytest.mark.parametrize("caps, counts, bottom, dummy, says", [
+    (["A", "B"], [1], "BOT", "VSS", "one count for each capacitor"),
+    (["A", "A"], [4, 4], "BOT", "VSS", "its own name"),
+    (["A", "B"], [1, 8], "A", "VSS", "its own name"),
+    (["A", "B"], [1, 8], "VSS", "VSS", "its own name"),
+    (["A", "B"], [0, 8], "BOT", "VSS", "at least 1"),
+    (["A", "B"], [1.5, 8], "BOT", "VSS", "whole number"),
+])
+def test_caparray_refuses_ports_and_counts(caps, counts, bottom, dummy, says):
+    with pytest.raises(devices.SizeError, match=says):
+        caparray.caparray(db.Layout(), "c", 20.0, 20.0, caps, counts, bottom=bottom, dummy=dummy)

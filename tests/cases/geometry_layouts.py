@@ -218,3 +218,84 @@ def write_garbled(folder) -> Path:
     path = Path(folder) / "garbled.gds"
     path.write_bytes(random.Random(7).randbytes(4096))
     return path
+
+
+# ---- MIM arrays -------------------------------------------------------------
+# A unit is a MIM square with one Vmim, a TopMetal1 pad and a Metal5 plate. Its
+# TopMetal1 stub runs right over a channel holding one TopMetal2 track per
+# capacitor, and joins its own track by a TopVia2. Dummies tie the stub to the
+# channel's Metal5 shield with a TopVia1. Signal plates reach a Metal4 comb by
+# one Via4 each, so the wiring never decides a centroid.
+MIM_W      = 4000
+MIM_PX     = 12000
+MIM_PY     = 6000
+MIM_ENC    = 600
+TRACK_STEP = 2000
+DUMMY      = "*"      # dummy unit in a pattern; "." leaves the place empty
+
+
+def write_mims(folder, name: str, pattern: list[str], *, nets=("A", "B"), dummy="VSS",
+               bottom="BOT", moved=None, no_plate=(), cell="TOP") -> Path:
+    """Writes a MIM array; pattern rows run top down, letter k is nets[k].
+
+    moved maps (row, column) of the pattern to a (dx, dy) shift of that unit's
+    MIM, Vmim, pad and plate; no_plate lists places whose unit has no Metal5.
+    """
+    moved = moved or {}
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+
+    def sh(ld):
+        return top.shapes(ly.layer(*ld))
+
+    n_rows, n_cols = len(pattern), max(len(r) for r in pattern)
+    letters = [chr(ord("A") + k) for k in range(len(nets))]
+    y_top = (n_rows - 1) * MIM_PY + MIM_W
+    y_low = -MIM_ENC - 1400
+    bus_y = [y_top + 2000 + k * TRACK_STEP for k in range(len(nets))]
+    x_right = (n_cols - 1) * MIM_PX + MIM_W + 8000
+
+    for i, line in enumerate(pattern):
+        r = n_rows - 1 - i
+        for c, ch in enumerate(line):
+            if ch == ".":
+                continue
+            dx, dy = moved.get((i, c), (0, 0))
+            x, y = c * MIM_PX, r * MIM_PY
+            ux, uy = x + dx, y + dy
+            _box(sh(tech.MIM), ux, uy, ux + MIM_W, uy + MIM_W)
+            _box(sh(tech.VMIM), ux + 1500, uy + 1500, ux + 2500, uy + 2500)
+            _box(sh(tech.TOPMETAL1), ux, uy, ux + MIM_W, uy + MIM_W)
+            if (i, c) not in no_plate:
+                _box(sh(tech.METAL5), ux - MIM_ENC, uy - MIM_ENC, ux + MIM_W + MIM_ENC, uy + MIM_W + MIM_ENC)
+            _box(sh(tech.TOPMETAL1), x + MIM_W - 500, y + 1000, x + MIM_W + 7500, y + 3000)
+            if ch == DUMMY:
+                _box(sh(tech.TOPVIA1), x + MIM_W + 1300, y + 1800, x + MIM_W + 1700, y + 2200)
+                _box(sh(tech.METAL5), x + MIM_W + MIM_ENC, y - MIM_ENC, x + MIM_W + 1200, y + MIM_W + MIM_ENC)
+                continue
+            k = letters.index(ch)
+            tx = x + MIM_W + 2000 + k * TRACK_STEP
+            _box(sh(tech.TOPVIA2), tx + 200, y + 1800, tx + 800, y + 2400)
+            _box(sh(tech.VIA4), x - 500, y - 500, x - 300, y - 300)
+            _box(sh(tech.METAL4), -4000, y - 550, x - 250, y - 250)
+
+    # Channels, shields, tracks and buses
+    for c in range(n_cols):
+        x = c * MIM_PX
+        _box(sh(tech.METAL5), x + MIM_W + 1200, y_low, x + MIM_W + 8000 - 600, y_top + MIM_ENC)
+        for k in range(len(nets)):
+            tx = x + MIM_W + 2000 + k * TRACK_STEP
+            _box(sh(tech.TOPMETAL2), tx, y_low, tx + 1000, bus_y[-1] + 1000)
+            _box(sh(tech.TOPVIA2), tx + 200, bus_y[k] + 200, tx + 800, bus_y[k] + 800)
+    _box(sh(tech.METAL5), 0, y_low, x_right, y_low + 800)
+    _box(sh(tech.METAL4), -4000, -MIM_ENC, -3000, y_top)
+    for k, n in enumerate(nets):
+        _box(sh(tech.TOPMETAL1), 0, bus_y[k], x_right, bus_y[k] + 1000)
+        sh(tech.TOPMETAL1_TEXT).insert(db.Text(n, db.Trans(db.Vector(500, bus_y[k] + 500))))
+    sh(tech.METAL5_TEXT).insert(db.Text(dummy, db.Trans(db.Vector(500, y_low + 400))))
+    sh(tech.METAL4_TEXT).insert(db.Text(bottom, db.Trans(db.Vector(-3500, 0))))
+
+    path = Path(folder) / f"{name}.gds"
+    ly.write(str(path))
+    return path

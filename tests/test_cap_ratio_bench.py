@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# test_cap_ratio_bench.py  cap_ratio bench figures on ideal capacitors
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+import deck
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "cap_ratio.sp"
+STANDIN = ROOT / "tests" / "cases" / "cap_ideal.spice"
+
+# ---- Bench point ------------------------------------------------------------
+RATIO = 8
+CA    = 600e-15    # F, A to BOT
+
+
+def run_bench(tmp_path, ca=CA, cb=RATIO * CA, cab=33e-15, cav=29e-15, cbv=60e-15, cbot=100e-15,
+              subckt=True):
+    """Runs the committed deck on the stand-in; returns the exit code and the printed figures."""
+    head = [".param vdd=1.2", f".param ca={ca} cb={cb} cab={cab} cav={cav} cbv={cbv} cbot={cbot}"]
+    if subckt:
+        head.append(f".include {STANDIN}")
+    return deck.run(DECK, tmp_path, head)
+
+
+# ---- Plate-to-plate capacitances --------------------------------------------
+@pytest.mark.parametrize("scale", [
+    1.0,        # the drawn ratio
+    1.005,      # B 0.5 % large
+    0.995,      # B 0.5 % small
+    1.00505,    # just past the 0.5 % limit
+    0.99495,    # just past it, other sign
+    1.00495,    # just inside it
+])
+def test_ratio_follows_the_plate_capacitances(tmp_path, scale):
+    rc, fig = run_bench(tmp_path, cb=RATIO * CA * scale)
+    assert rc == 0
+    want = (scale - 1) * 100
+    assert fig["ratio_dev_pct"] == pytest.approx(want, rel=1e-4, abs=1e-7)
+    assert fig["ratio_err_pct"] == pytest.approx(abs(want), rel=1e-4, abs=1e-7)
+    assert fig["c_a_ff"] == pytest.approx(CA * 1e15, rel=1e-6)
+    assert fig["c_b_ff"] == pytest.approx(RATIO * CA * scale * 1e15, rel=1e-6)
+
+
+def test_just_past_the_limit_reads_past_it(tmp_path):
+    _, fig = run_bench(tmp_path, cb=RATIO * CA * 1.00505)
+    assert fig["ratio_err_pct"] > 0.5
+    _, fig = run_bench(tmp_path, cb=RATIO * CA * 0.99495)
+    assert fig["ratio_dev_pct"] < -0.5
+    assert fig["ratio_err_pct"] > 0.5
+    _, fig = run_bench(tmp_path, cb=RATIO * CA * 1.00495)
+    assert fig["ratio_err_pct"] < 0.5
+
+
+@pytest.mark.parametrize("ca, cb", [(600e-15, 4800e-15), (4800e-15, 600e-15)])
+def test_the_plates_are_not_swapped(tmp_path, ca, cb):
+    # B of one eighth of A reads -98.4375 %, so a swap of the drives cannot pass.
+    rc, fig = run_bench(tmp_path, ca=ca, cb=cb)
+    assert rc == 0
+    assert fig["c_a_ff"] == pytest.approx(ca * 1e15, rel=1e-6)
+    assert fig["c_b_ff"] == pytest.approx(cb * 1e15, rel=1e-6)
+    assert fig["ratio_dev_pct"] == pytest.approx((cb / (RATIO * ca) - 1) * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("cab, cav, cbv, cbot", [
+    (0.0, 0.0, 0.0, 0.0),
+    (200e-15, 50e-15, 10e-15, 1e-12),
+    (1e-15, 300e-15, 500e-15, 0.0),
+])
+def test_coupling_and_plate_loads_stay_out_of_the_ratio(tmp_path, cab, cav, cbv, cbot):
+    rc, fig = run_bench(tmp_path, cab=cab, cav=cav, cbv=cbv, cbot=cbot)
+    assert rc == 0
+    assert fig["ratio_err_pct"] < 1e-6
+    assert fig["c_ab_ff"] == pytest.approx(cab * 1e15, abs=1e-6)
+    assert fig["ca_node_ff"] == pytest.approx((CA + cab + cav) * 1e15, rel=1e-6)
+    assert fig["cb_node_ff"] == pytest.approx((RATIO * CA + cab + cbv) * 1e15, rel=1e-6)
+
+
+# ---- Missing input ----------------------------------------------------------
+def test_missing_cell_prints_no_figures(tmp_path):
+    _, fig = run_bench(tmp_path, subckt=False)
+    assert "ratio_dev_pct" not in fig
+    assert "ratio_err_pct" not in fig
+
+
+def test_open_capacitor_prints_no_ratio(tmp_path):
+    # A with no plate capacitance divides by zero; ngspice stops before the ratio.
+    _, fig = run_bench(tmp_path, ca=0.0)
+    assert "ratio_dev_pct" not in fig
+    assert "ratio_err_pct" not in fig

@@ -35,6 +35,8 @@ On a fresh machine, from the repository's root:
 | diffpair_p | common-centroid sg13_lv_pmos pair, 4 um a side, one ABBA row, inside an ntap ring | signoff/primitives.toml, doc/diffpair.md |
 | mirror | 1:4 sg13_lv_nmos current mirror, units of 4 um / 2 um, two rows with the input in the middle, inside a ptap ring | signoff/primitives.toml, doc/mirror.md |
 | mirror_p | 1:4 sg13_lv_pmos current mirror, units of 8 um / 2 um, one row, inside an ntap ring | signoff/primitives.toml, doc/mirror.md |
+| caparray | two cap_cmim capacitors of 1 and 8 units of 20 x 20 um, common bottom plate, common centroid, in a ring of dummy units | signoff/primitives.toml, doc/caparray.md |
+| caparray_30p | the 30 pF baseband capacitor, 50 units of 20 x 20 um in a ring of dummy units, as the generator's size check | signoff/primitives.toml, doc/caparray.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 
@@ -43,7 +45,7 @@ The open items, and every cell, fault and view not built yet, stand in signoff/p
     suiro/            tech.py (layers, rule values), devices.py (kit PCells),
                       draw.py (wires, vias, labels, mirrored rows), primitives/ (one generator each,
                       units.py the rows of ng = 2 units that the pair and the mirror share),
-                      geometry.py (centroid, dummy and ring check, doc/geometry.md)
+                      geometry.py (centroid, dummy, edge and ring check, doc/geometry.md)
     layout/build.py   writes build/gds/CELL.gds
     xschem/           CELL.sch, CELL.sym, tb_*.sch; netlist.sh netlists them in batch
     benches/          bench decks netlisted from xschem/tb_*.sch (generated, committed); char/ characterisation

@@ -5,12 +5,13 @@ The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m su
 from its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, and the tie
 port of a guard ring, and it never reads a generator's parameters. Every later primitive with matched devices or
 a ring is held to it. `make check-geometry` runs it on the quad and the two differential pairs (groups by gate, and
-ring), on the two current mirrors (groups by drain, and ring) and on the two guard-ring reference cells (ring),
-and goes on to the next cell after a failure.
+ring), on the two current mirrors (groups by drain, and ring), on the two guard-ring reference cells (ring) and on
+the two capacitor arrays (MIM units by top plate), and goes on to the next cell after a failure.
 
 The cell is flattened and its nets are extracted with klayout.db.LayoutToNetlist. Diffusion (Activ minus GatPoly)
 and GatPoly connect to Metal1 through Cont, and every metal connects to the next through its via, from Metal1 up
-to TopMetal2. A port is a text on a metal's text layer (x/25) or pin layer (x/2), and it names the net of that
+to TopMetal2. A MIM plate connects to TopMetal1 through Vmim (129/0) and never to the Metal5 under it. A port is
+a text on a metal's text layer (x/25) or pin layer (x/2), and it names the net of that
 metal's drawing shape under the text's origin.
 
 ## 2. Devices
@@ -26,8 +27,12 @@ The channel direction of a finger is read from its diffusion. Diffusion left and
 whose rows run along x, and diffusion above and below makes one whose rows run along y. A gate with diffusion on all
 four sides, or with none beside it, is refused as an input error.
 
+With `--terminal top` the devices are MIM units instead: each connected MIM (36/0) polygon is one unit, its group
+is the port that its plate reaches through Vmim and TopMetal1, and its bottom plate is the net of the Metal5
+under it. A cell with no MIM is then an input error, and a ring cannot be asked for.
+
 ## 3. Centroid coincidence
-Each group keeps twice its gate area and six times its area-weighted centroid coordinates, all as integers in
+Each group keeps twice its gate or MIM area and six times its area-weighted centroid coordinates, all as integers in
 database units (the shoelace sums of every gate polygon). Two groups coincide when the cross products of these
 sums are equal in x and in y. There is no tolerance, so one unit moved by one 5 nm grid step fails however many
 units a group has.
@@ -49,7 +54,18 @@ following hold:
 - its gate is on a supply, or on the net of a diffusion beside it (gate tied to source)
 - none of its diffusions is on a labelled net other than a supply or its own gate's net
 
-## 5. Guard-ring continuity
+## 5. Edge units of a MIM array
+MIM units whose y extents overlap share a row, and units whose x extents overlap share a column. A unit is an edge
+unit when one of its eight neighbours in that grid of rows and columns is missing, so the ring around an array is
+made of edge units, and a missing corner dummy makes the core's corner unit an edge unit too. Every edge unit must
+be a dummy. A MIM unit is a dummy when all of the following hold:
+- it is in no group
+- its plate is on a supply or on its own bottom plate
+- its bottom plate is on a supply or on its own plate
+
+A unit with no Metal5 under it is never a dummy.
+
+## 6. Guard-ring continuity
 A ptap is Activ in pSD and out of NWell, and an ntap is Activ in NWell and out of pSD. The ring is every merged
 tap polygon of the asked kind that reaches the bounding box of all tap Activ of that kind, so tap rails inside
 the ring are left out. The ring passes when all of the following hold:
@@ -69,21 +85,22 @@ and one missing contact leaves a gap of at least 0.52 um, which does not.
 A cell with no tap of the asked kind fails with "the ring is missing". A cell with no gate of the guarded kind is
 an input error.
 
-## 6. Command
-The command is run as shown below, once with groups and a ring and once with a ring only.
+## 7. Command
+The command is run as shown below, with groups and a ring, with a ring only, and on MIM units.
 
     python -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS --ring VSS
     python -m suiro.geometry build/gds/guardring_n.gds --cell guardring_n --ring VDD --ring-kind n
+    python -m suiro.geometry build/gds/caparray.gds --cell caparray --groups A,B --supplies VSS --terminal top
 
 Its exit codes are listed below.
 
 | code | meaning |
 |------|---------|
 | 0    | every check passed |
-| 1    | a centroid, dummy, ring or port check failed, or a device has diffusions on two groups, and each failure is printed |
-| 2    | an input error (missing or garbled file, missing cell, no MOS gate, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups) |
+| 1    | a centroid, dummy, edge, ring or port check failed, or a device has diffusions on two groups, and each failure is printed |
+| 2    | an input error (missing or garbled file, missing cell, no MOS gate or no MIM unit, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups, a ring asked with terminal top) |
 
-## 7. Tests
+## 8. Tests
 The tests in tests/test_geometry.py draw plain rectangles with tests/cases/geometry_layouts.py into a temporary
 folder, in 1 nm database units. The cases are listed below.
 
@@ -100,7 +117,7 @@ folder, in 1 nm database units. The cases are listed below.
 | two islands 20 um apart, each with its dummies | pass, two rows |
 | an end dummy whose drain is on a signal net, first and last, gate on VSS or tied | fail |
 | an end dummy whose drain is on VSS | pass |
-| an end dummy whose drain is on a net with no label | listed miss (section 8) |
+| an end dummy whose drain is on a net with no label | listed miss (section 9) |
 | the whole layout turned by 90 degrees: clean, two rows, end on A first and last, unit moved | pass, pass, fail, fail |
 | one end dummy turned by 90 degrees in a row along x | fail, because it forms a row of its own |
 | gate with diffusion on four sides, gate with none | exit 2 |
@@ -113,6 +130,12 @@ folder, in 1 nm database units. The cases are listed below.
 | a finger with one diffusion on IN and one on OUT, either way round, and as the only OUT device | fail, naming the device and both groups |
 | the mirror grouped by gate | exit 2, OUT has no device |
 | an unknown terminal | refused by the command (exit 2) and by check() and classify() |
+| a 1:8 MIM array (BBB / BAB / BBB) and a 2:2 array (AB / BA), each in a ring of dummies, groups in both orders | pass |
+| the A unit or one B unit of the 1:8 array moved by 5 nm along x or y, groups in both orders | fail, naming the moved group and the shift |
+| one dummy missing from the middle of the top row, from a corner, from the middle of the right column | fail, naming the exposed core units |
+| two ring units on a third top-plate net, a ring unit with no Metal5 | fail, naming each |
+| overlapping and touching extents, in two orders | row and column bands as drawn |
+| a MIM array checked by gate, a MOS row checked by top plate, a ring with terminal top, a group with no MIM | exit 2 |
 
 The ring cases are in tests/test_ring.py, drawn by tests/cases/ring_layouts.py around one finger in 1 nm units.
 They are listed below.
@@ -132,7 +155,7 @@ They are listed below.
 | no guarded gate, missing or garbled file, no tie label, bad arguments | exit 2 |
 | an ABBA row with groups and a ring asked, no ring drawn | centroid and dummies pass, ring fails |
 
-## 8. Known misses
+## 9. Known misses
 A net is known as a signal only by its label. A dummy whose drain lies on an unlabelled signal net is taken as a
 dummy. The case stands in tests/test_geometry.py as a strict expected failure
 (test_dummy_with_drain_on_an_unlabelled_net_fails), and `make test` lists it. In a reference cell every port is
