@@ -1,7 +1,7 @@
 # caparray: common-centroid cap_cmim unit array
 
 ## 1. Design
-The array holds two or more capacitors built from equal cap_cmim units. All capacitors share one bottom plate
+The array holds one or more capacitors built from equal cap_cmim units. All capacitors share one bottom plate
 (BOT), and each has its own top plate. The units of each capacitor are placed so that the centroids of all
 capacitors coincide, and a ring of dummy units of the same size surrounds them. Both plates of every dummy sit on
 VSS.
@@ -15,8 +15,9 @@ The units stand in a grid of columns. To the right of every column runs a channe
 every unit.
 
 - Top plate: the PCell's TopMetal1 over the Vmim array, and a TopMetal1 stub, 2 um wide, at the unit's centre
-  height from the left edge of that TopMetal1 across the whole channel. Each channel carries one vertical TopMetal2 track per capacitor, and a unit's
-  stub reaches its own capacitor's track through one TopVia2. Every stub crosses every track of its channel.
+  height from the left edge of that TopMetal1 across the whole channel. Each channel carries one vertical
+  TopMetal2 track per capacitor, and a unit's stub reaches its own capacitor's track through one TopVia2. Every
+  stub crosses every track of its channel.
 - Tracks: each runs the whole height of the array, from the bottom dummy row to one TopMetal1 bus per capacitor
   above the top dummy row, and joins its own bus through one TopVia2.
 - Bottom plate: the Metal5 plates of one column's core units form one strip. Each strip drops through one Via4 row
@@ -62,10 +63,11 @@ order, goes to the capacitor with the largest share of its count still to place.
 
 tests/test_sizes.py holds a case just past each size limit, every pattern refusal, four default patterns, and a
 check that every default pattern of up to 12 units of each of two capacitors, with and without a third of two
-units, is common-centroid. Besides the reference cells, a scratch DRC run (2026-12-19, `signoff run --only drc` on
-a configuration outside the repository) passed eight 1:8 arrays of units from 2.4 x 2.0 um to 20 x 2 um and four
-more arrays: 2.4 x 2.0 um at 1:8, three capacitors of 2, 4 and 6 units of 5 x 7.5 um, 72.9 um units at 2:2, and
-10 x 3 um units at 4:12 in the given pattern ABBB / BBBA / ABBB / BBBA. LVS ran on the reference cells only.
+units, is common-centroid. Besides the reference cells, scratch DRC runs (2026-12-19, `signoff run --only drc` on
+a configuration under build/, not committed) passed eight 1:8 arrays with units of 2.4 x 2.0, 2.4 x 2.4,
+2.4 x 3.0, 3.0 x 2.0, 2.5 x 2.0, 2.4 x 20, 20 x 2 and 7 x 7 um, and four more arrays: 2.4 x 2.0 um units at 1:8,
+three capacitors of 2, 4 and 6 units of 5 x 7.5 um, 72.9 um units at 2:2, and 10 x 3 um units at 4:12 in the given
+pattern ABBB / BBBA / ABBB / BBBA. LVS ran on the reference cells only.
 
 ## 3. Ports
 The ports of the reference cell are listed below.
@@ -82,7 +84,7 @@ filter and the baseband load tie it to VSS.
 
 ## 4. Reference cells
 Two cells are signed off in signoff/primitives.toml, each with its own xschem schematic. Sizes are the bounding
-boxes of the GDS built in the CI run on a clean clone of COMMIT.
+boxes of the GDS built in the CI run on a clean clone of db4eb06.
 
 | cell | schematic | capacitors | core | dummies | size |
 |------|-----------|------------|------|---------|------|
@@ -125,14 +127,14 @@ swap of the drives reads -98.4 %), coupling and plate loads from zero to 1 pF th
 with no cell, and an open capacitor A, which prints no ratio.
 
 The figures of the extracted caparray at each corner are listed below, from the `signoff run
-signoff/primitives.toml` of CI on a clean clone of COMMIT (build/signoff/primitives/report.json and the run logs
+signoff/primitives.toml` of CI on a clean clone of db4eb06 (build/signoff/primitives/report.json and the run logs
 under build/signoff/primitives/spec/cap_ratio).
 
 | corner | ratio_err_pct | c_a_ff | c_b_ff | c_ab_ff | ca_node_ff | cb_node_ff |
 |--------|---------------|--------|--------|---------|------------|------------|
 | tt      | 0.1077 | 605.45 | 4838.37 | 33.22 | 667.80 | 4932.38 |
-| ss_hot  | 0.0980 | 665.59 | 5319.5  | 33.22 | 727.94 | 5413.5  |
-| ff_cold | 0.1196 | 545.32 | 4357.4  | 33.22 | 607.67 | 4451.4  |
+| ss_hot  | 0.0980 | 665.59 | 5319.51 | 33.22 | 727.94 | 5413.52 |
+| ff_cold | 0.1196 | 545.32 | 4357.36 | 33.22 | 607.67 | 4451.37 |
 
 cap_ratio_err is met at every corner, four times below its 0.5 % limit, and the deviation is negative at each.
 With each plate's whole load, the ratio would read -7.7 % at tt, because the 33 fF between the tracks of A and B
@@ -166,7 +168,7 @@ the middle with bottom-plate strip in every row gap around it, while six of B's 
 row, whose plates are on VSS. The margin was kept at 1.5 um, since 0.015 % does not pay for 10 % more area.
 
 ## 8. Sign-off figures
-The figures below are from the `signoff run signoff/primitives.toml` of CI on a clean clone of COMMIT
+The figures below are from the `signoff run signoff/primitives.toml` of CI on a clean clone of db4eb06
 (build/signoff/primitives/report.json), with parasitics "c" for both cells. DRC, LVS and pex pass for both, and
 the `make check-geometry` of that run passes both: the centroids of A and B coincide at (72.8, 54.0) um, and
 every one of the 16 and 34 edge units is a dummy.
@@ -179,8 +181,9 @@ every one of the 16 and 34 edge units is a dummy.
 The 30 pF capacitor holds 30.16 pF of MIM in 51396 um2, 0.59 fF/um2 against the kit's 1.5 fF/um2. The dummy ring
 takes 34 of its 84 units, and the channels 27 % of the width.
 
-The "c" setting is written in the configuration with its reason. At 1 MHz the wiring's few ohms move the charge
-measurement by less than 1e-6 of its value, and Magic's resistance extraction can fail on a cell with no MOS.
+The "c" setting is written in the configuration with its reason. At 1 MHz, even 100 Ohm in series with B's
+4.84 pF would lower c_b_ff by (omega R C)^2, 9e-6 of its value, and Magic's resistance extraction can fail on a
+cell with no MOS.
 
 ## 9. Planted faults
 Two patches of tests/faults are [[fault]] entries of signoff/primitives.toml, rebuilt with `make gds` and judged
