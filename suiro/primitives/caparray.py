@@ -240,7 +240,7 @@ def caparray(layout, name: str, w: float, l: float, caps: list[str], counts: lis
         sx1, sx2 = shield_x(c)
         draw.rect(top, tech.METAL5, sx1, y_low, sx2, round(y0(n_rows - 1) + l + enc, 4))
 
-    # Bottom-plate strips, Via4 rows and the Metal4 bus in the gap below core row rows // 2 + 1
+    # Bottom-plate strips, Via4 rows and the Metal4 bus, in the row gap above grid row rows // 2
     gap_row = rows // 2
     gap_y = round(y0(gap_row) + l + ROW_GAP / 2, 4)
     for c in range(1, cols + 1):

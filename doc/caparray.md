@@ -100,7 +100,7 @@ b, so the cap_ratio_err limit is set by the generator's other users (a switched-
 baseband capacitors) rather than by this one.
 
 caparray_30p is the size check of the generator: the 30 pF baseband capacitor of one mixer path (architecture
-section 6.2), 50 units of 603.2 fF, or 30.16 pF by hand. It has no bench row.
+section 6.2), 50 units of 603.2 fF (section 6), or 30.16 pF. It has no bench row.
 
 ## 5. Ratio bench
 The bench cap_ratio (xschem/tb_cap_ratio.sch, netlisted into benches/cap_ratio.sp) holds both top plates at
@@ -161,7 +161,7 @@ The wiring from A's one unit to BOT is 2.248 fF, and that from B's eight units 1
 The 0.65 fF by which A's unit exceeds B's average is the whole error, -0.108 % at tt. Part of A's wiring does not
 grow with its unit count: A has a track in every channel and a bus as long as B's. A scratch run of the same day
 with the shield margin at 3.0 um instead of 1.5 um, which moves every track 1.5 um further from the bottom-plate
-strips, read -0.093 % at tt (generator edited by hand, rebuilt and simulated with `signoff sim
+strips, read -0.093 % at tt (SHIELD_MARGIN set to 3.0 in a working copy, rebuilt, and simulated with `signoff sim
 signoff/primitives.toml cap_ratio --corner tt`, 2026-12-19). The tracks' fringe to the strips therefore gives
 about 0.015 % of the error. The rest was not split further. Its likely source is the place of the units: A sits in
 the middle with bottom-plate strip in every row gap around it, while six of B's eight units sit next to a dummy
