@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_sizes.py  Size and pattern refusals of the generators
 # ----------------------------------------------------------------------------
+from fractions import Fraction
+
 import klayout.db as db
 import pytest
 
@@ -218,6 +220,16 @@ def test_caparray_default_pattern(counts, want):
     assert caparray.default_pattern(counts) == want
 
 
+def _centres(pattern):
+    """Mean row and column of every letter, apart from check_pattern's arithmetic."""
+    places = {}
+    for r, row in enumerate(pattern):
+        for c, ch in enumerate(row):
+            places.setdefault(ch, []).append((r, c))
+    return {ch: (Fraction(sum(r for r, _ in p), len(p)), Fraction(sum(c for _, c in p), len(p)))
+            for ch, p in places.items()}
+
+
 def test_caparray_default_patterns_are_common_centroid():
     built = 0
     for a in range(1, 13):
@@ -227,9 +239,17 @@ def test_caparray_default_patterns_are_common_centroid():
                     pattern = caparray.default_pattern(counts)
                 except devices.SizeError:
                     continue
+                centres = _centres(pattern)
+                assert sorted(centres) == list("ABC"[:len(counts)])
+                assert len(set(centres.values())) == 1, pattern
                 caparray.check_pattern(pattern, counts)
                 built += 1
     assert built > 100
+
+
+def test_centres_tell_a_shifted_pattern():
+    assert len(set(_centres(["AB", "BA"]).values())) == 1
+    assert len(set(_centres(["AB", "AB"]).values())) == 2
 
 
 @pytest.mark.parametrize("caps, counts, bottom, dummy, says", [

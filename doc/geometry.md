@@ -132,7 +132,7 @@ folder, in 1 nm database units. The cases are listed below.
 | an unknown terminal | refused by the command (exit 2) and by check() and classify() |
 | a 1:8 MIM array (BBB / BAB / BBB) and a 2:2 array (AB / BA), each in a ring of dummies, groups in both orders | pass |
 | the A unit or one B unit of the 1:8 array moved by 5 nm along x or y, groups in both orders | fail, naming the moved group and the shift |
-| one dummy missing from the middle of the top row, from a corner, from the middle of the right column | fail, naming the exposed core units |
+| one dummy missing from the middle of the top row, from the top-left or the bottom-right corner, from the middle of the right column | fail, naming the exposed core units |
 | two ring units on a third top-plate net, a ring unit with no Metal5 | fail, naming each |
 | overlapping and touching extents, in two orders | row and column bands as drawn |
 | a MIM array checked by gate, a MOS row checked by top plate, a ring with terminal top, a group with no MIM | exit 2 |
@@ -165,3 +165,7 @@ The ring is found as the outermost tap, so a tap of the same kind outside the ri
 two polygons. This errs toward a failure, and it stands as the strict expected failure
 test_separate_tap_outside_a_closed_ring_passes in tests/test_ring.py. The ring check judges the gates of one kind only, so a pMOS outside a
 ptap ring is not reported.
+
+The edge check of a MIM array forms rows and columns from overlapping extents. A staggered array, or units of
+unequal size, would fall into merged rows or columns and be judged on a wrong grid. No test case holds this yet,
+and the capacitor-array generator draws neither.
