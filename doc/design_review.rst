@@ -6,8 +6,8 @@ Design review table
 This table holds every case found by a review of the plan ("Suiro architecture") and of the work built on it.
 Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
 review of the quad's landing, section 8 from the landing of the guard ring, section 9 from the landing of the
-differential pair, section 10 from the landing of the current mirror, and section 11 from the landing of the
-capacitor array. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
+differential pair, section 10 from the landing of the current mirror, section 11 from the landing of the
+capacitor array, and section 12 from the landing of the resistor array. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
 "Suiro architecture", section 11.
 
@@ -106,7 +106,9 @@ The cases of the second reader, at limits, errors and mode changes, are listed b
      - With "c" extraction res_ratio_err reads 0 % for any layout of equal segments.
      - medium
      - resarray is extracted with "rc", or with the project's own klayout.db R-and-C netlist where Magic fails.
-     - Open. Plan issue 5 (resarray).
+       Magic's resistance extraction serves resarray (case M1), so no netlist of the project's own is needed.
+     - Covered. res_ratio_err on the "rc" netlist in every ``signoff run signoff/primitives.toml``, and the hand
+       calculation of the extracted network in doc/resarray.md, section 6.
    * - R10
      - At R_sw = 15 Ohm and R_B = 200 Ohm the quarter-width switch still passes gain, so the gain faults are
        caught by 0.1 dB at one corner.
@@ -532,3 +534,62 @@ The cases found while the capacitor array, its bench and the 30 pF size check we
      - low
      - The generator refuses a pattern of one row with that reason.
      - tests/test_sizes.py: test_caparray_refuses_pattern.
+
+12. Landing of the resistor array
+---------------------------------
+The cases found while the resistor array, its bench and its series size check were built are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - M1
+     - Magic's resistance extraction can fail on a cell with no MOS (``signoff help drawn``), and R9 rests on it.
+     - medium
+     - None needed. It serves resarray: the netlist holds 65 resistors of wire, via and contact, and the bench
+       reads A and B within 0.002 Ohm of a hand calculation from the extracted wiring and the model's terms.
+       Five scratch arrays, series and parallel, also extracted with "rc" and passed LVS.
+     - pex and res_ratio in every ``signoff run signoff/primitives.toml``. doc/resarray.md, sections 2 and 6.
+   * - M2
+     - The extracted reference reads -0.13 % at tt. Referred to one segment, B's wiring exceeds A's by 0.78 Ohm,
+       0.53 Ohm of it in the track pieces between the centre labels and each pair of B segments. With the labels
+       at the left end of the tracks the error grew to -0.28 to -0.31 %.
+     - low
+     - Port labels at the row's centre, the common centroid. The error is 3.5 times below the 0.5 % limit.
+     - res_ratio_err in every ``signoff run signoff/primitives.toml``, and the scratch run of doc/resarray.md,
+       section 7.
+   * - M3
+     - Magic extracts the wiring with one set of sheet and via resistances at every corner and no temperature
+       coefficient, so the wcs and bcs corners move only the rppd bodies.
+     - low
+     - None. By a hand estimate, 30 % more resistance in the 0.78 Ohm of excess wiring would move the error by
+       0.04 %.
+     - Not covered by a run. doc/resarray.md, section 7.
+   * - M4
+     - The extracted segment exceeds the schematic's by 0.9 % at tt (596.1 against 590.7 Ohm for A), because
+       Magic's contact, vias and stub give 4.98 Ohm an end where the model with postsim = 1 leaves 2.25 Ohm.
+     - low
+     - None for the ratio, which the offset leaves alone. A block that needs R_B absolutely takes the extracted
+       149.2 Ohm, not the schematic's 147.7 Ohm.
+     - res_ratio in every ``signoff run signoff/primitives.toml`` (r_a_ohm, r_b_ohm). doc/resarray.md, section 10.
+   * - M5
+     - The rppd body sees w + 0.012 um (the subcircuit's weff and the model's xw), while the PCell's label and the
+       xschem symbol's value use w + 0.006 um, so a hand value taken from the label reads 1.7 Ohm high for the
+       reference segment.
+     - low
+     - resarray.segment_ohm() uses the model's terms, with the temperature coefficients of body and ends.
+     - tests/test_res_ratio_bench.py: test_one_kit_segment_equals_the_hand_value, at all three corners to
+       0.01 Ohm.
+   * - M6
+     - The geometry check's walk stops at every labelled net and cannot tell a chain's head from its tail. A
+       segment from port A to port B, as in a tapped divider, is reported as joining A and B, and an unlabelled
+       common tail lets the walk pass from one group into the next.
+     - low
+     - None yet. Both err toward a failure, and the resistor-array generator labels its common tail.
+     - tests/test_geometry.py: test_divider_chain_is_grouped_by_its_head (listed miss) and
+       test_unlabelled_common_tail_joins_the_groups.

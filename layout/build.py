@@ -17,6 +17,7 @@ from suiro.primitives.diffpair import diffpair  # noqa: E402
 from suiro.primitives.guardring import guardring  # noqa: E402
 from suiro.primitives.mirror import mirror  # noqa: E402
 from suiro.primitives.quad import quad  # noqa: E402
+from suiro.primitives.resarray import resarray  # noqa: E402
 
 
 # ---- Guard-ring references --------------------------------------------------
@@ -50,7 +51,7 @@ def ringed_mos(ly, name, kind):
 # ---- Cells ------------------------------------------------------------------
 # Reference instances of signoff/primitives.toml
 # The quad uses 5.0 um fingers (40 um a switch) for the reason given in doc/quad.md,
-# the diffpair and the mirror the sizes of doc/diffpair.md and doc/mirror.md.
+# the diffpair, the mirror and the resarray the sizes of their documents in doc/.
 CELLS = {
     "quad": lambda ly: quad(ly, "quad", finger_w=5.0),
     "guardring": lambda ly: ringed_mos(ly, "guardring", "nmos"),
@@ -61,6 +62,9 @@ CELLS = {
     "mirror_p": lambda ly: mirror(ly, "mirror_p", "pmos", w=8.0, l=2.0, ratio=4, units_in=1, rows=1),
     "caparray": lambda ly: caparray(ly, "caparray", w=20.0, l=20.0, caps=["A", "B"], counts=[1, 8]),
     "caparray_30p": lambda ly: caparray(ly, "caparray_30p", w=20.0, l=20.0, caps=["BB"], counts=[50]),
+    "resarray": lambda ly: resarray(ly, "resarray", w=2.0, l=4.3, heads=["A", "B"], counts=[1, 4]),
+    "resarray_s": lambda ly: resarray(ly, "resarray_s", w=1.0, l=8.0, heads=["A", "B"], counts=[1, 4],
+                                      connect="series"),
 }
 
 

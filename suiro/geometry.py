@@ -16,10 +16,11 @@ from suiro import tech
 
 # ---- Constants --------------------------------------------------------------
 GDS_HEADER = b"\x00\x06\x00\x02"    # HEADER record: length 6, type 0x00, data 0x02
-TERMINALS  = ("gate", "drain", "top")
+TERMINALS  = ("gate", "drain", "top", "head")
 
 # A wider space between neighbouring gates at one height starts a new row, whose ends
-# then need dummies of their own. The quad's widest space is 0.92 um (make check-geometry).
+# then need dummies of their own. The widest spaces are the quad's 0.92 um and the resistor
+# arrays' 1.0 um (make check-geometry).
 ROW_BREAK  = 2.0                    # um
 
 # Metals bottom up: name, drawing layer, label layers (pin, text)
@@ -45,6 +46,9 @@ VIA_STACK = (
 
 # Ring kinds: tap name and the MOS kind it guards
 RING_KINDS = {"p": ("ptap", "n"), "n": ("ntap", "p")}
+
+# Markers of an rppd body; rhigh adds nSD
+RPPD_MARKERS = "PolyRes 128/0 in pSD 14/0 and SalBlock 28/0, out of nSD 7/0"
 
 
 class InputError(Exception):
@@ -80,6 +84,19 @@ class Mim:
     bottom: int | None        # net id of the Metal5 under it
 
 
+@dataclass(frozen=True)
+class Segment:
+    """One rppd body between its two GatPoly heads, in database units."""
+
+    index: int
+    box: db.Box
+    a2: int
+    sx6: int
+    sy6: int
+    ends: tuple[int, int]     # net ids of the two heads
+    axis: str = "x"           # "x": heads above and below, rows run along x; "y": left and right
+
+
 @dataclass
 class Geometry:
     path: str
@@ -91,6 +108,8 @@ class Geometry:
     regions: dict[str, db.Region] = field(default_factory=dict)     # flat drawn layers by name
     metal1_net: Callable[[db.Point], int | None] | None = None      # net of the Metal1 shape at a point
     mims: list[Mim] = field(default_factory=list)
+    segments: list[Segment] = field(default_factory=list)
+    body_faults: list[str] = field(default_factory=list)            # rppd bodies that are no segment
 
     def um(self, v) -> float:
         return float(v) * self.dbu
@@ -210,10 +229,14 @@ def load(path, cell: str) -> Geometry:
         return l2n.make_layer(ly.layer(*ld), name)
 
     activ = layer(tech.ACTIV, "Activ")
-    poly = layer(tech.GATPOLY, "GatPoly")
+    gatpoly = layer(tech.GATPOLY, "GatPoly")
     cont = layer(tech.CONT, "Cont")
-    diff = activ - poly
+    diff = activ - gatpoly
     l2n.register(diff, "diffusion")
+    # GatPoly under PolyRes is resistor body, as in the PDK's LVS deck, so it never
+    # joins the two heads of an rppd body
+    poly = gatpoly - layer(tech.POLYRES, "PolyRes")
+    l2n.register(poly, "poly")
     metals = [layer(ld, name) for name, ld, _ in METAL_STACK]
     vias = [layer(ld, name) for name, ld in VIA_STACK]
     mim = layer(tech.MIM, "MIM")
@@ -270,9 +293,12 @@ def load(path, cell: str) -> Geometry:
         if top_net is None:
             raise RuntimeError(f"MIM region at {p.bbox()} has no net")
         mims.append(Mim(i, p.bbox(), a2, sx6, sy6, top_net, net_at(metals[m5_index], inner)))
-    if not gates and not mims:
-        raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)"
-                         " and no MIM unit (MIM 36/0)")
+
+    # rppd segments
+    segments, faults = _segments(flat, f_poly, ly.dbu, lambda point: net_at(poly, point))
+    if not gates and not mims and not segments and not faults:
+        raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0),"
+                         f" no MIM unit (MIM 36/0) and no rppd body ({RPPD_MARKERS})")
 
     # Labels
     labels: dict[str, set[int]] = {}
@@ -299,7 +325,48 @@ def load(path, cell: str) -> Geometry:
         regions[name] = db.Region()
         regions[name].insert(top.begin_shapes_rec(ly.layer(*ld)))
     return Geometry(str(path), cell, ly.dbu, devices, labels, stray, regions,
-                    lambda point: net_at(metals[0], point), mims)
+                    lambda point: net_at(metals[0], point), mims, segments, faults)
+
+
+def _segments(flat, gatpoly: db.Region, dbu: float,
+              head_net: Callable[[db.Point], int | None]) -> tuple[list[Segment], list[str]]:
+    """rppd segments of the cell, and a fault for every body that is no segment."""
+    polyres = flat(tech.POLYRES).merged()
+    rppd = (flat(tech.PSD) & flat(tech.SALBLOCK)) - flat(tech.NSD)
+    heads = (gatpoly - polyres).merged()
+
+    def where(p: db.Polygon, what: str) -> str:
+        b = p.bbox()
+        return f"{what} at x={(b.left + b.right) / 2 * dbu:.3f}, y={(b.bottom + b.top) / 2 * dbu:.3f} um"
+
+    faults = [f"{where(p, 'PolyRes')} lies partly out of pSD 14/0 or SalBlock 28/0, or partly in nSD 7/0"
+              for p in polyres.overlapping(rppd).not_inside(rppd).each()]
+    bodies = sorted(polyres.inside(rppd).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    segments = []
+    for body in bodies:
+        edges = db.Region(body).edges()
+        ends, facing = [], set()
+        for h in heads.interacting(db.Region(body)).each():
+            shared = db.Region(h).edges() & edges
+            if shared.length() == 0:
+                continue
+            net = head_net(_inner_point(h))
+            if net is None:
+                raise RuntimeError(f"GatPoly head at {h.bbox()} has no net")
+            ends.append(net)
+            # A horizontal shared edge puts the head above or below the body
+            facing |= {"x" if e.dy() == 0 else "y" if e.dx() == 0 else "slanted" for e in shared.each()}
+        if len(ends) != 2:
+            faults.append(f"{where(body, 'rppd body')} has {_count(len(ends), 'end')} (GatPoly"
+                          " heads on its edge), not 2")
+            continue
+        if len(facing) != 1 or "slanted" in facing:
+            faults.append(f"{where(body, 'rppd body')} has its ends on no single axis, so its row"
+                          " direction is unclear")
+            continue
+        a2, sx6, sy6 = polygon_moments(body)
+        segments.append(Segment(len(segments), body.bbox(), a2, sx6, sy6, (ends[0], ends[1]), facing.pop()))
+    return segments, faults
 
 
 # ---- Ports and roles --------------------------------------------------------
@@ -353,6 +420,8 @@ def classify(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: 
     """
     if terminal not in TERMINALS:
         raise InputError(f"terminal {terminal!r}: not one of {', '.join(TERMINALS)}")
+    if terminal == "head":
+        return classify_segments(geo, ports, groups, supplies)
     group_of_net = {ports[g]: g for g in groups}
     supply_nets = {ports[s] for s in supplies}
     labelled = geo.labelled()
@@ -410,19 +479,79 @@ def classify_mims(geo: Geometry, ports: dict[str, int], groups: list[str], suppl
     return Roles(ports, groups, supplies, group, dummy, why)
 
 
+def reached_ports(segment: Segment, by_net: dict[int, list[Segment]], labelled: set[int]) -> set[int]:
+    """Labelled nets that the segment's chain reaches.
+
+    The walk goes from net to net through the bodies of the segments in by_net and
+    stops at every labelled net, so a common tail port keeps the groups on it apart.
+    """
+    reached, seen = set(), set()
+    todo = list(segment.ends)
+    while todo:
+        n = todo.pop()
+        if n in seen:
+            continue
+        seen.add(n)
+        if n in labelled:
+            reached.add(n)
+            continue
+        for s in by_net.get(n, []):
+            todo += [m for m in s.ends if m not in seen]
+    return reached
+
+
+def classify_segments(geo: Geometry, ports: dict[str, int], groups: list[str], supplies: list[str]) -> Roles:
+    """Group and dummy state of every rppd segment, by the group port its chain reaches.
+
+    A segment whose chain reaches two group ports is in neither and is listed in
+    Roles.split. A dummy is in no group and has both ends on supplies.
+    """
+    supply_nets = {ports[s] for s in supplies}
+    labelled = geo.labelled()
+    by_net: dict[int, list[Segment]] = {}
+    for u in geo.segments:
+        for n in set(u.ends):
+            by_net.setdefault(n, []).append(u)
+    group, dummy, why, split = [], [], [], []
+    for u in geo.segments:
+        reached = reached_ports(u, by_net, labelled)
+        hits = [g for g in groups if ports[g] in reached]
+        g = hits[0] if len(hits) == 1 else None
+        loose = [n for n in u.ends if n not in supply_nets]
+        if g:
+            reason = f"is on {g}"
+        elif hits:
+            reason = f"joins {', '.join(hits[:-1])} and {hits[-1]}"
+            x, y = Fraction(u.box.left + u.box.right, 2), Fraction(u.box.bottom + u.box.top, 2)
+            split.append(f"segment at x={geo.um(x):.3f}, y={geo.um(y):.3f} um {reason}")
+        elif loose:
+            reason = f"has an end on {geo.net_name(loose[0])}, neither a supply nor a group"
+        else:
+            reason = None
+        group.append(g)
+        dummy.append(reason is None)
+        why.append(reason)
+    return Roles(ports, groups, supplies, group, dummy, why, split)
+
+
 # ---- Centroids --------------------------------------------------------------
 def centroids(geo: Geometry, roles: Roles, units=None) -> dict[str, Centroid]:
     """Area moments of every group; a group with no device is an input error.
 
-    units: the MOS gates of geo unless given (the MIM units).
+    units: the MOS gates of geo unless given (the MIM units or rppd segments).
     """
     units = geo.devices if units is None else units
-    what = "MOS gate" if units is geo.devices else "MIM unit"
+    if units is geo.devices:
+        absent = "no MOS gate on its net"
+    elif units is geo.segments:
+        absent = "no rppd segment reaches it"
+    else:
+        absent = "no MIM unit on its net"
     out = {}
     for g in roles.groups:
         members = [d for d in units if roles.group[d.index] == g]
         if not members:
-            raise InputError(f"group {g}: no {what} on its net")
+            raise InputError(f"group {g}: {absent}")
         out[g] = Centroid(g, len(members), sum(d.a2 for d in members),
                           sum(d.sx6 for d in members), sum(d.sy6 for d in members))
     return out
@@ -504,25 +633,27 @@ def _count(n: int, noun: str) -> str:
 
 
 # ---- Rows and dummies -------------------------------------------------------
-def _span(d: Device, axis: str) -> tuple[int, int]:
+def _span(d: Device | Segment, axis: str) -> tuple[int, int]:
     return (d.box.left, d.box.right) if axis == "x" else (d.box.bottom, d.box.top)
 
 
-def _across(d: Device, axis: str) -> tuple[int, int]:
+def _across(d: Device | Segment, axis: str) -> tuple[int, int]:
     return (d.box.bottom, d.box.top) if axis == "x" else (d.box.left, d.box.right)
 
 
-def rows(geo: Geometry) -> list[tuple[str, list[Device]]]:
+def rows(geo: Geometry, units=None) -> list[tuple[str, list]]:
     """Rows as (axis, fingers along the axis).
 
     Fingers of one axis whose extents across it overlap lie at one height; at one
     height, a space wider than ROW_BREAK between neighbours starts a new row.
     Rows along x come first, bottom up, then rows along y, left to right.
+    units: the MOS gates of geo unless given (the rppd segments).
     """
+    units = geo.devices if units is None else units
     limit = round(ROW_BREAK / geo.dbu)
     out = []
     for axis in ("x", "y"):
-        fingers = sorted((d for d in geo.devices if d.axis == axis),
+        fingers = sorted((d for d in units if d.axis == axis),
                          key=lambda d: (_across(d, axis), _span(d, axis)))
         heights: list[list[Device]] = []
         reach = None
@@ -562,11 +693,11 @@ def widest_space(row_list: list[tuple[str, list[Device]]]) -> int | None:
     return widest
 
 
-def check_dummies(geo: Geometry, roles: Roles) -> tuple[list[str], int]:
+def check_dummies(geo: Geometry, roles: Roles, units=None) -> tuple[list[str], int]:
     """Failures for every row end that is no dummy, and the number of rows checked."""
     failures = []
     checked = 0
-    for i, (axis, row) in enumerate(rows(geo)):
+    for i, (axis, row) in enumerate(rows(geo, units)):
         if not any(roles.group[d.index] for d in row):
             continue
         checked += 1
@@ -638,13 +769,15 @@ def _shape(region: db.Region) -> tuple[int, int]:
     return len(polys), sum(p.holes() for p in polys)
 
 
-def check_ring(geo: Geometry, tie: str, tie_net: int, kind: str = "p") -> tuple[list[str], list[str]]:
+def check_ring(geo: Geometry, tie: str, tie_net: int, kind: str = "p",
+               terminal: str = "gate") -> tuple[list[str], list[str]]:
     """Report lines and failures of the guard ring around the cell's devices.
 
     The ring is every tap Activ polygon that reaches the bounding box of all tap
     Activ of its kind, so taps inside the ring are left out. Its Activ, its Metal1
     over that Activ, and its contacts grown by half of tech.RING_CNT_SPACE_MAX must
     each be one polygon with one hole, and every guarded gate must lie in the hole.
+    With terminal "head" a ptap ring guards the rppd segments instead of gates.
     """
     if kind not in RING_KINDS:
         raise InputError(f"ring kind {kind!r}: not one of {', '.join(RING_KINDS)}")
@@ -653,9 +786,14 @@ def check_ring(geo: Geometry, tie: str, tie_net: int, kind: str = "p") -> tuple[
     for name in ("Activ", "pSD", "NWell", "Cont", "Metal1"):
         if name not in r:
             raise InputError(f"{geo.path}: layer {name} was not read")
-    guarded = [d for d in geo.devices if d.kind == guarded_kind]
+    if terminal == "head":
+        if kind != "p":
+            raise InputError(f"an {tap_name} ring guards pMOS; rppd segments take a ptap ring (--ring-kind p)")
+        guarded, noun = geo.segments, "rppd segment"
+    else:
+        guarded, noun = [d for d in geo.devices if d.kind == guarded_kind], f"{guarded_kind}MOS gate"
     if not guarded:
-        raise InputError(f"cell {geo.cell}: no {guarded_kind}MOS gate for a {tap_name} ring to guard")
+        raise InputError(f"cell {geo.cell}: no {noun} for a {tap_name} ring to guard")
     if kind == "p":
         tap = ((r["Activ"] & r["pSD"]) - r["NWell"]).merged()
         where = "Activ 1/0 in pSD 14/0, out of NWell 31/0"
@@ -703,13 +841,12 @@ def check_ring(geo: Geometry, tie: str, tie_net: int, kind: str = "p") -> tuple[
         hole = db.Region(db.Polygon(list(polys[0].each_point_hole(0))))
         outside = [d for d in guarded if db.Region(d.box).inside(hole).is_empty()]
         for d in outside:
-            failures.append(f"{guarded_kind}MOS gate at ({geo.um(d.box.left):.3f}, {geo.um(d.box.bottom):.3f}) um"
+            failures.append(f"{noun} at ({geo.um(d.box.left):.3f}, {geo.um(d.box.bottom):.3f}) um"
                             " lies outside the ring's hole")
         inside = len(guarded) - len(outside)
-        lines.append(f"ring hole: {inside} of {_count(len(guarded), f'{guarded_kind}MOS gate')} inside")
+        lines.append(f"ring hole: {inside} of {_count(len(guarded), noun)} inside")
     else:
-        failures.append(f"{_count(len(guarded), f'{guarded_kind}MOS gate')} not judged: the ring's Activ has no"
-                        " single hole")
+        failures.append(f"{_count(len(guarded), noun)} not judged: the ring's Activ has no single hole")
     return lines, failures
 
 
@@ -739,12 +876,16 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
         raise InputError(f"port {both[0]} is both a group and a supply")
     if terminal not in TERMINALS:
         raise InputError(f"terminal {terminal!r}: not one of {', '.join(TERMINALS)}")
+    if terminal == "top" and ring is not None:
+        raise InputError("a guard ring is checked around MOS devices or rppd segments, not with terminal top")
+    if terminal == "head" and ring is not None and ring_kind != "p":
+        raise InputError("rppd segments take a ptap ring (--ring-kind p), not an ntap ring")
     geo = load(path, cell)
     rep = Report()
     if terminal == "top":
-        if ring is not None:
-            raise InputError("a guard ring is checked around MOS devices, not with terminal top")
         return _check_mims(geo, rep, path, cell, groups, supplies)
+    if terminal == "head":
+        return _check_segments(geo, rep, path, cell, groups, supplies, ring)
     if not geo.devices:
         raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)")
     all_rows = rows(geo)
@@ -770,15 +911,83 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
     if groups:
         _check_groups(geo, rep, nets, groups, supplies, terminal)
     if ring is not None:
-        lines, failures = check_ring(geo, ring, nets[ring], ring_kind)
-        rep.lines += lines
-        if failures:
-            rep.failures += failures
-            rep.lines += [f"ring FAIL: {f}" for f in failures]
-        else:
-            rep.lines.append(f"ring PASS: {RING_KINDS[ring_kind][0]} ring on {ring} closed in Activ, Metal1 and"
-                             " contacts, every guarded gate inside")
+        _ring_lines(geo, rep, ring, nets[ring], ring_kind, terminal)
     return rep
+
+
+def _ring_lines(geo: Geometry, rep: Report, ring: str, net: int, kind: str, terminal: str) -> None:
+    lines, failures = check_ring(geo, ring, net, kind, terminal)
+    rep.lines += lines
+    if failures:
+        _failed(rep, "ring", failures)
+    else:
+        guarded = "every rppd segment" if terminal == "head" else "every guarded gate"
+        rep.lines.append(f"ring PASS: {RING_KINDS[kind][0]} ring on {ring} closed in Activ, Metal1 and"
+                         f" contacts, {guarded} inside")
+
+
+def _check_segments(geo: Geometry, rep: Report, path, cell: str, groups: list[str], supplies: list[str],
+                    ring: str | None) -> Report:
+    if not geo.segments and not geo.body_faults:
+        raise InputError(f"{path}: cell {cell!r} holds no rppd body ({RPPD_MARKERS})")
+    all_rows = rows(geo, geo.segments)
+    rep.lines.append(f"units: {_count(len(geo.segments), 'rppd segment')} in {_count(len(all_rows), 'row')}"
+                     f" in cell {cell} of {path}")
+    widest = widest_space(all_rows)
+    shown = "none" if widest is None else f"{geo.um(widest):.3f} um"
+    rep.lines.append(f"rows: widest space between neighbouring segments {shown}; a new row past"
+                     f" {ROW_BREAK:.3f} um")
+    if geo.body_faults:
+        _failed(rep, "segments", geo.body_faults)
+
+    names = groups + supplies + ([ring] if ring is not None and ring not in supplies else [])
+    nets, failures = port_nets(geo, names)
+    if failures:
+        _failed(rep, "ports", failures)
+        if groups:
+            rep.lines.append("centroid FAIL: not run, the ports failed")
+            rep.lines.append("dummies FAIL: not run, the ports failed")
+        if ring is not None:
+            rep.lines.append("ring FAIL: not run, the ports failed")
+        return rep
+    rep.lines.append(f"ports: {' '.join(names)} on {_count(len(nets), 'separate net')}")
+
+    if groups:
+        _check_segment_groups(geo, rep, nets, groups, supplies)
+    if ring is not None and not geo.segments:
+        # Every body is faulty: the faults above fail the cell, not an input error here
+        rep.failures.append("ring not run: no rppd body is a whole segment")
+        rep.lines.append("ring FAIL: not run, no rppd body is a whole segment")
+    elif ring is not None:
+        _ring_lines(geo, rep, ring, nets[ring], "p", "head")
+    return rep
+
+
+def _check_segment_groups(geo: Geometry, rep: Report, nets: dict[str, int], groups: list[str],
+                          supplies: list[str]) -> None:
+    roles = classify_segments(geo, nets, groups, supplies)
+    _group_counts(rep, roles, groups, len(geo.segments), "head")
+    if roles.split:
+        _failed(rep, "groups", roles.split)
+
+    # A group emptied by a faulty body or a joining segment fails the cell, as in MOS mode
+    try:
+        cents = centroids(geo, roles, geo.segments)
+    except InputError as e:
+        if not (roles.split or geo.body_faults):
+            raise
+        rep.failures.append(str(e))
+        rep.lines.append(f"centroid FAIL: not run, {e}")
+        rep.lines.append("dummies FAIL: not run, a group is empty")
+        return
+
+    _centroid_lines(rep, geo, cents, reference_point(geo, roles, geo.segments), groups)
+
+    failures, checked = check_dummies(geo, roles, geo.segments)
+    if failures:
+        _failed(rep, "dummies", failures)
+    else:
+        rep.lines.append(f"dummies PASS: {_count(checked, 'row')} with group segments; each row end is a dummy")
 
 
 def _check_mims(geo: Geometry, rep: Report, path, cell: str, groups: list[str], supplies: list[str]) -> Report:
@@ -866,8 +1075,8 @@ def _check_groups(geo: Geometry, rep: Report, nets: dict[str, int], groups: list
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(
         prog="suiro-geometry",
-        description="Centroid coincidence and dummy presence of MOS or MIM groups, and guard-ring"
-                    " continuity, in a GDS cell.")
+        description="Centroid coincidence and dummy presence of MOS, MIM or rppd groups, and"
+                    " guard-ring continuity, in a GDS cell.")
     ap.add_argument("gds", help="GDS file")
     ap.add_argument("--cell", required=True, help="cell name")
     ap.add_argument("--groups", default="", help="matched group port names, comma-separated")
@@ -875,10 +1084,11 @@ def main(argv=None) -> int:
     ap.add_argument("--terminal", default="gate", choices=TERMINALS,
                     help="device terminal that decides a device's group; drain means either"
                          " diffusion, since the layout does not tell source from drain; top"
-                         " takes MIM units by their top plate")
+                         " takes MIM units by their top plate; head takes rppd segments by the"
+                         " group port their chain reaches")
     ap.add_argument("--ring", default=None, metavar="TIE", help="tie port of the guard ring around the devices")
     ap.add_argument("--ring-kind", default="p", choices=list(RING_KINDS),
-                    help="p: ptap ring around nMOS; n: ntap ring around pMOS")
+                    help="p: ptap ring around nMOS or rppd segments; n: ntap ring around pMOS")
     a = ap.parse_args(argv)
     try:
         rep = check(a.gds, a.cell, a.groups, a.supplies, a.terminal, a.ring, a.ring_kind)

@@ -582,3 +582,240 @@ def test_mim_bad_input_exits_2(tmp_path, capsys, make, terminal, extra, message)
     out = capsys.readouterr().out.splitlines()
     assert rc == 2
     assert message in out[-1]
+
+
+# ---- rppd arrays ------------------------------------------------------------
+# Segments are 2 um x 4.4 um bodies at a 2.5 um pitch, body i at x = 2.5 i um; the
+# seven-segment rows centre on x = 8.5 um, y = 2.2 um.
+PARALLEL = "D B B A B B D"
+
+
+def run_res(capsys, path, groups="A,B", supplies="VSS", ring=None, cell="TOP"):
+    argv = [str(path), "--cell", cell, "--groups", groups, "--terminal", "head"]
+    if supplies:
+        argv += ["--supplies", supplies]
+    if ring:
+        argv += ["--ring", ring]
+    rc = geometry.main(argv)
+    return rc, capsys.readouterr().out.splitlines()
+
+
+def _series(tmp_path, name, segs=None):
+    chain, links = gl.series(PARALLEL)
+    return gl.write_rppd(tmp_path, name, segs or chain, unlabelled=links)
+
+
+def test_clean_parallel_rppd_array_report(tmp_path, capsys):
+    path = gl.write_rppd(tmp_path, "clean", gl.parallel(PARALLEL))
+    rc, out = run_res(capsys, path)
+    assert rc == 0, out
+    assert out == [
+        f"units: 7 rppd segments in 1 row in cell TOP of {path}",
+        "rows: widest space between neighbouring segments 0.500 um; a new row past 2.000 um",
+        "ports: A B VSS on 3 separate nets",
+        "groups (head): A 1, B 4; dummies 2; other 0",
+        "centroid PASS: A B at x=8.500000, y=2.200000 um",
+        "dummies PASS: 1 row with group segments; each row end is a dummy",
+        "geometry PASS TOP"]
+
+
+@pytest.mark.parametrize("series", [False, True])
+@pytest.mark.parametrize("groups, counts", [("A,B", "A 1, B 4"), ("B,A", "B 4, A 1")])
+def test_clean_rppd_array_passes(tmp_path, capsys, series, groups, counts):
+    path = _series(tmp_path, "s") if series else gl.write_rppd(tmp_path, "p", gl.parallel(PARALLEL))
+    rc, out = run_res(capsys, path, groups)
+    assert rc == 0, out
+    assert f"groups (head): {counts}; dummies 2; other 0" in out
+    assert out[-1] == "geometry PASS TOP"
+
+
+def test_series_chains_are_grouped_by_their_port(tmp_path):
+    # B runs B, b1, b2, b3, C through segments 1, 2, 4 and 5; A is segment 3 alone.
+    geo = geometry.load(_series(tmp_path, "s"), "TOP")
+    assert [s.axis for s in geo.segments] == ["x"] * 7
+    nets, _ = geometry.port_nets(geo, ["A", "B", "VSS"])
+    roles = geometry.classify(geo, nets, ["A", "B"], ["VSS"], "head")
+    assert roles.group == [None, "B", "B", "A", "B", "B", None]
+    assert roles.dummy == [True, False, False, False, False, False, True]
+    cents = geometry.centroids(geo, roles, geo.segments)
+    assert (cents["A"].count, cents["A"].x, cents["A"].y) == (1, 8500, 2200)
+    assert (cents["B"].count, cents["B"].x, cents["B"].y) == (4, 8500, 2200)
+
+
+# The dummies' centroid does not move, so it names the moved group in either order.
+@pytest.mark.parametrize("groups", ["A,B", "B,A"])
+@pytest.mark.parametrize("series, index, dx, dy, name, ref, shift", [
+    (False, 3, 5, 0, "A", "B", "dx=5 nm, dy=0 nm"),
+    (False, 3, 0, -5, "A", "B", "dx=0 nm, dy=-5 nm"),
+    (False, 1, -5, 0, "B", "A", "dx=-1.25 nm, dy=0 nm"),
+    (False, 5, 0, 5, "B", "A", "dx=0 nm, dy=1.25 nm"),
+    (True, 4, 5, 0, "B", "A", "dx=1.25 nm, dy=0 nm"),
+    (True, 2, 0, -5, "B", "A", "dx=0 nm, dy=-1.25 nm"),
+])
+def test_rppd_segment_moved_one_grid_step_fails(tmp_path, capsys, groups, series, index, dx, dy, name,
+                                                ref, shift):
+    if series:
+        segs = gl.moved_res(gl.series(PARALLEL)[0], index, dx, dy)
+        path = _series(tmp_path, "moved", segs)
+    else:
+        path = gl.write_rppd(tmp_path, "moved", gl.moved_res(gl.parallel(PARALLEL), index, dx, dy))
+    rc, out = run_res(capsys, path, groups)
+    assert rc == 1
+    fails = [line for line in out if line.startswith("centroid FAIL: ")]
+    assert len(fails) == 1, out
+    assert fails[0].startswith(f"centroid FAIL: centroid of {name} (")
+    assert f"differs from {ref} (" in fails[0]
+    assert fails[0].endswith(shift)
+
+
+@pytest.mark.parametrize("segs, unlabelled, message", [
+    (gl.parallel("B B A B B D"), (),
+     "row 0 (y=0.000..4.400 um): first device at x=1.000 um is on B, not a dummy"),
+    (gl.parallel("D B B A B B"), (),
+     "row 0 (y=0.000..4.400 um): last device at x=13.500 um is on B, not a dummy"),
+    (gl.with_ends(gl.parallel(PARALLEL), 0, tail="C"), (),
+     "row 0 (y=0.000..4.400 um): first device at x=1.000 um has an end on C,"
+     " neither a supply nor a group, not a dummy"),
+    (gl.with_ends(gl.parallel(PARALLEL), 6, head="C"), (),
+     "row 0 (y=0.000..4.400 um): last device at x=16.000 um has an end on C,"
+     " neither a supply nor a group, not a dummy"),
+    (gl.with_ends(gl.parallel(PARALLEL), 6, tail="N"), ("N",),
+     "row 0 (y=0.000..4.400 um): last device at x=16.000 um has an end on an unlabelled net,"
+     " neither a supply nor a group, not a dummy"),
+])
+def test_missing_rppd_dummy_fails(tmp_path, capsys, segs, unlabelled, message):
+    rc, out = run_res(capsys, gl.write_rppd(tmp_path, "nodummy", segs, unlabelled=unlabelled))
+    assert rc == 1
+    assert [line for line in out if line.startswith("dummies FAIL")] == [f"dummies FAIL: {message}"]
+
+
+@pytest.mark.parametrize("groups, message", [
+    ("A,B", "segment at x=3.500, y=2.200 um joins A and B"),
+    ("B,A", "segment at x=3.500, y=2.200 um joins B and A"),
+])
+def test_rppd_segment_joining_two_groups_fails(tmp_path, capsys, groups, message):
+    path = gl.write_rppd(tmp_path, "join", gl.with_ends(gl.parallel(PARALLEL), 1, tail="A"))
+    rc, out = run_res(capsys, path, groups)
+    assert rc == 1
+    assert [line for line in out if line.startswith("groups FAIL")] == [f"groups FAIL: {message}"]
+
+
+def test_unlabelled_common_tail_joins_the_groups(tmp_path, capsys):
+    # The walk crosses an unlabelled tail from A's segment into B's: every segment joins both.
+    path = gl.write_rppd(tmp_path, "tail", gl.parallel(PARALLEL), unlabelled={"C"})
+    rc, out = run_res(capsys, path)
+    assert rc == 1
+    assert len([line for line in out if line.startswith("groups FAIL")]) == 5
+    assert "centroid FAIL: not run, group A: no rppd segment reaches it" in out
+
+
+@pytest.mark.parametrize("segs, message", [
+    (gl.with_ends(gl.parallel(PARALLEL), 3, tail=None),
+     "rppd body at x=8.500, y=2.200 um has 1 end (GatPoly heads on its edge), not 2"),
+    (gl.with_ends(gl.parallel(PARALLEL), 0, head=None),
+     "rppd body at x=1.000, y=2.200 um has 1 end (GatPoly heads on its edge), not 2"),
+    (gl.with_ends(gl.parallel(PARALLEL), 5, head=None, tail=None),
+     "rppd body at x=13.500, y=2.200 um has 0 ends (GatPoly heads on its edge), not 2"),
+    ([gl.Res(s.x, s.y, s.head, s.tail, third=(i == 3)) for i, s in enumerate(gl.parallel(PARALLEL))],
+     "rppd body at x=8.500, y=2.200 um has 3 ends (GatPoly heads on its edge), not 2"),
+])
+def test_rppd_body_without_two_ends_fails(tmp_path, capsys, segs, message):
+    rc, out = run_res(capsys, gl.write_rppd(tmp_path, "ends", segs))
+    assert rc == 1, out
+    assert f"segments FAIL: {message}" in out
+    assert out[-1].startswith(f"geometry FAIL TOP: {message}")
+
+
+def test_rppd_body_partly_out_of_salblock_fails(tmp_path, capsys):
+    path = gl.write_rppd(tmp_path, "sal", gl.parallel(PARALLEL), short_salblock=True, ring=True)
+    rc, out = run_res(capsys, path, ring="VSS")
+    assert rc == 1, out
+    assert out[0].startswith("units: 0 rppd segments in 0 rows")
+    assert len([line for line in out if line.startswith("segments FAIL: PolyRes at ")]) == 7
+    assert "ring FAIL: not run, no rppd body is a whole segment" in out
+
+
+@pytest.mark.parametrize("make, cell, groups, extra, message", [
+    (lambda t: gl.write(t, "mos", gl.row(ABBA)), "TOP", "A,B", [], "holds no rppd body (PolyRes 128/0"),
+    (lambda t: gl.write_rppd(t, "rhigh", gl.parallel(PARALLEL), nsd=True), "TOP", "A,B", [],
+     "no rppd body (PolyRes 128/0 in pSD 14/0 and SalBlock 28/0, out of nSD 7/0)"),
+    (gl.write_garbled, "TOP", "A,B", [], "not a GDS file"),
+    (lambda t: gl.write_rppd(t, "r", gl.parallel(PARALLEL)), "NOPE", "A,B", [], "no cell 'NOPE' (cells: TOP)"),
+    (lambda t: gl.write_rppd(t, "r", gl.parallel(PARALLEL)), "TOP", "A,B,X", [], "port X: no label"),
+    (lambda t: gl.write_rppd(t, "r", gl.parallel(PARALLEL), ring=True), "TOP", "A,B",
+     ["--ring", "VSS", "--ring-kind", "n"], "take a ptap ring"),
+])
+def test_rppd_bad_input_exits_2(tmp_path, capsys, make, cell, groups, extra, message):
+    argv = [str(make(tmp_path)), "--cell", cell, "--groups", groups, "--supplies", "VSS",
+            "--terminal", "head", *extra]
+    rc = geometry.main(argv)
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 2
+    assert out[-1].startswith(f"geometry FAIL {cell}: ")
+    assert message in out[-1]
+
+
+def test_rppd_array_checked_by_gate_exits_2(tmp_path, capsys):
+    rc, out = run(capsys, gl.write_rppd(tmp_path, "r", gl.parallel(PARALLEL)), "A,B")
+    assert rc == 2
+    assert "holds no MOS gate" in out[-1]
+
+
+@pytest.mark.parametrize("space, rows_found", [
+    (BREAK_NM, 1),          # space exactly ROW_BREAK: one row
+    (BREAK_NM + 5, 2),      # one grid step more: two rows, each without its inner dummy
+])
+def test_rppd_islands_split_by_space(tmp_path, capsys, space, rows_found):
+    segs = gl.parallel("D B B A") + gl.parallel("A B B D", x0=3 * gl.RES_PITCH + gl.RES_W + space)
+    rc, out = run_res(capsys, gl.write_rppd(tmp_path, "islands", segs))
+    assert out[0].startswith(f"units: 8 rppd segments in {rows_found} row")
+    assert rc == (0 if rows_found == 1 else 1), out
+    fails = [line for line in out if line.startswith("dummies FAIL")]
+    assert len(fails) == (0 if rows_found == 1 else 2)
+
+
+@pytest.mark.parametrize("index, dx", [(0, -5), (6, 5)])      # widest space first, last
+def test_rppd_widest_space(tmp_path, capsys, index, dx):
+    path = gl.write_rppd(tmp_path, "space", gl.moved_res(gl.parallel(PARALLEL), index, dx))
+    rc, out = run_res(capsys, path)
+    assert rc == 0, out
+    assert out[1] == "rows: widest space between neighbouring segments 0.505 um; a new row past 2.000 um"
+
+
+@pytest.mark.parametrize("pattern, rc, message", [
+    (PARALLEL, 0, None),
+    ("B B A B B D", 1, "row 0 (x=-4.400..0.000 um): first device at y=1.000 um is on B, not a dummy"),
+])
+def test_rotated_rppd_array(tmp_path, capsys, pattern, rc, message):
+    code, out = run_res(capsys, gl.write_rppd(tmp_path, "turned", gl.parallel(pattern), turn=True))
+    assert code == rc, out
+    geo = geometry.load(tmp_path / "turned.gds", "TOP")
+    assert {s.axis for s in geo.segments} == {"y"}
+    assert [line for line in out if line.startswith("dummies FAIL")] == ([f"dummies FAIL: {message}"]
+                                                                          if message else [])
+
+
+@pytest.mark.parametrize("groups, leave_out, rc", [
+    ("A,B", False, 0),
+    ("", False, 0),
+    ("A,B", True, 1),
+])
+def test_rppd_array_in_a_ring(tmp_path, capsys, groups, leave_out, rc):
+    path = gl.write_rppd(tmp_path, "ring", gl.parallel(PARALLEL), ring=True, leave_out=leave_out)
+    code, out = run_res(capsys, path, groups, supplies="VSS" if groups else "", ring="VSS")
+    assert code == rc, out
+    if leave_out:
+        assert "ring hole: 6 of 7 rppd segments inside" in out
+        assert out[-1] == "geometry FAIL TOP: rppd segment at (15.000, 0.000) um lies outside the ring's hole"
+    else:
+        assert out[-2] == ("ring PASS: ptap ring on VSS closed in Activ, Metal1 and contacts,"
+                           " every rppd segment inside")
+
+
+@pytest.mark.xfail(strict=True, reason="miss: the walk cannot tell a chain's head from its tail, so a"
+                   " divider whose A segment runs from port A to port B is taken as joining A and B")
+def test_divider_chain_is_grouped_by_its_head(tmp_path, capsys):
+    # A runs from A to B, and B from B to C: a divider tapped at B.
+    path = gl.write_rppd(tmp_path, "divider", gl.with_ends(gl.parallel(PARALLEL), 3, tail="B"))
+    rc, out = run_res(capsys, path)
+    assert rc == 0, out

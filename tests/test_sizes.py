@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from suiro import devices
-from suiro.primitives import caparray, diffpair, mirror
+from suiro.primitives import caparray, diffpair, mirror, resarray
 from suiro.primitives.quad import quad
 
 
@@ -263,3 +263,127 @@ def test_centres_tell_a_shifted_pattern():
 def test_caparray_refuses_ports_and_counts(caps, counts, bottom, dummy, says):
     with pytest.raises(devices.SizeError, match=says):
         caparray.caparray(db.Layout(), "c", 20.0, 20.0, caps, counts, bottom=bottom, dummy=dummy)
+
+
+# ---- Resistor array ---------------------------------------------------------
+@pytest.mark.parametrize("w, l, ohm", [
+    (0.5, 0.5, 393.9063),     # 260 x 0.5 / 0.512 + 140, Rppd.a and the least length
+    (2.0, 4.3, 590.6660),     # 260 x 4.3 / 2.012 + 35, the reference segment
+    (1.0, 8.0, 2125.3360),    # 260 x 8 / 1.012 + 70, the series size check
+])
+def test_resarray_segment_sizes_pass(w, l, ohm):
+    assert resarray.check_size(w, l) == pytest.approx(ohm, rel=1e-6)
+
+
+def test_segment_ohm_follows_the_model_terms():
+    # 260 x 4.3 / 2.012 + 2 x 35 / 2, and 2 x 4.5 / 2 less where extraction draws the contacts
+    assert resarray.segment_ohm(2.0, 4.3) == pytest.approx(555.666 + 35.0, abs=1e-3)
+    assert resarray.segment_ohm(2.0, 4.3, postsim=True) == pytest.approx(555.666 + 30.5, abs=1e-3)
+    assert resarray.segment_ohm(2.0, 4.3, rsh=286.0) == pytest.approx(555.666 * 1.1 + 35.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("w, l, says", [
+    (0.495, 4.0, "w = 0.495 um is below Rppd.a"),     # one grid step under the narrowest body
+    (2.0, 0.495, "l = 0.495 um is below"),            # one grid step under the shortest body
+    (2.0021, 4.0, "grid"),
+    (2.0, 4.0021, "grid"),
+])
+def test_resarray_refuses_segment(w, l, says):
+    with pytest.raises(devices.SizeError, match=says):
+        resarray.check_size(w, l)
+
+
+@pytest.mark.parametrize("pattern, counts, says", [
+    ("", [1], "empty"),
+    ("ABE", [1, 1], "'E' is not one of A, B"),
+    ("BAB", [1, 3], "2 segments of B, counts ask 3"),
+    ("ABB", [1, 2], "mean place of B"),
+    ("BBA", [1, 2], "mean place of B"),
+    ("AABB", [2, 2], "mean place of B"),
+])
+def test_resarray_refuses_pattern(pattern, counts, says):
+    with pytest.raises(devices.SizeError, match=says):
+        resarray.check_pattern(pattern, counts)
+
+
+@pytest.mark.parametrize("counts, want", [
+    ([1, 4], "BBABB"),
+    ([4, 1], "AABAA"),
+    ([2, 8], "BABBBBBBAB"),
+    ([1, 2], "BAB"),
+    ([4, 4, 4, 4], "ABCDABCDDCBADCBA"),
+    ([3], "AAA"),
+])
+def test_resarray_default_pattern(counts, want):
+    assert resarray.default_pattern(counts) == want
+
+
+def test_resarray_default_pattern_refuses_two_odd_counts():
+    with pytest.raises(devices.SizeError, match="more than one odd count"):
+        resarray.default_pattern([1, 3])
+
+
+def test_resarray_default_patterns_are_common_centroid():
+    built = 0
+    for a in range(1, 13):
+        for b in range(1, 13):
+            for counts in ([a, b], [a, b, 2]):
+                try:
+                    pattern = resarray.default_pattern(counts)
+                except devices.SizeError:
+                    continue
+                centres = _centres([pattern])
+                assert sorted(centres) == list("ABC"[:len(counts)])
+                assert len(set(centres.values())) == 1, pattern
+                resarray.check_pattern(pattern, counts)
+                built += 1
+    assert built > 100
+
+
+@pytest.mark.parametrize("heads, counts, connect, tail, dummy, says", [
+    (["A", "B"], [1], "parallel", "C", "VSS", "one count for each resistor"),
+    (["A", "A"], [2, 2], "parallel", "C", "VSS", "its own name"),
+    (["A", "B"], [1, 4], "parallel", "A", "VSS", "its own name"),
+    (["A", "B"], [1, 4], "parallel", "C", "B", "its own name"),
+    (["A", "B"], [0, 4], "parallel", "C", "VSS", "at least 1"),
+    (["A", "B"], [1.5, 4], "parallel", "C", "VSS", "whole number"),
+    (["A", "B"], [1, 4], "ladder", "C", "VSS", "not one of series, parallel"),
+])
+def test_resarray_refuses_ports_counts_and_connection(heads, counts, connect, tail, dummy, says):
+    with pytest.raises(devices.SizeError, match=says):
+        resarray.resarray(db.Layout(), "r", 2.0, 4.3, heads, counts, connect=connect, tail=tail, dummy=dummy)
+
+
+# ---- Resistor array wiring plan ---------------------------------------------
+def _tracks(pattern, heads, connect):
+    return {(t.side, t.net): (t.places, t.level, t.port) for t in resarray.plan(pattern, heads, "C", connect)}
+
+
+def test_parallel_plan_joins_every_segment_to_its_head_and_the_tail():
+    tracks = _tracks("BBABB", ["A", "B"], "parallel")
+    assert tracks == {("head", "A"): ([3], 0, True), ("head", "B"): ([1, 2, 4, 5], 1, True),
+                      ("tail", "C"): ([1, 2, 3, 4, 5], 0, True)}
+
+
+def test_series_plan_chains_tails_and_heads_in_turn():
+    # B runs 1, 2, 4, 5: tails of 1 and 2, heads of 2 and 4, tails of 4 and 5, and ends
+    # on the head side, so C needs a track on each side.
+    tracks = _tracks("BBABB", ["A", "B"], "series")
+    assert tracks[("head", "B")] == ([1], 2, True)
+    assert tracks[("tail", "B_1")][0] == [1, 2]
+    assert tracks[("head", "B_2")][0] == [2, 4]
+    assert tracks[("tail", "B_3")][0] == [4, 5]
+    assert tracks[("head", "C")][0] == [5]
+    assert tracks[("tail", "C")][0] == [3]
+
+
+def test_series_links_that_overlap_take_separate_levels():
+    tracks = _tracks("BACBCBCAB", ["A", "B", "E"], "series")
+    spans = {}
+    for (side, net), (places, level, port) in tracks.items():
+        if not port:
+            spans.setdefault((side, level), []).append((min(places), max(places)))
+    for level_spans in spans.values():
+        level_spans.sort()
+        for (_, end), (start, _) in zip(level_spans, level_spans[1:]):
+            assert end < start

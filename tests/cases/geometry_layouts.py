@@ -299,3 +299,181 @@ def write_mims(folder, name: str, pattern: list[str], *, nets=("A", "B"), dummy=
     path = Path(folder) / f"{name}.gds"
     ly.write(str(path))
     return path
+
+
+# ---- rppd arrays ------------------------------------------------------------
+# A segment is a PolyRes body with a GatPoly head on its bottom (tail) and top
+# (head) edge, each carrying a Cont bar and a Metal1 pad. A Metal1 riser takes
+# each pad to its net's Metal2 track, above the array for heads and below it for
+# tails. A net on both sides joins its two tracks by a Metal3 riser on the right.
+RES_W       = 2000
+RES_L       = 4400
+RES_PITCH   = 2500
+HEAD_L      = 500
+TRACK_GAP   = 1000     # array edge to the nearest track
+RING_WIDTH  = 400      # ring Activ and Metal1
+RING_CNT    = 160
+RING_PITCH  = 340      # Cnt.a + Cnt.b
+RING_MARGIN = 1000     # drawn wiring to the ring's inner edge
+
+
+@dataclass(frozen=True)
+class Res:
+    x: int                      # body left edge
+    y: int                      # body bottom edge
+    head: str | None            # net of the top head; None draws no top head
+    tail: str | None            # net of the bottom head; None draws no bottom head
+    third: bool = False         # a loose GatPoly head on the body's right edge
+
+
+def parallel(pattern: str, tail: str = "C", dummy: str = "VSS", x0: int = 0) -> list[Res]:
+    """A row from a pattern such as "D B B A B B D": heads on their letter, tails on tail,
+    D a dummy with both ends on dummy."""
+    out = []
+    for i, ch in enumerate(pattern.split()):
+        nets = (dummy, dummy) if ch == "D" else (ch, tail)
+        out.append(Res(x0 + i * RES_PITCH, 0, *nets))
+    return out
+
+
+def series(pattern: str, tail: str = "C", dummy: str = "VSS") -> tuple[list[Res], set[str]]:
+    """A row in which each letter's segments form one chain, left to right: the first
+    head on the letter, then tail to tail, head to head, and the free end on tail.
+    Returns the segments and the unlabelled link nets."""
+    letters = pattern.split()
+    segs = parallel(pattern, tail, dummy)
+    links = set()
+    for letter in sorted(set(letters) - {"D"}):
+        chain = [i for i, ch in enumerate(letters) if ch == letter]
+        ends = [[letter, None] for _ in chain]      # [head, tail]
+        for k in range(len(chain) - 1):
+            link = f"{letter.lower()}{k + 1}"
+            links.add(link)
+            side = 1 if k % 2 == 0 else 0
+            ends[k][side] = ends[k + 1][side] = link
+        ends[-1][1 if len(chain) % 2 else 0] = tail
+        for i, (head, tail_net) in zip(chain, ends):
+            segs[i] = replace(segs[i], head=head, tail=tail_net)
+    return segs, links
+
+
+def moved_res(segs: list[Res], index: int, dx: int = 0, dy: int = 0) -> list[Res]:
+    out = list(segs)
+    out[index] = replace(out[index], x=out[index].x + dx, y=out[index].y + dy)
+    return out
+
+
+def with_ends(segs: list[Res], index: int, head: str | None = "", tail: str | None = "") -> list[Res]:
+    """The segment at index with a new head or tail net; "" keeps it."""
+    out = list(segs)
+    s = out[index]
+    out[index] = replace(s, head=s.head if head == "" else head, tail=s.tail if tail == "" else tail)
+    return out
+
+
+def write_rppd(folder, name: str, segs: list[Res], *, unlabelled=(), ring: bool = False,
+               leave_out: bool = False, nsd: bool = False, short_salblock: bool = False,
+               turn: bool = False, cell: str = "TOP") -> Path:
+    """Writes rppd segments and their wiring to folder/name.gds.
+
+    ring draws a ptap ring tied to VSS around everything; leave_out puts its right
+    side between the last two segments. nsd covers the cell with nSD (rhigh),
+    short_salblock ends SalBlock 1 um below the top of the bodies, and turn rotates
+    the whole cell by 90 degrees.
+    """
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+
+    def sh(ld):
+        return top.shapes(ly.layer(*ld))
+
+    x_lo = min(s.x for s in segs) - 1000
+    x_hi = max(s.x + RES_W for s in segs) + 1000
+    y_hi = max(s.y + RES_L for s in segs) + HEAD_L
+    y_lo = min(s.y for s in segs) - HEAD_L
+    top_nets = sorted({s.head for s in segs if s.head})
+    low_nets = sorted({s.tail for s in segs if s.tail})
+    track = {("head", n): y_hi + TRACK_GAP + k * BUS_STEP for k, n in enumerate(top_nets)}
+    track |= {("tail", n): y_lo - TRACK_GAP - BUS_H - k * BUS_STEP for k, n in enumerate(low_nets)}
+    both = [n for n in top_nets if n in low_nets]
+    riser_x = {n: x_hi + 500 + k * BUS_STEP for k, n in enumerate(both)}
+
+    # Ring centre line, a whole number of contact pitches a side
+    if ring:
+        ys = sorted(track.values())
+        right = x_hi + RING_MARGIN + len(riser_x) * BUS_STEP
+        if leave_out:
+            last = max(segs, key=lambda s: s.x)
+            right = (last.x + max(s.x + RES_W for s in segs if s is not last)) // 2
+        left = right - -(-(right - x_lo + RING_MARGIN) // RING_PITCH) * RING_PITCH
+        bottom = ys[0] - RING_MARGIN
+        top_y = bottom + -(-(ys[-1] + BUS_H + RING_MARGIN - bottom) // RING_PITCH) * RING_PITCH
+
+    # Segments
+    for s in segs:
+        _box(sh(tech.POLYRES), s.x, s.y, s.x + RES_W, s.y + RES_L)
+        xc = s.x + RES_W // 2
+        for side, net, y0 in (("head", s.head, s.y + RES_L), ("tail", s.tail, s.y - HEAD_L)):
+            if net is None:
+                continue
+            _box(sh(tech.GATPOLY), s.x, y0, s.x + RES_W, y0 + HEAD_L)
+            _box(sh(tech.CONT), s.x + 200, y0 + 170, s.x + RES_W - 200, y0 + 330)
+            _box(sh(tech.METAL1), s.x + 150, y0 + 120, s.x + RES_W - 150, y0 + 380)
+            ty = track[(side, net)]
+            if side == "head":
+                _box(sh(tech.METAL1), xc - 150, y0 + 380, xc + 150, ty + BUS_H)
+            else:
+                _box(sh(tech.METAL1), xc - 150, ty, xc + 150, y0 + 120)
+            _box(sh(tech.VIA1), xc - 95, ty + 55, xc + 95, ty + 245)
+        if s.third:
+            ym = s.y + RES_L // 2
+            _box(sh(tech.GATPOLY), s.x + RES_W, ym - 200, s.x + RES_W + 300, ym + 200)
+
+    # Tracks, risers and labels
+    for (side, net), ty in track.items():
+        start = left - RING_WIDTH // 2 if ring and net == "VSS" else x_lo
+        end = riser_x[net] + BUS_H if net in riser_x else x_hi
+        _box(sh(tech.METAL2), start, ty, end, ty + BUS_H)
+        if net in riser_x:
+            _box(sh(tech.VIA2), riser_x[net] + 55, ty + 55, riser_x[net] + 245, ty + 245)
+    for net, rx in riser_x.items():
+        _box(sh(tech.METAL3), rx, track[("tail", net)], rx + BUS_H, track[("head", net)] + BUS_H)
+    for net in top_nets + [n for n in low_nets if n not in top_nets]:
+        if net in unlabelled:
+            continue
+        ty = track[("head", net)] if net in top_nets else track[("tail", net)]
+        _box(sh(tech.METAL2_PIN), x_lo, ty, x_lo + 400, ty + BUS_H)
+        sh(tech.METAL2_TEXT).insert(db.Text(net, db.Trans(db.Vector(x_lo + 200, ty + BUS_H // 2))))
+
+    # Markers
+    bodies = db.Region([db.Box(s.x, s.y, s.x + RES_W, s.y + RES_L) for s in segs]).bbox()
+    salblock_top = bodies.top - (1000 if short_salblock else 0)
+    _box(sh(tech.SALBLOCK), bodies.left - 200, bodies.bottom, bodies.right + 200, salblock_top)
+    outer = top.bbox()
+
+    # Ring tied to VSS
+    if ring:
+        h = RING_WIDTH // 2
+        for layer in (tech.ACTIV, tech.METAL1):
+            frame = db.Region(db.Box(left - h, bottom - h, right + h, top_y + h))
+            frame -= db.Region(db.Box(left + h, bottom + h, right - h, top_y - h))
+            sh(layer).insert(frame)
+        xs = range(left, right + 1, RING_PITCH)
+        ys_c = range(bottom, top_y + 1, RING_PITCH)
+        centres = {(x, bottom) for x in xs} | {(x, top_y) for x in xs} | \
+            {(left, y) for y in ys_c} | {(right, y) for y in ys_c}
+        for x, y in centres:
+            _box(sh(tech.CONT), x - RING_CNT // 2, y - RING_CNT // 2, x + RING_CNT // 2, y + RING_CNT // 2)
+        vss = track.get(("head", "VSS"), track.get(("tail", "VSS")))
+        _box(sh(tech.VIA1), left - 95, vss + 55, left + 95, vss + 245)
+        outer = top.bbox()
+    _box(sh(tech.PSD), outer.left - 300, outer.bottom - 300, outer.right + 300, outer.top + 300)
+    if nsd:
+        _box(sh(tech.NSD), outer.left - 300, outer.bottom - 300, outer.right + 300, outer.top + 300)
+
+    if turn:
+        top.transform(db.Trans(db.Trans.R90))
+    path = Path(folder) / f"{name}.gds"
+    ly.write(str(path))
+    return path

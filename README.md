@@ -37,6 +37,8 @@ On a fresh machine, from the repository's root:
 | mirror_p | 1:4 sg13_lv_pmos current mirror, units of 8 um / 2 um, one row, inside an ntap ring | signoff/primitives.toml, doc/mirror.md |
 | caparray | two cap_cmim capacitors of 1 and 8 units of 20 x 20 um, common bottom plate, common centroid, in a ring of dummy units | signoff/primitives.toml, doc/caparray.md |
 | caparray_30p | the 30 pF baseband capacitor, 50 units of 20 x 20 um in a ring of dummy units, as the generator's size check | signoff/primitives.toml, doc/caparray.md |
+| resarray | two rppd resistors of 1 and 4 parallel segments of 2 x 4.3 um (596 and 149 Ohm), common tail, common centroid, dummies at both row ends, inside a ptap ring | signoff/primitives.toml, doc/resarray.md |
+| resarray_s | two rppd resistors of 1 and 4 series segments of 1 x 8 um, as the generator's series path | signoff/primitives.toml, doc/resarray.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 

@@ -5,14 +5,16 @@ The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m su
 from its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, and the tie
 port of a guard ring, and it never reads a generator's parameters. Every later primitive with matched devices or
 a ring is held to it. `make check-geometry` runs it on the quad and the two differential pairs (groups by gate, and
-ring), on the two current mirrors (groups by drain, and ring), on the two guard-ring reference cells (ring) and on
-the two capacitor arrays (MIM units by top plate), and goes on to the next cell after a failure.
+ring), on the two current mirrors (groups by drain, and ring), on the two guard-ring reference cells (ring), on
+the two capacitor arrays (MIM units by top plate) and on the two resistor arrays (rppd segments by head, and ring),
+and goes on to the next cell after a failure.
 
 The cell is flattened and its nets are extracted with klayout.db.LayoutToNetlist. Diffusion (Activ minus GatPoly)
 and GatPoly connect to Metal1 through Cont, and every metal connects to the next through its via, from Metal1 up
-to TopMetal2. A MIM plate connects to TopMetal1 through Vmim (129/0) and never to the Metal5 under it. A port is
-a text on a metal's text layer (x/25) or pin layer (x/2), and it names the net of that
-metal's drawing shape under the text's origin.
+to TopMetal2. A MIM plate connects to TopMetal1 through Vmim (129/0) and never to the Metal5 under it. GatPoly
+under PolyRes (128/0) is resistor body and conducts nothing, as in the PDK's LVS deck, so the two heads of an rppd
+body are separate nets. A port is a text on a metal's text layer (x/25) or pin layer (x/2), and it names the net
+of that metal's drawing shape under the text's origin.
 
 ## 2. Devices
 A MOS gate is GatPoly over Activ. Each connected region of that overlap is one finger, and one finger is one
@@ -31,9 +33,24 @@ With `--terminal top` the devices are MIM units instead: each connected MIM (36/
 is the port that its plate reaches through Vmim and TopMetal1, and its bottom plate is the net of the Metal5
 under it. A cell with no MIM is then an input error, and a ring cannot be asked for.
 
+With `--terminal head` the devices are rppd segments. A body is a merged PolyRes polygon that lies inside pSD
+(14/0) and SalBlock (28/0) and outside nSD (7/0), which is how the PDK's LVS deck tells rppd from rhigh. Its ends
+are the GatPoly polygons that share an edge with it. A body with other than two ends or with ends on adjacent
+sides, and a PolyRes polygon that lies only partly inside those markers, fail the check with exit code 1 and are
+named by their centre ("rppd body at x=8.500, y=2.200 um has 1 end (GatPoly heads on its edge), not 2"). Heads
+above and below a body make a segment whose rows run along x, and heads left and right make one whose rows run
+along y. A cell with no rppd body is an input error.
+
+A segment's group is found by a walk over nets. The walk starts at the segment's two end nets and passes from net to
+net through the bodies of other segments, and it stops at every net that carries a label. If exactly one group
+port is reached, the segment belongs to that group. If two or more are reached, the segment is in no group and the
+check fails naming it ("segment at x=3.500, y=2.200 um joins A and B"). A series chain is thus one group, named by
+the port at its head, and the segments of parallel groups share a labelled common tail without joining each other
+through it. A segment is a dummy when it is in no group and both of its ends are on supplies.
+
 ## 3. Centroid coincidence
-Each group keeps twice its gate or MIM area and six times its area-weighted centroid coordinates, all as integers in
-database units (the shoelace sums of every gate polygon). Two groups coincide when the cross products of these
+Each group keeps twice its gate, MIM or rppd body area and six times its area-weighted centroid coordinates, all as
+integers in database units (the shoelace sums of every polygon). Two groups coincide when the cross products of these
 sums are equal in x and in y. There is no tolerance, so one unit moved by one 5 nm grid step fails however many
 units a group has.
 
@@ -53,6 +70,9 @@ following hold:
 - it is in no group
 - its gate is on a supply, or on the net of a diffusion beside it (gate tied to source)
 - none of its diffusions is on a labelled net other than a supply or its own gate's net
+
+Rows of rppd segments are formed from the bodies' extents in the same way, with the same 2.0 um break. In every
+row that holds a group segment, the first and the last segment must be dummies as defined in section 2.
 
 ## 5. Edge units of a MIM array
 MIM units whose y extents overlap share a row, and units whose x extents overlap share a column. A unit is an edge
@@ -82,23 +102,28 @@ joins the two neighbours of a missing corner contact across the diagonal, and th
 contact missing. The guard-ring generator draws contact spaces from Cnt.b (0.18 um) to 0.36 um, which merge,
 and one missing contact leaves a gap of at least 0.52 um, which does not.
 
+With `--terminal head` a ptap ring guards the rppd segments, and every body must lie in the ring's hole. An ntap
+ring cannot be asked for in this mode.
+
 A cell with no tap of the asked kind fails with "the ring is missing". A cell with no gate of the guarded kind is
 an input error.
 
 ## 7. Command
-The command is run as shown below, with groups and a ring, with a ring only, and on MIM units.
+The command is run as shown below, with groups and a ring, with a ring only, on MIM units, and on rppd segments
+in a ring.
 
     python -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS --ring VSS
     python -m suiro.geometry build/gds/guardring_n.gds --cell guardring_n --ring VDD --ring-kind n
     python -m suiro.geometry build/gds/caparray.gds --cell caparray --groups A,B --supplies VSS --terminal top
+    python -m suiro.geometry build/gds/resarray.gds --cell resarray --groups A,B --supplies VSS --terminal head --ring VSS
 
 Its exit codes are listed below.
 
 | code | meaning |
 |------|---------|
 | 0    | every check passed |
-| 1    | a centroid, dummy, edge, ring or port check failed, or a device has diffusions on two groups, and each failure is printed |
-| 2    | an input error (missing or garbled file, missing cell, no MOS gate or no MIM unit, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups, a ring asked with terminal top) |
+| 1    | a centroid, dummy, edge, ring or port check failed, a device has diffusions on two groups, a segment joins two groups, or an rppd body has other than two ends, and each failure is printed |
+| 2    | an input error (missing or garbled file, missing cell, no MOS gate, no MIM unit or no rppd body, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups, a ring asked with terminal top, an ntap ring asked with terminal head) |
 
 ## 8. Tests
 The tests in tests/test_geometry.py draw plain rectangles with tests/cases/geometry_layouts.py into a temporary
@@ -136,6 +161,21 @@ folder, in 1 nm database units. The cases are listed below.
 | two ring units on a third top-plate net, a ring unit with no Metal5 | fail, naming each |
 | overlapping and touching extents, in two orders | row and column bands as drawn |
 | a MIM array checked by gate, a MOS row checked by top plate, a ring with terminal top, a group with no MIM | exit 2 |
+| an rppd row D B B A B B D, parallel (heads A and B, common tail C) and as series chains, groups in both orders | pass, A 1 and B 4 segments |
+| the series chains read by classify() | B through segments 1, 2, 4 and 5, A alone, the end segments dummies |
+| one segment of A or B moved by 5 nm along x or y, parallel and series, groups in both orders | fail, naming the moved group and the shift (5 nm for A, 1.25 nm for B) |
+| an rppd row end on B, first and last, and an end dummy with an end on C (tail of the first, head of the last) or on an unlabelled net | fail |
+| a B segment with its tail on A, groups in both orders | fail, naming the segment and both groups in that order |
+| the common tail with no label | fail, every group segment joins A and B |
+| an rppd body with 0, 1 (group and dummy) or 3 ends | fail (exit 1), naming the body |
+| SalBlock 1 um short of the bodies, in a ring | fail (exit 1) on every PolyRes polygon, ring not run |
+| two rppd islands 2.000 um and 2.005 um apart | one row (pass), then two rows each missing its inner dummy (fail) |
+| widest space between segments 0.505 um, first and last | printed as such |
+| the rppd row turned by 90 degrees, clean and with the first dummy missing | rows along y, pass, then fail |
+| the rppd row in a ptap ring on VSS, with and without groups, and with the last dummy outside the ring | pass, pass, then fail naming that segment |
+| a MOS row or an rppd row under nSD (rhigh) checked by head, a garbled file, a missing cell or port, an ntap ring with terminal head | exit 2 |
+| an rppd row checked by gate | exit 2 |
+| a divider whose A segment runs from port A to port B | listed miss (section 9) |
 
 The ring cases are in tests/test_ring.py, drawn by tests/cases/ring_layouts.py around one finger in 1 nm units.
 They are listed below.
@@ -165,6 +205,17 @@ The ring is found as the outermost tap, so a tap of the same kind outside the ri
 two polygons. This errs toward a failure, and it stands as the strict expected failure
 test_separate_tap_outside_a_closed_ring_passes in tests/test_ring.py. The ring check judges the gates of one kind only, so a pMOS outside a
 ptap ring is not reported.
+
+The walk of the resistor mode ends at every labelled net and cannot tell a chain's head from its tail. A segment
+between two group ports, as in a divider tapped at B, is reported as joining A and B. This errs toward a failure,
+and it stands as the strict expected failure test_divider_chain_is_grouped_by_its_head. An unlabelled common tail
+lets the walk pass from one group into the next, so the common tail must carry a label.
+
+Segments are weighted by body area, as gates are. A resistor made of segments of unequal size is centred by area,
+not by resistance. No test case holds such an array, and the resistor-array generator draws segments of one size.
+A faulty rppd body is left out of the rows and centroids, so the lines that follow a body fault can report further
+failures that arise from it. A PolyRes polygon wholly outside pSD and SalBlock, or wholly inside nSD (rhigh), is no
+rppd body and is not reported.
 
 The edge check of a MIM array forms rows and columns from overlapping extents. A staggered array, or units of
 unequal size, would fall into merged rows or columns and be judged on a wrong grid. No test case holds this yet,
