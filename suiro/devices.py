@@ -18,6 +18,20 @@ def _um(x):
     return f"{round(x, 4):g}u"
 
 
+def check_grid(**lengths):
+    """Refuses any length, in um, that is off the grid."""
+    for name, v in lengths.items():
+        if abs(v / tech.GRID - round(v / tech.GRID)) > 1e-6:
+            raise SizeError(f"{name} = {v} um is off the {tech.GRID} um grid")
+
+
+def check_counts(counts):
+    """Refuses a unit count that is no whole number of at least 1."""
+    for n in counts:
+        if int(n) != n or n < 1:
+            raise SizeError(f"count {n}: a whole number of at least 1")
+
+
 def check_mos_size(w, l, ng):
     """Refuses a size the kit's PCell draws broken.
 
@@ -31,9 +45,7 @@ def check_mos_size(w, l, ng):
         raise SizeError(f"l = {l} um is below Gat.a ({tech.NMOS_LMIN} um)")
     if wf < tech.NMOS_WMIN - 1e-9:
         raise SizeError(f"finger width {wf:.4f} um is below Act.a ({tech.NMOS_WMIN} um)")
-    for name, v in (("w", w), ("l", l), ("finger width", wf)):
-        if abs(v / tech.GRID - round(v / tech.GRID)) > 1e-6:
-            raise SizeError(f"{name} = {v} um is off the {tech.GRID} um grid")
+    check_grid(w=w, l=l, **{"finger width": wf})
     if wf < 0.3 and abs(wf / 0.01 - round(wf / 0.01)) > 1e-6:
         raise SizeError(f"finger width {wf:.4f} um is under 0.3 um and no multiple of 10 nm: the PCell draws no contacts")
 

@@ -896,17 +896,9 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
     rep.lines.append(f"rows: widest space between neighbouring gates {shown}; a new row past {ROW_BREAK:.3f} um")
 
     names = groups + supplies + ([ring] if ring is not None and ring not in supplies else [])
-    nets, failures = port_nets(geo, names)
-    if failures:
-        rep.failures += failures
-        rep.lines += [f"ports FAIL: {f}" for f in failures]
-        if groups:
-            rep.lines.append("centroid FAIL: not run, the ports failed")
-            rep.lines.append("dummies FAIL: not run, the ports failed")
-        if ring is not None:
-            rep.lines.append("ring FAIL: not run, the ports failed")
+    nets = _ports(geo, rep, names, (["centroid", "dummies"] if groups else []) + (["ring"] if ring else []))
+    if nets is None:
         return rep
-    rep.lines.append(f"ports: {' '.join(names)} on {_count(len(nets), 'separate net')}")
 
     if groups:
         _check_groups(geo, rep, nets, groups, supplies, terminal)
@@ -941,16 +933,9 @@ def _check_segments(geo: Geometry, rep: Report, path, cell: str, groups: list[st
         _failed(rep, "segments", geo.body_faults)
 
     names = groups + supplies + ([ring] if ring is not None and ring not in supplies else [])
-    nets, failures = port_nets(geo, names)
-    if failures:
-        _failed(rep, "ports", failures)
-        if groups:
-            rep.lines.append("centroid FAIL: not run, the ports failed")
-            rep.lines.append("dummies FAIL: not run, the ports failed")
-        if ring is not None:
-            rep.lines.append("ring FAIL: not run, the ports failed")
+    nets = _ports(geo, rep, names, (["centroid", "dummies"] if groups else []) + (["ring"] if ring else []))
+    if nets is None:
         return rep
-    rep.lines.append(f"ports: {' '.join(names)} on {_count(len(nets), 'separate net')}")
 
     if groups:
         _check_segment_groups(geo, rep, nets, groups, supplies)
@@ -1001,15 +986,9 @@ def _check_mims(geo: Geometry, rep: Report, path, cell: str, groups: list[str], 
     rep.lines.append(f"units: {_count(len(geo.mims), 'MIM unit')} in {_count(n_rows, 'row')} and"
                      f" {_count(n_cols, 'column')} in cell {cell} of {path}")
 
-    names = groups + supplies
-    nets, failures = port_nets(geo, names)
-    if failures:
-        rep.failures += failures
-        rep.lines += [f"ports FAIL: {f}" for f in failures]
-        rep.lines.append("centroid FAIL: not run, the ports failed")
-        rep.lines.append("edges FAIL: not run, the ports failed")
+    nets = _ports(geo, rep, groups + supplies, ["centroid", "edges"])
+    if nets is None:
         return rep
-    rep.lines.append(f"ports: {' '.join(names)} on {_count(len(nets), 'separate net')}")
 
     roles = classify_mims(geo, nets, groups, supplies)
     _group_counts(rep, roles, groups, len(geo.mims), "top")
@@ -1022,6 +1001,17 @@ def _check_mims(geo: Geometry, rep: Report, path, cell: str, groups: list[str], 
     else:
         rep.lines.append(f"edges PASS: {_count(edges, 'edge unit')}, each a dummy")
     return rep
+
+
+def _ports(geo: Geometry, rep: Report, names: list[str], checks: list[str]) -> dict[str, int] | None:
+    """Nets of the named ports, or None after failing the ports and the checks that need them."""
+    nets, failures = port_nets(geo, names)
+    if failures:
+        _failed(rep, "ports", failures)
+        rep.lines += [f"{c} FAIL: not run, the ports failed" for c in checks]
+        return None
+    rep.lines.append(f"ports: {' '.join(names)} on {_count(len(nets), 'separate net')}")
+    return nets
 
 
 def _failed(rep: Report, check: str, failures: list[str]) -> None:

@@ -117,9 +117,7 @@ def check_pattern(pattern: list[str], counts: list[int]) -> None:
 # ---- Size checks ------------------------------------------------------------
 def check_size(w: float, l: float) -> float:
     """Refuses a unit the kit or the wiring cannot draw; returns its capacitance in pF."""
-    for name, v in (("w", w), ("l", l)):
-        if abs(v / tech.GRID - round(v / tech.GRID)) > 1e-6:
-            raise devices.SizeError(f"{name} = {v} um is off the {tech.GRID} um grid")
+    devices.check_grid(w=w, l=l)
     if l < L_MIN - 1e-9:
         raise devices.SizeError(f"l = {l} um is below {L_MIN} um, the top-plate stub's width"
                                 f" (MIM.a alone allows {tech.MIM_MIN} um)")
@@ -160,9 +158,7 @@ def caparray(layout, name: str, w: float, l: float, caps: list[str], counts: lis
         raise devices.SizeError(f"ports {caps}, {bottom}, {dummy}: every port needs its own name")
     if len(caps) > len(LETTERS):
         raise devices.SizeError(f"{len(caps)} capacitors: at most {len(LETTERS)}")
-    for n in counts:
-        if int(n) != n or n < 1:
-            raise devices.SizeError(f"count {n}: a whole number of at least 1")
+    devices.check_counts(counts)
     check_size(w, l)
     if pattern is None:
         pattern = default_pattern(counts)

@@ -94,9 +94,7 @@ def check_pattern(pattern: str, counts: list[int]) -> None:
 # ---- Size checks ------------------------------------------------------------
 def check_size(w: float, l: float) -> float:
     """Refuses a segment the kit or the wiring cannot draw; returns its resistance in Ohm."""
-    for name, v in (("w", w), ("l", l)):
-        if abs(v / tech.GRID - round(v / tech.GRID)) > 1e-6:
-            raise devices.SizeError(f"{name} = {v} um is off the {tech.GRID} um grid")
+    devices.check_grid(w=w, l=l)
     if w < W_MIN - 1e-9:
         raise devices.SizeError(f"w = {w} um is below Rppd.a ({W_MIN} um)")
     if l < L_MIN - 1e-9:
@@ -202,9 +200,7 @@ def resarray(layout, name: str, w: float, l: float, heads: list[str], counts: li
         raise devices.SizeError(f"{len(heads)} resistors: at most {len(LETTERS)}")
     if connect not in CONNECTIONS:
         raise devices.SizeError(f"connect {connect!r}: not one of {', '.join(CONNECTIONS)}")
-    for n in counts:
-        if int(n) != n or n < 1:
-            raise devices.SizeError(f"count {n}: a whole number of at least 1")
+    devices.check_counts(counts)
     check_size(w, l)
     if pattern is None:
         pattern = default_pattern(counts)

@@ -167,8 +167,9 @@ coefficient, so the wcs and bcs corners move only the rppd. The error is then ne
 changes between corners come from the segment's value, which sets the share of the wiring.
 
 ## 8. Sign-off figures
-The figures of this document are from the `signoff run signoff/primitives.toml` of 2026-12-19 on the working tree
-that became the resarray's commit (build/signoff/primitives/report.json). resarray is extracted with signoff's
+The figures of this document are from the `signoff run signoff/primitives.toml` of CI on a clean clone of afff39f
+(build/signoff/primitives/report.json, the run logs under build/signoff/primitives/spec/res_ratio, and the
+extracted netlists under build/signoff/primitives/netlists). resarray is extracted with signoff's
 Magic extraction and parasitics "rc": the netlist holds the wire, via and contact resistance of every path (65
 resistors), so no netlist of the project's own is needed. DRC, LVS and pex pass for both cells.
 
