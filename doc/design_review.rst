@@ -553,7 +553,7 @@ The cases found while the resistor array, its bench and its series size check we
      - medium
      - None needed. It serves resarray: the netlist holds 65 resistors of wire, via and contact, and the bench
        reads A and B within 0.002 Ohm of a hand calculation from the extracted wiring and the model's terms.
-       Five scratch arrays, series and parallel, also extracted with "rc" and passed LVS.
+       Four scratch arrays of the generator, series and parallel, also extracted with "rc" and passed LVS.
      - pex and res_ratio in every ``signoff run signoff/primitives.toml``. doc/resarray.md, sections 2 and 6.
    * - M2
      - The extracted reference reads -0.13 % at tt. Referred to one segment, B's wiring exceeds A's by 0.78 Ohm,
