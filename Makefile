@@ -18,7 +18,7 @@ CONFIGS := $(wildcard signoff/primitives.toml signoff/mixer.toml signoff/cppfd.t
 JOBS    ?= $(shell nproc)
 
 # Cells and xschem benches
-CELLS   := quad guardring guardring_n diffpair diffpair_p mirror mirror_p caparray caparray_30p resarray resarray_s
+CELLS   := quad guardring guardring_n diffpair diffpair_p mirror mirror_p caparray caparray_30p caparray_16 resarray resarray_s
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
 .PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror clean
@@ -70,6 +70,7 @@ GEOMETRY := \
   "mirror_p --groups IN,OUT --supplies VDD --terminal drain --ring VDD --ring-kind n" \
   "caparray --groups A,B --supplies VSS --terminal top" \
   "caparray_30p --groups BB --supplies VSS --terminal top" \
+  "caparray_16 --groups A,B --supplies VSS --terminal top" \
   "resarray --groups A,B --supplies VSS --terminal head --ring VSS" \
   "resarray_s --groups A,B --supplies VSS --terminal head --ring VSS"
 

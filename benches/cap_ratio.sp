@@ -24,10 +24,11 @@ let c_b_ff = imag(i(vbot)) / (2 * pi * 1e6) * 1e15
 let cb_node_ff = -imag(i(vb)) / (2 * pi * 1e6) * 1e15
 let ratio_dev_pct = (c_b_ff / (8 * $ca) - 1) * 100
 let ratio_err_pct = abs(ratio_dev_pct)
+let ratio_vss_pct = ((cb_node_ff - $cab) / (8 * ($can - $cab)) - 1) * 100
 let c_a_ff = $ca
 let c_ab_ff = $cab
 let ca_node_ff = $can
-print ratio_dev_pct ratio_err_pct
+print ratio_dev_pct ratio_err_pct ratio_vss_pct
 print c_a_ff c_b_ff c_ab_ff ca_node_ff cb_node_ff
 .endc
 

@@ -7,8 +7,9 @@ This table holds every case found by a review of the plan ("Suiro architecture")
 Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
 review of the quad's landing, section 8 from the landing of the guard ring, section 9 from the landing of the
 differential pair, section 10 from the landing of the current mirror, section 11 from the landing of the
-capacitor array, and section 12 from the landing of the resistor array. Each row gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
+capacitor array, section 12 from the landing of the resistor array, and section 13 from the review after the
+arrays. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
 "Suiro architecture", section 11.
 
 Severity is graded as follows.
@@ -446,11 +447,13 @@ The cases found while the current mirror, its bench and its second reference cel
      - mirror_ratio_err in every ``signoff run signoff/primitives.toml``, and the scratch runs of doc/mirror.md,
        section 6.
    * - K4
-     - The 40-sample sigma of the schematic mirror read 0.851 % against a hand value of 1.078 %. With 300 samples
-       it read 1.088 %. A 40-sample sigma spreads by about 11 %, so a stretch row can land 20 % off its value.
+     - The 40-sample sigma of the schematic mirror read 0.851 % against a hand value of 1.050 %, 19 % under it,
+       which is 1.7 times the 11 % spread of a 40-sample sigma. With 300 samples it read 1.088 %, 3.6 % above the
+       hand value and within the 4.1 % spread of a 300-sample sigma.
      - low
-     - None. The sample count is the specification's, and the extracted mirror's 40 samples read 1.074 % against
-       a hand value of 1.075 %.
+     - None. The sample count is the specification's, and mirror_ratio_sigma is a stretch row with no limit. The
+       extracted mirror read 1.074 % over 40 samples and 1.032 % over 300 against a hand value of 1.047 %, each
+       within one spread, so neither reading says more about the hand value than its spread allows.
      - doc/mirror.md, section 7.
    * - K5
      - mirror_p, the one-row pMOS mirror, has no ratio bench, and its units are not sized for a block.
@@ -481,15 +484,19 @@ The cases found while the capacitor array, its bench and the 30 pF size check we
      - Fix or reason for none
      - Test or run that covers it
    * - L1
-     - Each top plate's whole load is not a ratio of unit counts. The tracks of A and B couple by 33.2 fF, and each
-       plate has a load to VSS and the substrate, none of which grows with the units. Measured that way, the
-       reference ratio reads -7.7 % at tt.
+     - Each top plate's whole load is not a ratio of unit counts. The tracks of A and B couple by 33.2 fF, and
+       each plate has a load to VSS and the substrate (A 29.1 fF, B 60.8 fF at tt), which does not grow with the
+       units. A stage that ties BOT to VSS, such as the loop filter or the baseband load, sees the capacitor
+       and that load on each top plate, and their ratio reads -3.5 % at tt against the 0.5 % of cap_ratio_err.
      - medium
-     - cap_ratio measures the plate-to-plate capacitance, the charge that reaches BOT, which is what a stage
-       whose top plates are driven from low impedances transfers. It prints c_ab_ff, ca_node_ff and cb_node_ff
-       apart, and doc/caparray.md, section 5 states them for a block that leaves a top plate at high impedance.
-     - tests/test_cap_ratio_bench.py: test_coupling_and_plate_loads_stay_out_of_the_ratio. cap_ratio in every
-       ``signoff run signoff/primitives.toml``.
+     - cap_ratio judges the plate-to-plate capacitance (ratio_err_pct), which a stage with driven top plates
+       transfers to BOT, and prints ratio_vss_pct = 100 x ((cb_node - c_ab) / (8 (ca_node - c_ab)) - 1) for a
+       stage that ties BOT to VSS. No row judges ratio_vss_pct. It moves the loop filter's largest phase margin
+       from 53.13 to 52.58 degrees, and doc/caparray.md, section 5 gives it at every corner for a block that
+       needs the load ratio. The -7.7 % first given here is case N3.
+     - tests/test_cap_ratio_bench.py: test_coupling_and_plate_loads_stay_out_of_the_ratio,
+       test_vss_ratio_counts_each_plate_load and test_coupling_stays_out_of_the_vss_ratio. cap_ratio in every
+       ``signoff run signoff/primitives.toml``, and the scratch run h3_cap of doc/caparray.md, section 5.
    * - L2
      - The extracted reference reads -0.108 % at tt. A's one unit has 2.248 fF of wiring to BOT and B's units
        1.596 fF each. Moving the tracks 1.5 um further from the bottom-plate strips removes only 0.015 %.
@@ -575,7 +582,8 @@ The cases found while the resistor array, its bench and its series size check we
        Magic's contact, vias and stub give 4.98 Ohm an end where the model with postsim = 1 leaves 2.25 Ohm.
      - low
      - None for the ratio, which the offset leaves alone. A block that needs R_B absolutely takes the extracted
-       149.2 Ohm, not the schematic's 147.7 Ohm.
+       value of its corner (149.2, 164.4 and 134.6 Ohm at tt, ss_hot and ff_cold), not the schematic's 147.7 Ohm
+       at tt.
      - res_ratio in every ``signoff run signoff/primitives.toml`` (r_a_ohm, r_b_ohm). doc/resarray.md, section 10.
    * - M5
      - The rppd body sees w + 0.012 um (the subcircuit's weff and the model's xw), while the PCell's label and the
@@ -593,3 +601,111 @@ The cases found while the resistor array, its bench and its series size check we
      - None yet. Both err toward a failure, and the resistor-array generator labels its common tail.
      - tests/test_geometry.py: test_divider_chain_is_grouped_by_its_head (listed miss) and
        test_unlabelled_common_tail_joins_the_groups.
+
+13. Review after the arrays
+---------------------------
+The cases of the review of the mirror, capacitor-array and resistor-array landings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - N1
+     - suiro/geometry.py held 1,099 lines with every device kind, check and the command line in one file, which
+       each new cell kind makes longer.
+     - low
+     - suiro/geometry/ splits it by concern: layout.py (reading and nets), roles.py (the roles of MOS, MIM and
+       rppd), centroid.py, dummies.py (rows, dummies and edges), ring.py, driver.py (the checks) and __main__.py,
+       none over 400 lines. The package re-exports every name the tests use. main is loaded on first use,
+       because an eager import makes ``python -m suiro.geometry`` warn before __main__ runs. pyproject.toml
+       lists suiro.geometry as a package, which a non-editable install would otherwise leave out.
+     - The output of the eleven geometry commands of ``make check-geometry`` on the built GDS, 22 bad-input
+       cases and the eight faults, each built in its own copy, were the same before and after the split (diffs
+       of the saved outputs, 2026-12-20). tests/test_geometry.py, test_ring.py and test_guardring.py passed
+       unchanged; tests/test_geometry.py: test_command_line_warns_nothing.
+   * - N2
+     - The mirror's hand sigma took gm/Id from the gate step of the diode-connected input in the channel-length
+       study, and that step measures (gm + gds)/Id: 9.714 /V at tt and l = 2 um, where the output device's gm/Id
+       is 9.445 /V. The hand sigma read 1.075 % instead of 1.047 % (1.078 % instead of 1.050 % for the
+       schematic), and the 40-sample sigma of 1.074 % was set beside it with no spread.
+     - low
+     - benches/char/mirror_length.sp takes gm/Id as gm over ids of the output device's PSP instance
+       (n.xmout.nsg13_lv_nmos) with the output at the input's voltage and prints it as gm_id_out, and the step as
+       gmgds_id_in. The figure table of mirror_char.sh and its hand sigma use gm_id_out and fail on a missing
+       figure. doc/mirror.md, sections 4, 5 and 7, gives the new hand values, each sampled sigma beside the
+       spread of its sample count.
+     - tests/test_mirror_length.py: test_output_gm_id_matches_a_gate_step_with_the_drain_held (a central
+       difference of the output current with the drain held, to 0.5 %, at tt),
+       test_table_takes_the_hand_sigma_from_the_output_gm_id, test_missing_gm_id_fails_the_table and
+       test_unknown_instance_name_fails_the_run. ``make char-mirror`` (build/char/mirror/20261220T083722Z).
+   * - N3
+     - Case L1 and doc/caparray.md, section 5 gave -7.7 % at tt for a top plate left at high impedance, from
+       cb_node / (8 ca_node) - 1. That ratio counts the 33.2 fF coupling c_ab between the top plates as a load to
+       VSS on both plates. The stages that leave the top plates as nodes, the loop filter and the baseband load,
+       tie BOT to VSS, and there c_ab joins the two top plates and is a load to VSS on neither. Their ratio
+       reads -3.5 % at tt.
+     - low
+     - cap_ratio prints ratio_vss_pct, the ratio of each top plate's load less c_ab. The scratch run h3_cap
+       (``signoff sim build/h3_cap.toml cap_ratio``, working tree of f9a0179, 2026-12-20) read -3.496 % at tt,
+       -3.193 % at ss_hot and -3.862 % at ff_cold. At tt it agrees with -3.496 % by hand from the printed
+       figures and with -3.4958 % from the elements of the extracted netlist. doc/caparray.md, section 5 says
+       which stage each ratio fits.
+     - tests/test_cap_ratio_bench.py: test_coupling_stays_out_of_the_vss_ratio,
+       test_vss_ratio_counts_each_plate_load, test_vss_ratio_plates_are_not_swapped,
+       test_vss_ratio_at_the_extracted_tt_point and test_open_capacitor_prints_no_vss_ratio. The scratch run
+       h3_cap of doc/caparray.md, section 5.
+   * - N4
+     - The default capacitor pattern refused any counts that fill no point-symmetric core, such as 1:6, 1:4 or
+       3:4, and 9 of 13 drawn caparray asks of the review were refused that way.
+     - medium
+     - Such counts take the smallest core that holds them, and the places left over get interior dummy units in
+       point-symmetric pairs, corners first, wired as the ring's dummies. The bottom-plate strip of a column is
+       cut at each interior dummy. A strip that no longer spans the main gap takes its Via4 row in the nearest
+       gap inside it or, for a lone unit, in the gap beside it, and a Metal4 spine joins the buses of every gap
+       used. Patterns may hold "." for an interior dummy. Two odd counts are still refused, the smallest case
+       being 1:1. caparray and caparray_30p are unchanged (XOR of the GDS before and after, 2026-12-20).
+     - tests/test_sizes.py: test_caparray_default_pattern ([1] the smallest accepted, [1, 6], [3, 4] and
+       more), test_caparray_default_pattern_refusals ([1, 1] the smallest refused),
+       test_caparray_via_gap_of_a_strip and test_caparray_default_patterns_are_common_centroid. caparray_16 in
+       every ``signoff run signoff/primitives.toml`` and ``make check-geometry``. A scratch run of 2026-12-20
+       (doc/caparray.md, section 2) passed DRC, LVS and pex on six more arrays with interior dummies, and LVS
+       failed a copy with one Via4 row left out.
+   * - N5
+     - doc/resarray.md gave an extracted segment (postsim = 1) at three corners that no run had simulated, and a
+       current limit of 0.3 mA per um of width with no source. The kit's process specification gives 1.2 mA/um
+       for rppd (IMRPPD, section 2.8). 0.3 is its figure for one contact (JMAXCNT, mA per contact, section 2.15).
+       R_B was given at tt only, 149.2 Ohm, though it reads 164.4 Ohm at ss_hot.
+     - low
+     - The deck of one segment takes postsim, and a test sets it to 1 at tt, where the kit reads 586.166 Ohm,
+       4.5 Ohm below the schematic's 590.666 Ohm. The extracted values at ss_hot and ff_cold stay hand values of
+       segment_ohm(). The current sentence cites IMRPPD with the title and section of the specification, and the
+       bench's 0.05 mA/um lies well under it. doc/resarray.md, section 6 gives R_B at every corner and says that
+       the mixer's LTI model takes the corner's value, not 150 Ohm.
+     - tests/test_res_ratio_bench.py: test_one_extracted_kit_segment_equals_the_hand_value, to 0.01 Ohm. No test
+       reads the current density. doc/resarray.md, sections 5 and 6.
+   * - N6
+     - devices.check_mos_size accepted sg13_lv_nmos of w = 0.5 um, l = 0.5 um and ng = 1, whose bare PCell draws
+       Metal1 strips of 0.16 x 0.5 um, 0.08 um2 against the 0.09 um2 of M1.d.
+     - medium
+     - check_mos_size and devices.Mos refuse a finger under 0.565 um by default, naming M1.d and the shortest
+       finger. A generator that draws its own wider strips over the PCell's passes bare=False, as units.py,
+       quad.py, diffpair.py and mirror.py do. A scratch DRC run of 2026-12-20 (`signoff run --only drc` on a
+       configuration under build/) found M1.d on bare devices with fingers of 0.5 and 0.56 um and none at
+       0.565 um.
+     - tests/test_sizes.py: test_bare_mos_with_short_strips_fails (0.5 and 0.56 um refused) and
+       test_bare_mos_sizes_pass (0.565 um accepted).
+   * - N7
+     - A new user's script that imports suiro.primitives.mirror under the venv's Python stopped at "library
+       SG13_dev has no PCell nmos" even with KLAYOUT_PATH set, because only KLayout's own start-up registers the
+       kit's PCell library. Nothing said so, and README.md showed no use of the generators.
+     - low
+     - README.md, section Using the generators, draws a 1:3 mirror and a 2:2 capacitor array with
+       ``klayout -zz -r`` and runs the geometry check on both. devices.pcell, which every generator uses for a
+       kit PCell, says in its error to run the script with ``klayout -zz -r``.
+     - tests/test_readme.py: test_the_example_draws_and_passes_the_geometry_check runs the README's script and
+       commands as written, and test_plain_python_names_the_way_that_works.

@@ -62,6 +62,7 @@ CELLS = {
     "mirror_p": lambda ly: mirror(ly, "mirror_p", "pmos", w=8.0, l=2.0, ratio=4, units_in=1, rows=1),
     "caparray": lambda ly: caparray(ly, "caparray", w=20.0, l=20.0, caps=["A", "B"], counts=[1, 8]),
     "caparray_30p": lambda ly: caparray(ly, "caparray_30p", w=20.0, l=20.0, caps=["BB"], counts=[50]),
+    "caparray_16": lambda ly: caparray(ly, "caparray_16", w=10.0, l=10.0, caps=["A", "B"], counts=[1, 6]),
     "resarray": lambda ly: resarray(ly, "resarray", w=2.0, l=4.3, heads=["A", "B"], counts=[1, 4]),
     "resarray_s": lambda ly: resarray(ly, "resarray_s", w=1.0, l=8.0, heads=["A", "B"], counts=[1, 4],
                                       connect="series"),

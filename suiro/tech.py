@@ -62,6 +62,7 @@ MN_SPACE          = 0.21     # Mn.b
 MN_SPACE_WIDE     = 0.24     # Mn.e, wires wider than 0.39 um
 MN_MIN_AREA       = 0.144    # Mn.d, um^2
 M1_MIN_AREA       = 0.09     # M1.d, um^2
+PCELL_STRIP_W     = 0.16     # Metal1 of the MOS PCell over a contact column
 CNT_ACT_ENC       = 0.07     # Cnt.c, Activ enclosure of Cont
 PSD_ACT_ENC       = 0.03     # pSD.c1, pSD enclosure of p+Activ in PWell
 PSD_SPACE         = 0.31     # pSD.b

@@ -78,6 +78,54 @@ def test_coupling_and_plate_loads_stay_out_of_the_ratio(tmp_path, cab, cav, cbv,
     assert fig["cb_node_ff"] == pytest.approx((RATIO * CA + cab + cbv) * 1e15, rel=1e-6)
 
 
+# ---- Plate loads with BOT on VSS --------------------------------------------
+def vss_ratio(ca=CA, cb=RATIO * CA, cav=29e-15, cbv=60e-15):
+    return ((cb + cbv) / (RATIO * (ca + cav)) - 1) * 100
+
+
+@pytest.mark.parametrize("cav, cbv", [
+    (29e-15, 60e-15),       # near the extracted reference
+    (60e-15, 29e-15),
+    (100e-15, 0.0),         # -14.29 %
+    (0.0, 100e-15),         # +2.08 %
+    (10e-15, 80e-15),       # loads in the unit ratio, exactly 0
+])
+def test_vss_ratio_counts_each_plate_load(tmp_path, cav, cbv):
+    rc, fig = run_bench(tmp_path, cav=cav, cbv=cbv)
+    assert rc == 0
+    assert fig["ratio_vss_pct"] == pytest.approx(vss_ratio(cav=cav, cbv=cbv), rel=1e-5, abs=1e-6)
+    assert fig["ratio_err_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("ca, cb", [(600e-15, 4800e-15), (4800e-15, 600e-15)])
+def test_vss_ratio_plates_are_not_swapped(tmp_path, ca, cb):
+    rc, fig = run_bench(tmp_path, ca=ca, cb=cb, cav=50e-15, cbv=20e-15)
+    assert rc == 0
+    assert fig["ratio_vss_pct"] == pytest.approx(vss_ratio(ca, cb, 50e-15, 20e-15), rel=1e-5)
+
+
+@pytest.mark.parametrize("cab", [0.0, 33e-15, 1e-12])
+def test_coupling_stays_out_of_the_vss_ratio(tmp_path, cab):
+    # Counted as a load to VSS, the coupling would read -7.61 % at 33 fF and -55.03 % at 1 pF,
+    # against -3.42 %.
+    rc, fig = run_bench(tmp_path, cab=cab, cav=29e-15, cbv=60e-15, cbot=1e-12)
+    assert rc == 0
+    assert fig["ratio_vss_pct"] == pytest.approx(vss_ratio(), rel=1e-5)
+    assert fig["c_ab_ff"] == pytest.approx(cab * 1e15, abs=1e-6)
+
+
+def test_vss_ratio_at_the_extracted_tt_point(tmp_path):
+    # Plates and loads of the extracted caparray at tt, in fF; hand value from
+    # the printed node figures (cb_node - c_ab) / (8 (ca_node - c_ab)) - 1.
+    ca, cb, cab, cav, cbv = 605.45, 4838.37, 33.22, 29.13, 60.79
+    rc, fig = run_bench(tmp_path, ca=ca * 1e-15, cb=cb * 1e-15, cab=cab * 1e-15, cav=cav * 1e-15,
+                        cbv=cbv * 1e-15)
+    assert rc == 0
+    assert fig["ca_node_ff"] == pytest.approx(667.80, abs=1e-3)
+    assert fig["cb_node_ff"] == pytest.approx(4932.38, abs=1e-3)
+    assert fig["ratio_vss_pct"] == pytest.approx(-3.4960, abs=1e-3)
+
+
 # ---- Missing input ----------------------------------------------------------
 def test_missing_cell_prints_no_figures(tmp_path):
     _, fig = run_bench(tmp_path, subckt=False)
@@ -90,3 +138,24 @@ def test_open_capacitor_prints_no_ratio(tmp_path):
     _, fig = run_bench(tmp_path, ca=0.0)
     assert "ratio_dev_pct" not in fig
     assert "ratio_err_pct" not in fig
+
+
+def test_missing_cell_prints_no_vss_ratio(tmp_path):
+    _, fig = run_bench(tmp_path, subckt=False)
+    assert "ratio_vss_pct" not in fig
+
+
+@pytest.mark.parametrize("cab, cav, cbv", [
+    (33e-15, 29e-15, 60e-15),   # A's plate open, its tracks still loaded
+    (0.0, 0.0, 0.0),            # A open altogether
+])
+def test_open_capacitor_prints_no_vss_ratio(tmp_path, cab, cav, cbv):
+    # With A's tracks loaded the load ratio is computable, and it stays unprinted only because
+    # it shares the print line of ratio_dev_pct.
+    _, fig = run_bench(tmp_path, ca=0.0, cab=cab, cav=cav, cbv=cbv)
+    assert "ratio_vss_pct" not in fig
+
+
+def test_open_cell_prints_no_vss_ratio(tmp_path):
+    _, fig = run_bench(tmp_path, ca=0.0, cb=0.0, cab=0.0, cav=0.0, cbv=0.0, cbot=0.0)
+    assert "ratio_vss_pct" not in fig

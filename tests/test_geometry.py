@@ -242,6 +242,15 @@ def test_command_line(tmp_path):
     assert res.stdout.splitlines()[-1].startswith("geometry FAIL TOP: ")
 
 
+def test_command_line_warns_nothing(tmp_path):
+    # An eager import of main in the package makes runpy warn before __main__ runs
+    path = gl.write(tmp_path, "clean", gl.row(ABBA))
+    cmd = [sys.executable, "-W", "error", "-m", "suiro.geometry", str(path), "--cell", "TOP",
+           "--groups", "A,B", "--supplies", "VSS"]
+    res = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+    assert (res.returncode, res.stderr) == (0, "")
+
+
 # ---- Rows split by space ----------------------------------------------------
 # Left island VSS A B B A ends at x = 4130 nm; the right island A B B A VSS starts at X0.
 # Their Activ strips lie 1000 nm apart or more, so they are separate islands.

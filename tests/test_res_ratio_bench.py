@@ -91,18 +91,36 @@ def test_missing_cell_prints_no_figures(tmp_path):
 
 
 # ---- One kit segment against the model's terms ------------------------------
+def run_segment(tmp_path, monkeypatch, lib, temp, postsim=False):
+    """Runs one kit segment at a corner; returns the exit code and the printed figures."""
+    if not (MODELS / "cornerRES.lib").is_file():
+        pytest.fail(f"no kit models at {MODELS}")
+    monkeypatch.setenv("PDK_ROOT", str(PDK_ROOT))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    shutil.copy(MODELS.parent / ".spiceinit", tmp_path / ".spiceinit")
+    head = [f".lib {MODELS / 'cornerRES.lib'} {lib}", f".temp {temp}"]
+    if postsim:
+        head += [".control", "alterparam postsim=1", "reset", ".endc"]
+    return deck.run(SEGMENT, tmp_path, head)
+
+
 @pytest.mark.parametrize("lib, temp, rsh", [
     ("res_typ", 27, 260.0),
     ("res_wcs", 85, 286.0),
     ("res_bcs", -40, 234.0),
 ])
 def test_one_kit_segment_equals_the_hand_value(tmp_path, monkeypatch, lib, temp, rsh):
-    if not (MODELS / "cornerRES.lib").is_file():
-        pytest.fail(f"no kit models at {MODELS}")
-    monkeypatch.setenv("PDK_ROOT", str(PDK_ROOT))
-    monkeypatch.setenv("PDK", "ihp-sg13g2")
-    shutil.copy(MODELS.parent / ".spiceinit", tmp_path / ".spiceinit")
-    rc, fig = deck.run(SEGMENT, tmp_path, [f".lib {MODELS / 'cornerRES.lib'} {lib}", f".temp {temp}"])
+    rc, fig = run_segment(tmp_path, monkeypatch, lib, temp)
     assert rc == 0
     want = resarray.segment_ohm(2.0, 4.3, rsh=rsh, temp=temp)
+    assert fig["r_seg_ohm"] == pytest.approx(want, abs=0.01)
+
+
+def test_one_extracted_kit_segment_equals_the_hand_value(tmp_path, monkeypatch):
+    # postsim = 1 takes 4.5 Ohm off the segment at 27 C, so a deck or a hand
+    # value that ignores it misses by 450 times the tolerance.
+    rc, fig = run_segment(tmp_path, monkeypatch, "res_typ", 27, postsim=True)
+    assert rc == 0
+    want = resarray.segment_ohm(2.0, 4.3, rsh=260.0, temp=27, postsim=True)
+    assert resarray.segment_ohm(2.0, 4.3, rsh=260.0, temp=27) - want == pytest.approx(4.5, abs=1e-9)
     assert fig["r_seg_ohm"] == pytest.approx(want, abs=0.01)

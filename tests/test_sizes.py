@@ -19,7 +19,28 @@ from suiro.primitives.quad import quad
     (0.15, 0.13, 1),    # Act.a
 ])
 def test_drawable_mos_sizes_pass(w, l, ng):
+    devices.check_mos_size(w, l, ng, bare=False)
+
+
+@pytest.mark.parametrize("w, l, ng", [
+    (0.565, 0.5, 1),    # 0.0904 um^2 strips, the shortest bare finger
+    (1.13, 0.13, 2),
+    (1.0, 0.13, 1),     # the guard-ring references
+])
+def test_bare_mos_sizes_pass(w, l, ng):
     devices.check_mos_size(w, l, ng)
+
+
+@pytest.mark.parametrize("w, l, ng", [
+    (0.5, 0.5, 1),      # 0.16 x 0.5 um strips fail M1.d in the kit's deck
+    (0.56, 0.5, 1),     # 5 nm short: 0.0896 um^2
+    (1.12, 0.13, 2),
+    (0.3, 0.13, 1),
+])
+def test_bare_mos_with_short_strips_fails(w, l, ng):
+    with pytest.raises(devices.SizeError, match=r"M1.d \(0.09 um\^2\): give fingers of at least 0.565 um"):
+        devices.check_mos_size(w, l, ng)
+    devices.check_mos_size(w, l, ng, bare=False)
 
 
 @pytest.mark.parametrize("w, l, ng, says", [
@@ -32,7 +53,7 @@ def test_drawable_mos_sizes_pass(w, l, ng):
 ])
 def test_broken_mos_sizes_fail(w, l, ng, says):
     with pytest.raises(devices.SizeError, match=says):
-        devices.check_mos_size(w, l, ng)
+        devices.check_mos_size(w, l, ng, bare=False)
 
 
 def test_quad_refuses_a_finger_too_short_for_its_buses():
@@ -201,9 +222,9 @@ def test_caparray_refuses_pattern(pattern, counts, says):
 
 
 @pytest.mark.parametrize("counts, says", [
+    ([1, 1], "more than one odd count"),      # the smallest refused
     ([1, 3], "more than one odd count"),
-    ([1, 4], "5 units fit no core"),          # a prime total
-    ([3, 4], "7 units fit no core"),          # only one row holds 7 units
+    ([3, 2, 5], "more than one odd count"),
 ])
 def test_caparray_default_pattern_refusals(counts, says):
     with pytest.raises(devices.SizeError, match=says):
@@ -215,9 +236,46 @@ def test_caparray_default_pattern_refusals(counts, says):
     ([8, 1], ["AAA", "ABA", "AAA"]),
     ([2, 2], ["AB", "BA"]),
     ([50], ["A" * 10] * 5),
+    ([1], ["...", ".A.", "..."]),             # the smallest accepted: one unit, eight interior dummies
+    ([2], [".A", "A."]),
+    ([1, 4], [".B.", "BAB", ".B."]),          # a prime total, corners first
+    ([1, 6], [".BB", "BAB", "BB."]),          # caparray_16
+    ([6, 1], [".AA", "ABA", "AA."]),
+    ([3, 4], [".BA", "BAB", "AB."]),          # only one row holds 7 units
+    ([1, 2], ["...", "BAB", "..."]),
+    ([1, 16], [".BBBBB.", "BBBABBB", ".BBBBB."]),
+    ([2, 12], ["ABBBBBB", "BBBBBBA"]),        # 14 units fill two rows, no dummy
 ])
 def test_caparray_default_pattern(counts, want):
     assert caparray.default_pattern(counts) == want
+
+
+@pytest.mark.parametrize("pattern, counts", [
+    ([".A", "A."], [2]),
+    (["A.B", "BAB", "B.A"], [3, 4]),
+    (["....", ".AB.", ".BA.", "...."], [2, 2]),
+])
+def test_caparray_pattern_takes_interior_dummies(pattern, counts):
+    caparray.check_pattern(pattern, counts)
+
+
+@pytest.mark.parametrize("r1, r2, main, gap", [
+    (1, 3, 1, 1),     # the strip spans the main gap
+    (2, 3, 1, 2),     # above the main gap: its lowest inside gap
+    (1, 2, 3, 1),     # below it: its highest inside gap
+    (2, 2, 1, 1),     # a lone unit above the main gap takes the gap under it
+    (1, 1, 1, 1),     # a lone unit below it takes the gap over it
+    (3, 3, 1, 2),
+    (1, 1, 2, 1),
+])
+def test_caparray_via_gap_of_a_strip(r1, r2, main, gap):
+    assert caparray._via_gap(r1, r2, main) == gap
+
+
+def test_caparray_runs_of_core_units():
+    assert caparray._runs([True, True, False, True]) == [(1, 2), (4, 4)]
+    assert caparray._runs([False, True, True]) == [(2, 3)]
+    assert caparray._runs([False, False]) == []
 
 
 def _centres(pattern):
@@ -240,11 +298,16 @@ def test_caparray_default_patterns_are_common_centroid():
                 except devices.SizeError:
                     continue
                 centres = _centres(pattern)
+                dummies = [(r, c) for r, row in enumerate(pattern) for c, ch in enumerate(row) if ch == "."]
+                centres.pop(".", None)
                 assert sorted(centres) == list("ABC"[:len(counts)])
                 assert len(set(centres.values())) == 1, pattern
+                rows, cols = len(pattern), len(pattern[0])
+                assert {(rows - 1 - r, cols - 1 - c) for r, c in dummies} == set(dummies), pattern
+                assert rows >= 2 and cols >= rows, pattern
                 caparray.check_pattern(pattern, counts)
                 built += 1
-    assert built > 100
+    assert built == 2 * (12 * 12 - 6 * 6)     # every count set with at most one odd count
 
 
 def test_centres_tell_a_shifted_pattern():

@@ -9,6 +9,7 @@ T {Va drives A with 1 V AC while B, BOT and VSS sit at AC ground; Vbot carries t
 T {c_a_ff and c_b_ff come from the imaginary part of i(vbot); ratio_dev_pct = 100 x (c_b / (8 x c_a) - 1), ratio_err_pct its magnitude.} -500 -360 0 0 0.3 0.3 {}
 T {c_ab_ff is the top-to-top coupling (current into Vb with A driven); ca_node_ff and cb_node_ff the whole load on each driven plate.} -500 -335 0 0 0.3 0.3 {}
 T {Both top plates sit at vdd/2, as a loop-filter or baseband node does. signoff supplies vdd, models and the cell.} -500 -310 0 0 0.3 0.3 {}
+T {ratio_vss_pct = 100 x ((cb_node - c_ab) / (8 x (ca_node - c_ab)) - 1), the ratio of each plate's load to VSS with BOT tied to VSS.} -500 -285 0 0 0.3 0.3 {}
 C {caparray.sym} 0 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l2 sig_type=std_logic lab=b}
@@ -39,10 +40,11 @@ let c_b_ff = imag(i(vbot)) / (2 * pi * 1e6) * 1e15
 let cb_node_ff = -imag(i(vb)) / (2 * pi * 1e6) * 1e15
 let ratio_dev_pct = (c_b_ff / (8 * $ca) - 1) * 100
 let ratio_err_pct = abs(ratio_dev_pct)
+let ratio_vss_pct = ((cb_node_ff - $cab) / (8 * ($can - $cab)) - 1) * 100
 let c_a_ff = $ca
 let c_ab_ff = $cab
 let ca_node_ff = $can
-print ratio_dev_pct ratio_err_pct
+print ratio_dev_pct ratio_err_pct ratio_vss_pct
 print c_a_ff c_b_ff c_ab_ff ca_node_ff cb_node_ff
 .endc
 "}

@@ -66,16 +66,16 @@ def figure(log, name):
         sys.exit(f"mirror_char: figure {name} in {log} is not finite")
     return value
 
-print("corner  l_um  w_um  vin_mV  gm/Id_1/V  dev@0.3V_%  dev@0.5V_%  dev@0.9V_%  span_%  sigma_hand_%  area_um2")
+print("corner  l_um  w_um  vin_mV  gm/Id_out_1/V  dev@0.3V_%  dev@0.5V_%  dev@0.9V_%  span_%  sigma_hand_%  area_um2")
 for corner in corners:
     for l in lengths:
         log = run / f"{corner}_l{l}" / "run.log"
         lu, wu = float(l), 2 * float(l)
-        vin, gmid = figure(log, "vin_mv"), figure(log, "gm_id")
+        vin, gmid = figure(log, "vin_mv"), figure(log, "gm_id_out")
         lo, mid, hi = figure(log, "dev_lo_pct"), figure(log, "dev_mid_pct"), figure(log, "dev_hi_pct")
         a_in, a_out = 2 * wu * lu, 8 * wu * lu
         sigma = math.sqrt((1 / a_in + 1 / a_out) * ((gmid * AVT / 10) ** 2 + ABETA ** 2))
-        print(f"{corner:7s} {lu:5.2f} {wu:5.2f} {vin:7.1f} {gmid:10.2f} {lo:11.2f} {mid:11.2f} {hi:11.2f}"
+        print(f"{corner:7s} {lu:5.2f} {wu:5.2f} {vin:7.1f} {gmid:14.3f} {lo:11.2f} {mid:11.2f} {hi:11.2f}"
               f" {hi - lo:7.2f} {sigma:13.2f} {a_in + a_out:9.1f}")
 PY
 echo "run $RUN"

@@ -21,10 +21,17 @@ print vin_mv
 let iref = -i(vofs)
 set vin = $&vin_mv
 set iref = $&iref
+
+* gm/Id of the output device at the first op. The kit's sg13_lv_nmos is a subcircuit
+* around the PSP instance Nsg13_lv_nmos, so its values are read through that name.
+let gm_id_out = @n.xmout.nsg13_lv_nmos[gm] / @n.xmout.nsg13_lv_nmos[ids]
+print gm_id_out
+
+* The gate step of the diode-connected input measures (gm + gds)/Id, not gm/Id.
 alter iin dc = 25.25u
 op
-let gm_id = ln(1.01) / (v(in) * 1000 - $vin) * 1000
-print gm_id
+let gmgds_id_in = ln(1.01) / (v(in) * 1000 - $vin) * 1000
+print gmgds_id_in
 alter iin dc = 25u
 alter eout gain = 0
 alter vofs dc = 0.3

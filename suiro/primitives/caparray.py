@@ -34,8 +34,11 @@ LETTERS = string.ascii_uppercase
 
 
 # ---- Pattern ----------------------------------------------------------------
-def _shape(total: int, odd: bool) -> tuple[int, int]:
-    """Rows and columns of the squarest core with at least two rows."""
+DUMMY = "."    # interior dummy unit in a pattern
+
+
+def _shape(total: int, odd: bool) -> tuple[int, int] | None:
+    """Rows and columns of the squarest core of total places with at least two rows."""
     best = None
     for rows in range(2, total + 1):
         if total % rows:
@@ -46,21 +49,52 @@ def _shape(total: int, odd: bool) -> tuple[int, int]:
         if odd and (rows % 2 == 0 or cols % 2 == 0):
             continue
         best = (rows, cols)
-    if best is None:
-        raise devices.SizeError(
-            f"{total} units fit no core of two rows or more that is point-symmetric"
-            f"{' with a centre unit' if odd else ''}: give a pattern")
     return best
+
+
+def _core(units: int, odd: bool) -> tuple[int, int]:
+    """The smallest core that holds the units point-symmetrically, squarest first.
+
+    A core with a centre place gives it to the odd capacitor, or else to a dummy;
+    every other dummy has its image through the centre, so any size serves unless
+    an odd count needs a centre.
+    """
+    total = units
+    while (shape := _shape(total, odd)) is None:
+        total += 1
+    return shape
+
+
+def _dummy_places(rows: int, cols: int, dummies: int) -> set[tuple[int, int]]:
+    """Point-symmetric places of the interior dummies, farthest from the centre first."""
+    places = set()
+    if dummies % 2:
+        places.add((rows // 2, cols // 2))
+    order = sorted(((r, c) for r in range(rows) for c in range(cols)),
+                   key=lambda p: (-((2 * p[0] - rows + 1) ** 2 + (2 * p[1] - cols + 1) ** 2), p))
+    for r, c in order:
+        if len(places) == dummies:
+            break
+        image = (rows - 1 - r, cols - 1 - c)
+        if (r, c) in places or image == (r, c):
+            continue
+        places.update({(r, c), image})
+    return places
 
 
 def default_pattern(counts: list[int]) -> list[str]:
     """A point-symmetric core: each unit and its mirror image through the centre
-    belong to one capacitor, and a capacitor with an odd count takes the centre."""
+    belong to one capacitor, and a capacitor with an odd count takes the centre.
+    Where the units fill no such core, the smallest one that holds them takes
+    interior dummies in point-symmetric pairs, at the corners first."""
     odd = [i for i, n in enumerate(counts) if n % 2]
     if len(odd) > 1:
         raise devices.SizeError(f"counts {counts}: more than one odd count cannot share the centre")
-    rows, cols = _shape(sum(counts), bool(odd))
+    units = sum(counts)
+    rows, cols = _core(units, bool(odd))
     grid = [[""] * cols for _ in range(rows)]
+    for r, c in _dummy_places(rows, cols, rows * cols - units):
+        grid[r][c] = DUMMY
     left = list(counts)
     if odd:
         grid[rows // 2][cols // 2] = LETTERS[odd[0]]
@@ -92,8 +126,9 @@ def check_pattern(pattern: list[str], counts: list[int]) -> None:
     names = LETTERS[:len(counts)]
     for row in pattern:
         for ch in row:
-            if ch not in names:
-                raise devices.SizeError(f"pattern {pattern}: unit {ch!r} is not one of {', '.join(names)}")
+            if ch not in names and ch != DUMMY:
+                raise devices.SizeError(f"pattern {pattern}: unit {ch!r} is not one of {', '.join(names)}"
+                                        f" or {DUMMY!r} for a dummy")
     for i, n in enumerate(counts):
         found = sum(row.count(LETTERS[i]) for row in pattern)
         if found != n:
@@ -133,12 +168,32 @@ def check_size(w: float, l: float) -> float:
 
 
 # ---- Generator --------------------------------------------------------------
+def _runs(taken: list[bool]) -> list[tuple[int, int]]:
+    """First and last row, counted from 1, of every run of taken places."""
+    runs, start = [], None
+    for i, t in enumerate(taken + [False], start=1):
+        if t and start is None:
+            start = i
+        elif not t and start is not None:
+            runs.append((start, i - 1))
+            start = None
+    return runs
+
+
+def _via_gap(r1: int, r2: int, main: int) -> int:
+    """Row gap of a strip's Via4 row, as the grid row below it: the main gap if the
+    strip spans it, else the nearest gap inside the strip, else the gap next to a
+    lone unit on the side of the main gap."""
+    if r1 <= main < r2:
+        return main
+    if r2 > r1:
+        return r1 if main < r1 else r2 - 1
+    return r1 if r1 <= main else r1 - 1
+
+
 def _cmim(layout, w, l):
     """The kit's cmim and the left edge of its TopMetal1, in um of its own frame."""
-    cell = layout.create_cell("cmim", devices.LIBRARY, {"w": devices._um(w), "l": devices._um(l)})
-    if cell is None:
-        raise RuntimeError(f"library {devices.LIBRARY} has no PCell cmim:"
-                           " is KLAYOUT_PATH set to the kit's klayout folder?")
+    cell = devices.pcell(layout, "cmim", {"w": devices._um(w), "l": devices._um(l)})
     pad = db.Region(cell.begin_shapes_rec(layout.layer(*tech.TOPMETAL1))).bbox()
     return cell, round(pad.left * layout.dbu, 4)
 
@@ -148,7 +203,8 @@ def caparray(layout, name: str, w: float, l: float, caps: list[str], counts: lis
     """An array of equal w x l cap_cmim units in a ring of dummy units.
 
     caps names the top-plate port of each capacitor, counts its units; pattern rows
-    run top down, letter A for caps[0], B for caps[1] and so on. All capacitors share
+    run top down, letter A for caps[0], B for caps[1] and so on, and "." for an
+    interior dummy. All capacitors share
     the bottom plate. Dummy units have both plates on the dummy port, which also
     carries the Metal5 shields under the top-plate tracks.
     """
@@ -184,6 +240,9 @@ def caparray(layout, name: str, w: float, l: float, caps: list[str], counts: lis
     def y0(r):
         return round(r * py, 4)
 
+    def gap_y(g):
+        return round(y0(g) + l + ROW_GAP / 2, 4)
+
     def shield_x(c):
         left = round(x0(c) + w + enc + M5_GAP, 4)
         return left, round(left + shield_w, 4)
@@ -194,7 +253,7 @@ def caparray(layout, name: str, w: float, l: float, caps: list[str], counts: lis
 
     # Site of grid (r, c), r from the bottom: a capacitor index, or None for a dummy
     def site(r, c):
-        if 1 <= r <= rows and 1 <= c <= cols:
+        if 1 <= r <= rows and 1 <= c <= cols and pattern[rows - r][c - 1] != DUMMY:
             return LETTERS.index(pattern[rows - r][c - 1])
         return None
 
@@ -236,17 +295,32 @@ def caparray(layout, name: str, w: float, l: float, caps: list[str], counts: lis
         sx1, sx2 = shield_x(c)
         draw.rect(top, tech.METAL5, sx1, y_low, sx2, round(y0(n_rows - 1) + l + enc, 4))
 
-    # Bottom-plate strips, Via4 rows and the Metal4 bus, in the row gap above grid row rows // 2
-    gap_row = rows // 2
-    gap_y = round(y0(gap_row) + l + ROW_GAP / 2, 4)
+    # Bottom-plate strips, one for each run of core units in a column, and their Via4 rows
+    main_gap = rows // 2
+    gaps = {main_gap}
     for c in range(1, cols + 1):
         x = x0(c)
-        draw.rect(top, tech.METAL5, x - enc, y0(1) - enc, x + w + enc, y0(rows) + l + enc)
-        draw.via_array(top, "Metal4", "Metal5", x - enc + tech.VN_ENC, gap_y - tech.VN_SIZE / 2,
-                       x + w + enc - tech.VN_ENC, gap_y + tech.VN_SIZE / 2)
+        for r1, r2 in _runs([site(r, c) is not None for r in range(1, rows + 1)]):
+            gap = _via_gap(r1, r2, main_gap)
+            gaps.add(gap)
+            y1, y2 = round(y0(r1) - enc, 4), round(y0(r2) + l + enc, 4)
+            via_y1 = round(gap_y(gap) - tech.VN_SIZE / 2, 4)
+            via_y2 = round(gap_y(gap) + tech.VN_SIZE / 2, 4)
+            # A strip that reaches into the gap beside a dummy ends 0.255 um from its plate (Mn.e 0.24)
+            y1 = min(y1, round(via_y1 - tech.VN_ENC, 4))
+            y2 = max(y2, round(via_y2 + tech.VN_ENC, 4))
+            draw.rect(top, tech.METAL5, x - enc, y1, x + w + enc, y2)
+            draw.via_array(top, "Metal4", "Metal5", x - enc + tech.VN_ENC, via_y1, x + w + enc - tech.VN_ENC, via_y2)
+
+    # Metal4 buses in every gap that holds a Via4 row, joined by a spine at the left
     bot_x1, bot_x2 = round(x0(0) - enc, 4), round(x0(cols) + w + enc, 4)
-    draw.rect(top, tech.METAL4, bot_x1, gap_y - BOT_W / 2, bot_x2, gap_y + BOT_W / 2)
-    draw.label(top, "Metal4", bottom, bot_x1, gap_y - BOT_W / 2, bot_x1 + 2.0, gap_y + BOT_W / 2)
+    for gap in sorted(gaps):
+        draw.rect(top, tech.METAL4, bot_x1, gap_y(gap) - BOT_W / 2, bot_x2, gap_y(gap) + BOT_W / 2)
+    if len(gaps) > 1:
+        draw.rect(top, tech.METAL4, bot_x1, gap_y(min(gaps)) - BOT_W / 2,
+                  bot_x1 + BOT_W, gap_y(max(gaps)) + BOT_W / 2)
+    y = gap_y(main_gap)
+    draw.label(top, "Metal4", bottom, bot_x1, y - BOT_W / 2, bot_x1 + 2.0, y + BOT_W / 2)
 
     # Tracks and buses
     bus_x1, bus_x2 = shield_x(1)[0], shield_x(cols)[1]

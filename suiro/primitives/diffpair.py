@@ -45,7 +45,7 @@ def check_size(kind: str, w: float, l: float, units: int, rows: int) -> float:
         raise devices.SizeError(f"units = {units}: {shape} needs an even number of units a side, at least 2,"
                                 " or the centroids of A and B part")
     wf = w / (2 * units)
-    devices.check_mos_size(w / units, l, 2)
+    devices.check_mos_size(w / units, l, 2, bare=False)
     units_mod.check_finger(wf)
     return wf
 

@@ -63,7 +63,7 @@ def check_size(kind: str, w: float, l: float, ratio: int, units_in: int, rows: i
     if rows == 2 and (units_in % 2 or units_out % 2):
         raise devices.SizeError(f"units_in = {units_in}, ratio = {ratio}: two rows need an even number of input"
                                 f" and of output units (here {units_in} and {units_out}), half in each row")
-    devices.check_mos_size(w, l, 2)
+    devices.check_mos_size(w, l, 2, bare=False)
     wf = w / 2
     units_mod.check_finger(wf)
     return wf

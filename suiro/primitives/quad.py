@@ -72,7 +72,7 @@ def quad(layout, name="quad", finger_w=5.0, l=0.13, ring=True):
 
     # Unit and row size
     top = layout.create_cell(name)
-    unit = devices.Mos(layout, "nmos", 2 * finger_w, l, 2)
+    unit = devices.Mos(layout, "nmos", 2 * finger_w, l, 2, bare=False)
     ax1, ay1, ax2, ay2 = unit.active
     uw = ax2 - ax1
     wf = ay2 - ay1

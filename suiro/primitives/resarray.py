@@ -170,11 +170,7 @@ def _vias(cell, lower, upper, x1, y1, x2, y2):
 
 def _rppd(layout, w, l):
     """The kit's rppd and its head and tail pads, in um of its own frame."""
-    cell = layout.create_cell("rppd", devices.LIBRARY,
-                              {"w": devices._um(w), "l": devices._um(l), "b": "0", "ps": "0.18u"})
-    if cell is None:
-        raise RuntimeError(f"library {devices.LIBRARY} has no PCell rppd:"
-                           " is KLAYOUT_PATH set to the kit's klayout folder?")
+    cell = devices.pcell(layout, "rppd", {"w": devices._um(w), "l": devices._um(l), "b": "0", "ps": "0.18u"})
     d = layout.dbu
     pads = sorted((s.box.bottom * d, s.box.top * d)
                   for s in cell.shapes(layout.layer(*tech.METAL1)).each() if s.is_box())

@@ -47,7 +47,7 @@ class UnitRows:
     def __init__(self, top, kind: str, wf: float, l: float, n_row: int, rows: int):
         self.top = top
         self.wf = wf
-        self.unit = devices.Mos(top.layout(), kind, 2 * wf, l, 2)
+        self.unit = devices.Mos(top.layout(), kind, 2 * wf, l, 2, bare=False)
         ax1, _, ax2, self.ay2 = self.unit.active
         self.uw = ax2 - ax1
         self.ucx = (ax1 + ax2) / 2

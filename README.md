@@ -37,17 +37,59 @@ On a fresh machine, from the repository's root:
 | mirror_p | 1:4 sg13_lv_pmos current mirror, units of 8 um / 2 um, one row, inside an ntap ring | signoff/primitives.toml, doc/mirror.md |
 | caparray | two cap_cmim capacitors of 1 and 8 units of 20 x 20 um, common bottom plate, common centroid, in a ring of dummy units | signoff/primitives.toml, doc/caparray.md |
 | caparray_30p | the 30 pF baseband capacitor, 50 units of 20 x 20 um in a ring of dummy units, as the generator's size check | signoff/primitives.toml, doc/caparray.md |
+| caparray_16 | two cap_cmim capacitors of 1 and 6 units of 10 x 10 um, with two interior dummy units in a 3 x 3 core, in a ring of dummy units | signoff/primitives.toml, doc/caparray.md |
 | resarray | two rppd resistors of 1 and 4 parallel segments of 2 x 4.3 um (596 and 149 Ohm), common tail, common centroid, dummies at both row ends, inside a ptap ring | signoff/primitives.toml, doc/resarray.md |
 | resarray_s | two rppd resistors of 1 and 4 series segments of 1 x 8 um, as the generator's series path | signoff/primitives.toml, doc/resarray.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
+
+## Using the generators
+
+Each generator draws one cell into a KLayout layout. The kit's PCells load only inside KLayout itself, so a
+script that draws cells runs as `klayout -zz -r SCRIPT`, with KLAYOUT_PATH set to the kit's klayout folder and
+KLAYOUT_PYTHONPATH to this repository. Run with a plain `python`, the same script stops at "library SG13_dev has
+no PCell nmos", even with KLAYOUT_PATH set. The script below, saved as my_cells.py, draws a 1:3 nMOS mirror and
+a 2:2 capacitor array, each into a GDS of its own in the current folder.
+
+```python
+import klayout.db as db
+
+from suiro.primitives.caparray import caparray
+from suiro.primitives.mirror import mirror
+
+cells = {
+    "mirror_13": lambda ly: mirror(ly, "mirror_13", "nmos", w=4.0, l=1.0, ratio=3, units_in=2, rows=2),
+    "cap_22": lambda ly: caparray(ly, "cap_22", w=10.0, l=10.0, caps=["P", "N"], counts=[2, 2]),
+}
+for name, generator in cells.items():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    cell = generator(layout)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.select_cell(cell.cell_index())
+    layout.write(f"{name}.gds", options)
+```
+
+With SUIRO set to this repository and `make venv` done, these lines draw both cells and run the geometry check
+on each. tests/test_readme.py runs the script and the lines as they stand here.
+
+```sh
+export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$SUIRO
+klayout -zz -r my_cells.py
+$SUIRO/.venv/bin/python -m suiro.geometry mirror_13.gds --cell mirror_13 --groups IN,OUT --supplies VSS --terminal drain --ring VSS
+$SUIRO/.venv/bin/python -m suiro.geometry cap_22.gds --cell cap_22 --groups P,N --supplies VSS --terminal top
+```
+
+DRC and LVS of a cell of your own take a configuration of its own (see signoff/primitives.toml for the form).
 
 ## Layout
 
     suiro/            tech.py (layers, rule values), devices.py (kit PCells),
                       draw.py (wires, vias, labels, mirrored rows), primitives/ (one generator each,
                       units.py the rows of ng = 2 units that the pair and the mirror share),
-                      geometry.py (centroid, dummy, edge and ring check, doc/geometry.md)
+                      geometry/ (centroid, dummy, edge and ring check, doc/geometry.md)
     layout/build.py   writes build/gds/CELL.gds
     xschem/           CELL.sch, CELL.sym, tb_*.sch; netlist.sh netlists them in batch
     benches/          bench decks netlisted from xschem/tb_*.sch (generated, committed); char/ characterisation

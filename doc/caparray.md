@@ -22,9 +22,14 @@ every unit.
   above the top dummy row, and joins its own bus through one TopVia2.
 - Bottom plate: the Metal5 plates of one column's core units form one strip. Each strip drops through one Via4 row
   in one row gap to a Metal4 bus, which carries the BOT label. Via4 keeps 0.905 um from every MIM, because
-  Magic's rules ask for 0.81 um.
+  Magic's rules ask for 0.81 um. An interior dummy cuts its column's strip in two. A strip that no longer
+  reaches the main gap, the one above core row rows // 2 counted from the bottom, takes its Via4 row in the
+  nearest gap inside it, and a lone unit takes the gap beside it on the main gap's side, with its strip run
+  0.145 um past the via row. Every gap that holds a Via4 row gets a Metal4 bus, and a Metal4 spine at the left
+  edge joins them.
 - Shield: a Metal5 strip on VSS lies under every channel, so that the tracks see VSS below them rather than the
-  bottom plate. The dummy plates join the shields, and the dummy stubs drop to them through two TopVia1.
+  bottom plate. The dummy plates join the shields, and the dummy stubs drop to them through two TopVia1. An
+  interior dummy is wired as the ring's dummies are, with both plates on the shield to its right.
 
 The geometry of one unit and its channel is listed below for two capacitors.
 
@@ -50,7 +55,7 @@ The parameters and their limits are listed below. A value out of range raises de
 | w x l   | | at most 5625 um2, and a unit of at most 8 pF | MIM.g; the PCell's cmim_maxC |
 | caps    | | top-plate port names, one per capacitor, all distinct | |
 | counts  | | units of each capacitor, a whole number of at least 1 | |
-| pattern | None | rows of letters, top row first, A for caps[0], B for caps[1] and so on; at least two rows | the Via4 row of the bottom plate lies in a gap between core rows |
+| pattern | None | rows of letters, top row first, A for caps[0], B for caps[1] and so on, and . for an interior dummy; at least two rows | the Via4 row of the bottom plate lies in a gap between core rows |
 | bottom  | BOT | | |
 | dummy   | VSS | | |
 
@@ -61,9 +66,30 @@ its image through the centre belong to one capacitor, and a capacitor with an od
 count may then be odd, and the core needs an odd number of rows and of columns. Each pair of places, in reading
 order, goes to the capacitor with the largest share of its count still to place.
 
-tests/test_sizes.py holds a case just past each size limit, every pattern refusal, four default patterns, and a
-check that every default pattern of up to 12 units of each of two capacitors, with and without a third of two
-units, is common-centroid. Besides the reference cells, scratch DRC runs (2026-12-19, `signoff run --only drc` on
+Where the units fill no such core, the generator takes the smallest core that holds them, squarest first, and
+fills the remaining places with interior dummies. The dummies come in pairs of a place and its image through the
+centre, farthest from the centre first, so they take the core's corners, next to the ring's dummies. A core
+with a centre place and no odd count gives the centre to a dummy. The smallest cases are listed below.
+
+| counts | core | pattern | interior dummies |
+|--------|------|---------|------------------|
+| 1       | 3 x 3 | ... / .A. / ...         | 8 |
+| 2       | 2 x 2 | .A / A.                 | 2 |
+| 1, 2    | 3 x 3 | ... / BAB / ...         | 6 |
+| 1, 4    | 3 x 3 | .B. / BAB / .B.         | 4 |
+| 1, 6    | 3 x 3 | .BB / BAB / BB.         | 2 |
+| 1, 16   | 3 x 7 | .BBBBB. / BBBABBB / .BBBBB. | 4 |
+
+Two odd counts are still refused, because both would need the centre. The smallest such case is 1:1.
+
+tests/test_sizes.py holds a case just past each size limit, every pattern refusal, the default patterns above and
+four without dummies, the Via4 gap of each kind of strip, and a check that every default pattern of up to 12 units
+of each of two capacitors, with and without a third of two units, is common-centroid with point-symmetric
+dummies. A scratch run of 2026-12-20 (`signoff run --only drc,lvs,pex` on a configuration under build/, not
+committed) passed DRC, LVS and pex on caparray_16 and on six more arrays with interior dummies: 1 unit of
+10 x 10 um, 2 units of 2.4 x 2.0 um, 1:2, 3:4 of 5 x 5 um, 1:16 of 4 x 3 um and 2:3:2 of 5 x 7.5 um. The geometry
+check passed all seven. In the same run, caparray_16 drawn without the Via4 row of its right-hand strip failed LVS
+with one cap_cmim bottom plate on an unmatched net. Besides the reference cells, scratch DRC runs (2026-12-19, `signoff run --only drc` on
 a configuration under build/, not committed) passed eight 1:8 arrays with units of 2.4 x 2.0, 2.4 x 2.4,
 2.4 x 3.0, 3.0 x 2.0, 2.5 x 2.0, 2.4 x 20, 20 x 2 and 7 x 7 um, and four more arrays: 2.4 x 2.0 um units at 1:8,
 three capacitors of 2, 4 and 6 units of 5 x 7.5 um, 72.9 um units at 2:2, and 10 x 3 um units at 4:12 in the given
@@ -83,13 +109,15 @@ BOT is a port of its own, apart from VSS, so that a stage can use the bottom pla
 filter and the baseband load tie it to VSS.
 
 ## 4. Reference cells
-Two cells are signed off in signoff/primitives.toml, each with its own xschem schematic. Sizes are the bounding
-boxes of the GDS built in the CI run on a clean clone of db4eb06.
+Three cells are signed off in signoff/primitives.toml, each with its own xschem schematic. Sizes are the bounding
+boxes of the GDS built in the CI run on a clean clone of db4eb06, and for caparray_16 in the scratch run of
+2026-12-20 of section 2.
 
 | cell | schematic | capacitors | core | dummies | size |
 |------|-----------|------------|------|---------|------|
 | caparray     | xschem/caparray.sch     | A 1 unit, B 8 units, 20 x 20 um | 3 x 3, BBB / BAB / BBB | 16 | 156.4 x 116.6 um |
 | caparray_30p | xschem/caparray_30p.sch | BB 50 units, 20 x 20 um         | 5 x 10                 | 34 | 328.2 x 156.6 um |
+| caparray_16  | xschem/caparray_16.sch  | A 1 unit, B 6 units, 10 x 10 um | 3 x 3, .BB / BAB / BB. | 18 | 106.4 x 66.6 um |
 
 caparray is a scaled copy of the passive loop filter of the PLL of release 0.4, whose charge pump feeds a series
 R and C1 in parallel with C2. The ratio b = C1 / C2 sets the largest phase margin of that third-order loop,
@@ -102,14 +130,25 @@ baseband capacitors) rather than by this one.
 caparray_30p is the size check of the generator: the 30 pF baseband capacitor of one mixer path (architecture
 section 6.2), 50 units of 603.2 fF (section 6), or 30.16 pF. It has no bench row.
 
+caparray_16 shows the interior dummies of section 2. Seven units fill no point-symmetric core, so two dummies take
+opposite corners of a 3 x 3 core, and the right-hand column's strip takes its Via4 row in the upper gap, joined
+to the main bus by the Metal4 spine. It has no bench row, so its parasitics are "c".
+
 ## 5. Ratio bench
 The bench cap_ratio (xschem/tb_cap_ratio.sch, netlisted into benches/cap_ratio.sp) holds both top plates at
 vdd / 2 and BOT at 0 V through a zero-volt source. An AC analysis at 1 MHz drives A with 1 V while B, BOT, VSS and
 the substrate stay at AC ground, and then drives B. The charge that reaches BOT gives each capacitor's
-plate-to-plate capacitance. It holds the MIM itself and the coupling of the capacitor's wiring to the bottom
-plate, and it leaves out the coupling between top plates and the load of each top plate to VSS and the
-substrate. Those are printed apart, because a stage whose top plates are driven from low impedances does not see
-them in its charge transfer, while a node left at high impedance does.
+plate-to-plate capacitance, which holds the MIM itself and the coupling of the capacitor's wiring to the bottom
+plate. The current of the driven plate's own source gives its whole load: the plate-to-plate capacitance, the
+coupling c_ab to the other top plate, and the load of the plate's tracks to VSS and the substrate.
+
+Two ratios are printed, because the two kinds of stage that use the array see different loads. ratio_dev_pct
+fits a stage whose top plates are driven from low impedances and which transfers their charge to BOT, such as a
+switched-capacitor stage. Only the plate-to-plate capacitance moves charge there. ratio_vss_pct fits a stage that
+ties BOT to VSS and leaves the top plates as its nodes, such as the PLL loop filter and the mixer's baseband load.
+Each node is then loaded by its capacitor and by its own tracks to VSS and the substrate, which is the node's
+whole load less c_ab. The coupling c_ab lies between the two top plates, so it joins the two nodes and is a load
+to VSS on neither.
 
 The figures it prints are listed below.
 
@@ -117,6 +156,7 @@ The figures it prints are listed below.
 |--------|------|---------|
 | ratio_dev_pct | % | 100 x (c_b / (8 c_a) - 1) |
 | ratio_err_pct | % | its magnitude, judged by cap_ratio_err |
+| ratio_vss_pct | % | 100 x ((cb_node - c_ab) / (8 (ca_node - c_ab)) - 1), printed with no spec row |
 | c_a_ff, c_b_ff | fF | plate-to-plate capacitance of A and of B, from imag(i(vbot)) / (2 pi f) |
 | c_ab_ff | fF | coupling from A to B, from the current into Vb with A driven |
 | ca_node_ff, cb_node_ff | fF | whole load on the driven plate, from its own source's current |
@@ -124,28 +164,49 @@ The figures it prints are listed below.
 tests/test_cap_ratio_bench.py runs the committed deck on ideal capacitors (tests/cases/cap_ideal.spice). It covers
 the drawn ratio, deviations of 0.5 %, 0.505 % and 0.495 % in both signs, the plates in both orders of size (so a
 swap of the drives reads -98.4 %), coupling and plate loads from zero to 1 pF that leave the ratio exact, a deck
-with no cell, and an open capacitor A, which prints no ratio.
+with no cell, and an open capacitor A, which prints no ratio. For ratio_vss_pct it covers unequal plate loads in
+both orders and the plates in both orders of size, coupling from zero to 1 pF that must stay out of it, the
+plates and loads of the extracted cell at tt, and a deck with no cell, an open A and an open cell, none of which
+prints ratio_vss_pct.
 
-The figures of the extracted caparray at each corner are listed below, from the `signoff run
-signoff/primitives.toml` of CI on a clean clone of db4eb06 (build/signoff/primitives/report.json and the run logs
-under build/signoff/primitives/spec/cap_ratio).
+The figures of the extracted caparray at each corner are listed below. All but ratio_vss_pct are from the
+`signoff run signoff/primitives.toml` of CI on a clean clone of db4eb06 (build/signoff/primitives/report.json and
+the run logs under build/signoff/primitives/spec/cap_ratio). ratio_vss_pct is from the scratch run h3_cap:
+`signoff sim build/h3_cap.toml cap_ratio` on the working tree of f9a0179 with the bench's ratio_vss_pct line and
+the build/gds/caparray.gds already built there, 2026-12-20. build/h3_cap.toml is a copy of signoff/primitives.toml
+that reads the schematic netlist from build/h3_netlist, and the run logs are under
+build/signoff/h3_cap.sim.cap_ratio/spec/cap_ratio. That run printed every other figure of the table to the digits
+given.
 
-| corner | ratio_err_pct | c_a_ff | c_b_ff | c_ab_ff | ca_node_ff | cb_node_ff |
-|--------|---------------|--------|--------|---------|------------|------------|
-| tt      | 0.1077 | 605.45 | 4838.37 | 33.22 | 667.80 | 4932.38 |
-| ss_hot  | 0.0980 | 665.59 | 5319.51 | 33.22 | 727.94 | 5413.52 |
-| ff_cold | 0.1196 | 545.32 | 4357.36 | 33.22 | 607.67 | 4451.37 |
+| corner | ratio_err_pct | ratio_vss_pct | c_a_ff | c_b_ff | c_ab_ff | ca_node_ff | cb_node_ff |
+|--------|---------------|---------------|--------|--------|---------|------------|------------|
+| tt      | 0.1077 | -3.496 | 605.45 | 4838.37 | 33.22 | 667.80 | 4932.38 |
+| ss_hot  | 0.0980 | -3.193 | 665.59 | 5319.51 | 33.22 | 727.94 | 5413.52 |
+| ff_cold | 0.1196 | -3.862 | 545.32 | 4357.36 | 33.22 | 607.67 | 4451.37 |
 
 cap_ratio_err is met at every corner, four times below its 0.5 % limit, and the deviation is negative at each.
-With each plate's whole load, the ratio would read -7.7 % at tt, because the 33 fF between the tracks of A and B
-and the plates' loads to VSS do not grow with the unit count (design review, case L1).
+
+ratio_vss_pct at tt agrees with the hand value from the printed figures, (4932.38 - 33.22) /
+(8 x (667.80 - 33.22)) - 1 = -3.496 %. It also agrees with the value from the elements of the extracted netlist,
+-3.4958 %, in which A holds 603.20 fF of MIM with 16.81 fF of wiring to VSS, 12.32 fF to the substrate and
+2.25 fF to BOT, and B holds 4825.60 fF with 37.24, 23.56 and 12.77 fF. The tracks' loads to VSS and the substrate
+do not grow with the unit count. A's one unit carries 29.13 fF of them and B's eight units 60.80 fF. In the loop
+filter these loads give b = C1 / C2 = 7.72 instead of 8, which lowers the largest phase margin of section 4 from
+53.13 to 52.58 degrees. That figure leaves out c_ab, which lies across R there.
+
+The ratio of the whole loads, cb_node / (8 ca_node) - 1, reads -7.7 % at tt, and design review case L1 gave that
+figure for a top plate left at high impedance. It counts c_ab as a load to VSS on each plate, which it is in
+neither stage. With BOT on VSS, c_ab joins the two top plates, and in a charge-transfer stage it carries no
+charge to BOT. The load of a high-impedance top plate to VSS is given by ratio_vss_pct.
 
 ## 6. Hand calculation
 The kit's cap_cmim (capacitors_mod.lib) is C = CJ w l + CJSW 2 (w + l), with CJ = cap_carea = 1.5 fF/um2 at tt
 (cornerCAP.lib) and CJSW = 0.04 fF/um, scaled by 1 + TC1 dT + TC2 dT^2 with TC1 = 3.6e-6 /K and TC2 = 2e-9 /K^2
 from 27 degrees C. The wcs corner multiplies cap_carea by 1.1 and bcs by 0.9. The extracted netlist of the same
-run holds 2.248 fF of wiring from A to BOT and 12.766 fF from B to BOT. The table below compares the hand value
-of A with c_a_ff.
+run holds 2.248 fF of wiring from A to BOT and 12.766 fF from B to BOT. These wiring values, and the 33.22 fF of
+c_ab, are the same at every corner, because Magic's extraction uses fixed wiring capacitance values rather than
+the corner's. The extracted netlists of the scratch run h3_cap of section 5 at tt, ss_hot and ff_cold are
+identical, so the corner moves only the MIM. The table below compares the hand value of A with c_a_ff.
 
 | corner | CJ w l | CJSW 2 (w + l) | temperature factor | unit | plus wiring | c_a_ff |
 |--------|--------|----------------|--------------------|------|-------------|--------|
@@ -178,6 +239,8 @@ every one of the 16 and 34 edge units is a dummy.
 | caparray     | 18236 um2 | 360 fF  | A 2.25 fF, B 12.77 fF |
 | caparray_30p | 51396 um2 | 1083 fF | BB 88.9 fF |
 
+The wiring figures hold at every corner, because the extraction does not follow the corner (section 6).
+
 The 30 pF capacitor holds 30.16 pF of MIM in 51396 um2, 0.59 fF/um2 against the kit's 1.5 fF/um2. The dummy ring
 takes 34 of its 84 units, and the channels 27 % of the width.
 
@@ -198,4 +261,6 @@ by `make check-geometry`.
 The bottom plate is common to all capacitors, so a differential pair of capacitors with separate bottom plates
 needs a second array. A one-row core is refused, because the bottom plate's Via4 row lies in a gap between core
 rows. The dummy ring is made of full units, so a small array spends most of its area on dummies, 16 of 25 units in
-the reference.
+the reference. Counts that fill no point-symmetric core spend more, 18 of 25 units in caparray_16 and 24 of 25 for
+a single unit. Interior dummies keep the centroids exact, but the units next to them see a VSS plate where their
+neighbours see a unit of the array, which the interior dummies at the core's corners keep to the fewest units.

@@ -1,7 +1,7 @@
 # geometry: centroid, dummy and guard-ring check
 
 ## 1. Design
-The geometry check (suiro/geometry.py, command `suiro-geometry` or `python -m suiro.geometry`) judges a cell
+The geometry check (suiro/geometry/, command `suiro-geometry` or `python -m suiro.geometry`) judges a cell
 from its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, and the tie
 port of a guard ring, and it never reads a generator's parameters. Every later primitive with matched devices or
 a ring is held to it. `make check-geometry` runs it on the quad and the two differential pairs (groups by gate, and
@@ -15,6 +15,18 @@ to TopMetal2. A MIM plate connects to TopMetal1 through Vmim (129/0) and never t
 under PolyRes (128/0) is resistor body and conducts nothing, as in the PDK's LVS deck, so the two heads of an rppd
 body are separate nets. A port is a text on a metal's text layer (x/25) or pin layer (x/2), and it names the net
 of that metal's drawing shape under the text's origin.
+
+The check is a package, suiro/geometry/, with one module for each step, as listed below.
+
+| module | contents |
+|--------|----------|
+| layout.py | reads and flattens the cell, extracts its nets, and finds the MOS gates, MIM units and rppd segments with their area moments |
+| roles.py | the net of each port, and the group or dummy role of every gate, MIM unit and segment |
+| centroid.py | group centroids, the reference point between sets of equal size, and their coincidence |
+| dummies.py | rows, their end dummies, and the edge units of a MIM grid |
+| ring.py | guard-ring continuity, its tie net, and the guarded devices in its hole |
+| driver.py | every check asked for on one cell, and its report |
+| `__main__.py` | the command line (`suiro-geometry`, `python -m suiro.geometry`) and its exit codes |
 
 ## 2. Devices
 A MOS gate is GatPoly over Activ. Each connected region of that overlap is one finger, and one finger is one

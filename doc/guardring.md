@@ -72,7 +72,7 @@ pSD. It is the [[fault]] ring_gap of signoff/primitives.toml, rebuilt with `make
 
 ## 6. Tests
 The generator's tests are in tests/test_guardring.py. The rings that they draw around a finger of plain
-rectangles are judged by the ring check of suiro/geometry.py. The cases are listed below.
+rectangles are judged by the ring check of suiro/geometry/. The cases are listed below.
 
 | case | expected |
 |------|----------|

@@ -74,7 +74,8 @@ the bounding boxes of the GDS built in the CI run on a clean clone of 6b992b2.
 | mirror_p | xschem/mirror_p.sch | sg13_lv_pmos, input 1 unit, output 4 units, each w = 8 um, l = 2 um | one row, B B A B B | ntap, VDD | 41.00 x 8.36 um |
 
 The nMOS reference is the down-current sink of the charge pump of release 0.4, which turns a 25 uA bias into a
-100 uA pump current. Each unit carries 12.5 uA. At tt the input sits at 418 mV with gm/Id = 9.7 /V (section 5).
+100 uA pump current. Each unit carries 12.5 uA. At tt the input sits at 418 mV, and the output device runs at
+gm/Id = 9.45 /V with its drain at the input's voltage (section 5).
 At 0.3 V, the lowest output voltage of cp_mismatch, the output loses 3.7 % of its current at tt and 4.3 % at
 ss_hot (section 6). mirror_p is a pMOS mirror of the same ratio in one row. It has no bench and is not sized for a
 block yet. It is there so that the generator's pMOS and one-row paths pass DRC, LVS and pex as well.
@@ -84,26 +85,33 @@ The length is 2 um, 15 times the minimum. The charge pump's output moves from 0.
 window the output conductance moves the mirror's ratio. A longer channel lowers that change and the ratio's
 mismatch, at the cost of area. The table below compares four lengths at a unit width of twice the length, so that
 every length runs at about the same overdrive, with 25 uA into two input units and eight output units. Each
-deviation is the output current against its value with the output at the input's voltage, and the hand sigma
-follows section 7 with the threshold and mobility terms only. The run is `make char-mirror`
-(benches/char/mirror_char.sh, schematic devices), build/char/mirror/20261219T225914Z.
+deviation is the output current against its value with the output at the input's voltage, and at that point
+gm/Id is taken as the output device's gm over its drain current from the model. The hand sigma follows section 7
+with the threshold and mobility terms only. The run is `make char-mirror` (benches/char/mirror_char.sh, schematic
+devices) on the working tree of f9a0179 with the output gm/Id, build/char/mirror/20261220T083722Z (2026-12-20).
 
 | corner | l | vin | gm/Id | at 0.3 V | at 0.5 V | at 0.9 V | span | hand sigma | gate area |
 |--------|---|-----|-------|----------|----------|----------|------|------------|-----------|
-| tt     | 0.5 um | 486.9 mV | 9.22 /V | -7.70 % | +0.48 % | +12.99 % | 20.69 % | 4.06 % | 5 um2 |
-| tt     | 1 um   | 446.3 mV | 9.57 /V | -5.31 % | +1.74 % | +12.52 % | 17.83 % | 2.10 % | 20 um2 |
-| tt     | 2 um   | 418.4 mV | 9.71 /V | -3.71 % | +2.28 % | +11.34 % | 15.05 % | 1.07 % | 80 um2 |
-| tt     | 4 um   | 392.6 mV | 9.80 /V | -2.47 % | +2.54 % | +10.02 % | 12.48 % | 0.54 % | 320 um2 |
-| ss_hot | 0.5 um | 535.3 mV | 7.87 /V | -9.02 % | -1.18 % | +10.37 % | 19.38 % | 3.48 % | 5 um2 |
-| ss_hot | 1 um   | 487.9 mV | 8.02 /V | -6.17 % | +0.35 % | +10.02 % | 16.19 % | 1.77 % | 20 um2 |
-| ss_hot | 2 um   | 454.2 mV | 8.07 /V | -4.31 % | +1.12 % | +9.14 % | 13.45 % | 0.89 % | 80 um2 |
-| ss_hot | 4 um   | 423.1 mV | 8.10 /V | -2.92 % | +1.59 % | +8.16 % | 11.08 % | 0.45 % | 320 um2 |
+| tt     | 0.5 um | 486.9 mV | 8.868 /V | -7.70 % | +0.48 % | +12.99 % | 20.69 % | 3.91 % | 5 um2 |
+| tt     | 1 um   | 446.3 mV | 9.252 /V | -5.31 % | +1.74 % | +12.52 % | 17.83 % | 2.04 % | 20 um2 |
+| tt     | 2 um   | 418.4 mV | 9.445 /V | -3.71 % | +2.28 % | +11.34 % | 15.05 % | 1.04 % | 80 um2 |
+| tt     | 4 um   | 392.6 mV | 9.566 /V | -2.47 % | +2.54 % | +10.02 % | 12.48 % | 0.53 % | 320 um2 |
+| ss_hot | 0.5 um | 535.3 mV | 7.561 /V | -9.02 % | -1.18 % | +10.37 % | 19.38 % | 3.34 % | 5 um2 |
+| ss_hot | 1 um   | 487.9 mV | 7.751 /V | -6.17 % | +0.35 % | +10.02 % | 16.19 % | 1.71 % | 20 um2 |
+| ss_hot | 2 um   | 454.2 mV | 7.839 /V | -4.31 % | +1.12 % | +9.14 % | 13.45 % | 0.87 % | 80 um2 |
+| ss_hot | 4 um   | 423.1 mV | 7.898 /V | -2.92 % | +1.59 % | +8.16 % | 11.08 % | 0.44 % | 320 um2 |
 
 The sg13_lv_nmos model gains little output resistance with length. From 0.5 to 4 um the span of the window falls
 only from 20.7 % to 12.5 % at tt, while the hand sigma halves with every doubling of length. At 2 um the sigma is
 about 1 % and the span 15 %, and a further doubling buys 2.6 points of span for four times the area. Note that
 no simple mirror of any length here keeps its ratio within the 2 % of cp_mismatch across the window, so the
 charge pump needs a cascoded output or a loop that holds its drain voltages equal (design review, case K2).
+
+The bench also prints the gate step of the diode-connected input for a 1 % rise of its current (gmgds_id_in).
+That step measures (gm + gds)/Id, because the drain moves with the gate, and reads 9.714 /V at tt and 2 um, 2.9 %
+above gm/Id, so it is not used for the hand sigma. At the same point a central difference of 1 mV in the output
+device's current, with its drain held at the input's voltage, gives 9.445 /V (tests/cases/mirror_out_fd.spice at
+tt, 2026-12-20), and tests/test_mirror_length.py holds that comparison to 0.5 %.
 
 ## 6. Ratio bench
 The bench mirror_ratio (xschem/tb_mirror_ratio.sch, netlisted into benches/mirror_ratio.sp) feeds 25 uA into IN
@@ -162,16 +170,31 @@ input as 4 fingers and the output as 16 fingers, each of W = 2 um and L = 2 um. 
 | l, as 2 nm / 2 um   | 0.10 %  | 0.050 %  | 0.025 %  | 0.056 %  |
 | w, as 4 nm / 2 um   | 0.20 %  | 0.100 %  | 0.050 %  | 0.112 %  |
 
-A threshold shift of the input against the output moves the output current by gm/Id times that shift, and
-gm/Id is 9.71 /V at tt (section 5, the same unit and current), which gives 1.058 %. The current-factor terms add
-to 0.188 %. Together, sigma(ratio) = sqrt(1.058^2 + 0.188^2) = 1.075 %. The 40 samples gave 1.074 %, while the
-sigma of 40 samples has a spread of its own of about 11 %.
+A threshold shift of the input against the output moves the output current by gm/Id times that shift, with the
+output at the input's voltage. gm/Id of the output device is 9.445 /V at tt (section 5, the same unit and
+current), so the threshold term is 9.445 /V x 1.090 mV = 1.030 %. The current-factor terms add to 0.188 %.
+Together, sigma(ratio) = sqrt(1.030^2 + 0.188^2) = 1.047 %.
 
 The schematic holds the input and the output as one device each, with the same threshold and mobility terms and
-an l term of 0.1 % each, and its hand sigma is 1.078 %. Its 40 samples gave 0.851 %, 21 % under the hand value
-(`signoff sim signoff/primitives.toml mirror_ratio --corner tt --schematic`, 2026-12-19). With 300 samples
-(`--samples 300`, same day) the schematic gave 1.088 % and the extracted mirror 1.032 %, 1 % above and 4 % below
-their hand values, so the low 40-sample figure of the schematic is a draw of its seeds.
+an l term of 0.1 % each. Its w terms are 0.05 % for the input (w = 8 um) and 0.0125 % for the output (w = 32 um),
+so its current-factor terms add to 0.205 % and its hand sigma is sqrt(1.030^2 + 0.205^2) = 1.050 %.
+
+A sigma taken from n samples has a spread of its own of 1/sqrt(2 (n - 1)), about 11 % for 40 samples and 4.1 %
+for 300. The table below sets each sampled sigma against its hand value and that spread. The extracted 40 samples
+are from the CI run above, the schematic's 40 from `signoff sim signoff/primitives.toml mirror_ratio --corner tt
+--schematic` (2026-12-19), and the 300-sample rows from runs with `--samples 300` on the same day.
+
+| netlist   | samples | sampled sigma | hand sigma | sampled against hand | spread of the sampled sigma |
+|-----------|---------|---------------|------------|----------------------|-----------------------------|
+| extracted | 40      | 1.074 %       | 1.047 %    | +2.6 %               | 11 %                        |
+| schematic | 40      | 0.851 %       | 1.050 %    | -19 %                | 11 %                        |
+| extracted | 300     | 1.032 %       | 1.047 %    | -1.4 %               | 4.1 %                       |
+| schematic | 300     | 1.088 %       | 1.050 %    | +3.6 %               | 4.1 %                       |
+
+Every row but the schematic's 40 samples lies within one spread of its hand value, and that row lies 1.7 spreads
+under it. With 300 samples the schematic reads within one spread, so the low 40-sample figure is taken as a draw
+of its seeds. A 40-sample sigma cannot place the hand value closer than about 11 %, so the +2.6 % of the extracted
+mirror shows agreement within that spread and no closer.
 
 ## 8. Sign-off figures
 The figures below are from the `signoff run signoff/primitives.toml` of CI on a clean clone of 6b992b2

@@ -91,11 +91,11 @@ boxes of the GDS built in the run of section 8.
 | resarray   | xschem/resarray.sch   | A 1 segment, B 4 in parallel, 2 x 4.3 um | D B B A B B D | 22.22 x 14.74 um |
 | resarray_s | xschem/resarray_s.sch | A 1 segment, B 4 in series, 1 x 8 um     | D B B A B B D | 18.14 x 26.30 um |
 
-resarray builds the mixer's baseband load. B is R_B, four segments of 586 Ohm in parallel, 149.2 Ohm after
-extraction at tt, at the top of the 120 to 150 Ohm of the design point (architecture, section 6.2). A is one of the
-same segments on its own, so the ratio row proves that a load built of parallel segments keeps the value of its
-segments to within its wiring. Parallel segments are also the hard case for the row, because B's wiring adds to
-an error four times as much as A's does.
+resarray builds the mixer's baseband load. B is R_B, four segments of 586 Ohm (tt) in parallel, 149.2 Ohm after
+extraction at tt, at the top of the 120 to 150 Ohm of the design point (architecture, section 6.2). Section 6
+gives it at every corner. A is one of the same segments on its own, so the ratio row proves that a load built of parallel segments keeps the
+value of its segments to within its wiring. Parallel segments are also the hard case for the row, because B's
+wiring adds to an error four times as much as A's does.
 
 resarray_s is the size check of the series path, with the Metal4 strap between the tail tracks. It has no bench
 row, so its parasitics are "c".
@@ -104,7 +104,9 @@ row, so its parasitics are "c".
 The bench res_ratio (xschem/tb_res_ratio.sch, netlisted into benches/res_ratio.sp) holds two copies of the cell
 with their tails joined at vdd / 2 and VSS at 0 V. A DC operating point feeds 100 uA into A of the first copy and
 400 uA into B of the second, so every segment carries 100 uA and sits at the same voltage, and the resistor not
-driven in each copy floats. The currents stay under the kit's 0.3 mA per um of width.
+driven in each copy floats. A 2 um segment then carries 0.05 mA per um of width, well under the maximum current
+density of rppd, 1.2 mA/um for 11 years at 105 degrees C (IMRPPD in the table of section 2.8, Rppd, of the
+kit's SG13G2 Process Specification Rev. 1.2, libs.doc/doc/SG13G2_os_process_spec.pdf).
 
 The figures it prints are listed below.
 
@@ -137,8 +139,11 @@ rsh is 260, 286 and 234 Ohm/sq at typ, wcs and bcs (cornerRES.lib), rzspec is 35
 1 + 170e-6 dT + 0.4e-6 dT^2 and the ends by 1 - 950e-6 dT from 27 degrees C. An extracted segment (postsim = 1)
 leaves rqrc = 4.5 Ohm um of each end to the extracted contacts. resarray.segment_ohm() holds these terms.
 
-tests/test_res_ratio_bench.py simulates one kit segment of 2 x 4.3 um (tests/cases/res_segment.spice) at the three
-corners and compares it with segment_ohm() to 0.01 Ohm.
+tests/test_res_ratio_bench.py simulates one kit segment of 2 x 4.3 um (tests/cases/res_segment.spice) with
+postsim = 0 at the three corners and with postsim = 1 at tt, and compares each with segment_ohm() to 0.01 Ohm. The
+extracted column at ss_hot and ff_cold is segment_ohm() alone and has no simulation of its own. The tests passed in
+`.venv/bin/python -m pytest -q tests/test_res_ratio_bench.py` on the working state over f9a0179 (2026-12-20). The
+segment at the three corners is listed below.
 
 | corner | body | ends | segment, schematic | segment, extracted (postsim) |
 |--------|------|------|--------------------|------------------------------|
@@ -152,6 +157,16 @@ Via2 and track of each end. A is then 586.166 + 9.958 = 596.124 Ohm at tt and 65
 596.125 and 656.861 Ohm from the bench. B's four segments pair up on the tracks. Each pair shares 0.1325 Ohm of head
 track and 0.1325 Ohm of tail track, and its segments carry 10.075 and 10.339 Ohm of wiring, so B is
 ((596.241 || 596.505) + 0.265) / 2 = 149.226 Ohm at tt, as the bench reads.
+
+R_B at each corner is listed below, from r_b_ohm of the run of section 8. It follows the kit's sheet resistance,
+and at ss_hot it lies 14.4 Ohm above the 150 Ohm top of the design point's range. The mixer's LTI model therefore
+takes the corner's R_B, not a fixed 150 Ohm.
+
+| corner | R_B |
+|--------|-----|
+| tt      | 149.226 Ohm |
+| ss_hot  | 164.410 Ohm |
+| ff_cold | 134.620 Ohm |
 
 ## 7. Wiring and the residual error
 With equal segments the whole error comes from the wiring. Referred to one segment, B's wiring exceeds A's by
