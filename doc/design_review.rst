@@ -496,7 +496,8 @@ The cases found while the capacitor array, its bench and the 30 pF size check we
        needs the load ratio. The -7.7 % first given here is case N3.
      - tests/test_cap_ratio_bench.py: test_coupling_and_plate_loads_stay_out_of_the_ratio,
        test_vss_ratio_counts_each_plate_load and test_coupling_stays_out_of_the_vss_ratio. cap_ratio in every
-       ``signoff run signoff/primitives.toml``, and the scratch run h3_cap of doc/caparray.md, section 5.
+       ``signoff run signoff/primitives.toml``, which prints ratio_vss_pct at every corner (doc/caparray.md,
+       section 5).
    * - L2
      - The extracted reference reads -0.108 % at tt. A's one unit has 2.248 fF of wiring to BOT and B's units
        1.596 fF each. Moving the tracks 1.5 um further from the bottom-plate strips removes only 0.015 %.
@@ -650,15 +651,14 @@ The cases of the review of the mirror, capacitor-array and resistor-array landin
        tie BOT to VSS, and there c_ab joins the two top plates and is a load to VSS on neither. Their ratio
        reads -3.5 % at tt.
      - low
-     - cap_ratio prints ratio_vss_pct, the ratio of each top plate's load less c_ab. The scratch run h3_cap
-       (``signoff sim build/h3_cap.toml cap_ratio``, working tree of f9a0179, 2026-12-20) read -3.496 % at tt,
-       -3.193 % at ss_hot and -3.862 % at ff_cold. At tt it agrees with -3.496 % by hand from the printed
-       figures and with -3.4958 % from the elements of the extracted netlist. doc/caparray.md, section 5 says
-       which stage each ratio fits.
+     - cap_ratio prints ratio_vss_pct, the ratio of each top plate's load less c_ab. The CI run on a clean
+       clone of aa8d9c9 read -3.496 % at tt, -3.193 % at ss_hot and -3.862 % at ff_cold. At tt it agrees with
+       -3.496 % by hand from the printed figures and with -3.4958 % from the elements of the extracted netlist.
+       doc/caparray.md, section 5 says which stage each ratio fits.
      - tests/test_cap_ratio_bench.py: test_coupling_stays_out_of_the_vss_ratio,
        test_vss_ratio_counts_each_plate_load, test_vss_ratio_plates_are_not_swapped,
-       test_vss_ratio_at_the_extracted_tt_point and test_open_capacitor_prints_no_vss_ratio. The scratch run
-       h3_cap of doc/caparray.md, section 5.
+       test_vss_ratio_at_the_extracted_tt_point and test_open_capacitor_prints_no_vss_ratio. cap_ratio in every
+       ``signoff run signoff/primitives.toml``.
    * - N4
      - The default capacitor pattern refused any counts that fill no point-symmetric core, such as 1:6, 1:4 or
        3:4, and 9 of 13 drawn caparray asks of the review were refused that way.

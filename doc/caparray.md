@@ -110,8 +110,7 @@ filter and the baseband load tie it to VSS.
 
 ## 4. Reference cells
 Three cells are signed off in signoff/primitives.toml, each with its own xschem schematic. Sizes are the bounding
-boxes of the GDS built in the CI run on a clean clone of db4eb06, and for caparray_16 in the scratch run of
-2026-12-20 of section 2.
+boxes of the GDS built in the CI run on a clean clone of db4eb06, and for caparray_16 on a clean clone of aa8d9c9.
 
 | cell | schematic | capacitors | core | dummies | size |
 |------|-----------|------------|------|---------|------|
@@ -169,14 +168,10 @@ both orders and the plates in both orders of size, coupling from zero to 1 pF th
 plates and loads of the extracted cell at tt, and a deck with no cell, an open A and an open cell, none of which
 prints ratio_vss_pct.
 
-The figures of the extracted caparray at each corner are listed below. All but ratio_vss_pct are from the
-`signoff run signoff/primitives.toml` of CI on a clean clone of db4eb06 (build/signoff/primitives/report.json and
-the run logs under build/signoff/primitives/spec/cap_ratio). ratio_vss_pct is from the scratch run h3_cap:
-`signoff sim build/h3_cap.toml cap_ratio` on the working tree of f9a0179 with the bench's ratio_vss_pct line and
-the build/gds/caparray.gds already built there, 2026-12-20. build/h3_cap.toml is a copy of signoff/primitives.toml
-that reads the schematic netlist from build/h3_netlist, and the run logs are under
-build/signoff/h3_cap.sim.cap_ratio/spec/cap_ratio. That run printed every other figure of the table to the digits
-given.
+The figures of the extracted caparray at each corner are listed below, from the `signoff run
+signoff/primitives.toml` of CI on a clean clone of aa8d9c9 (the run logs under
+build/signoff/primitives/spec/cap_ratio). The CI run on a clean clone of db4eb06 printed the same figures, all but
+ratio_vss_pct, which its bench did not have.
 
 | corner | ratio_err_pct | ratio_vss_pct | c_a_ff | c_b_ff | c_ab_ff | ca_node_ff | cb_node_ff |
 |--------|---------------|---------------|--------|--------|---------|------------|------------|
@@ -205,8 +200,8 @@ The kit's cap_cmim (capacitors_mod.lib) is C = CJ w l + CJSW 2 (w + l), with CJ 
 from 27 degrees C. The wcs corner multiplies cap_carea by 1.1 and bcs by 0.9. The extracted netlist of the same
 run holds 2.248 fF of wiring from A to BOT and 12.766 fF from B to BOT. These wiring values, and the 33.22 fF of
 c_ab, are the same at every corner, because Magic's extraction uses fixed wiring capacitance values rather than
-the corner's. The extracted netlists of the scratch run h3_cap of section 5 at tt, ss_hot and ff_cold are
-identical, so the corner moves only the MIM. The table below compares the hand value of A with c_a_ff.
+the corner's. The extracted netlists of the CI run of section 5 at tt, ss_hot and ff_cold (cells.spice in each
+corner's run folder) are identical, so the corner moves only the MIM. The table below compares the hand value of A with c_a_ff.
 
 | corner | CJ w l | CJSW 2 (w + l) | temperature factor | unit | plus wiring | c_a_ff |
 |--------|--------|----------------|--------------------|------|-------------|--------|
@@ -239,7 +234,20 @@ every one of the 16 and 34 edge units is a dummy.
 | caparray     | 18236 um2 | 360 fF  | A 2.25 fF, B 12.77 fF |
 | caparray_30p | 51396 um2 | 1083 fF | BB 88.9 fF |
 
+caparray_16 was added later. Its figures below are from the CI run on a clean clone of aa8d9c9
+(build/signoff/primitives/netlists/caparray_16.spice), where DRC, LVS, pex and `make check-geometry` pass it with
+the centroids of A and B at (47.8, 29.0) um and all 16 edge units dummies.
+
+| cell | area | extracted wiring | top plate to BOT wiring |
+|------|------|------------------|-------------------------|
+| caparray_16 | 7086 um2 | 210 fF | A 1.69 fF, B 7.43 fF |
+
 The wiring figures hold at every corner, because the extraction does not follow the corner (section 6).
+
+caparray_16 has no bench. By hand from those figures, with units of 151.6 fF at tt (section 6), its
+plate-to-plate ratio would read (6 x 151.6 + 7.43) / (6 x (151.6 + 1.69)) - 1 = -0.29 %, under the 0.5 % of
+cap_ratio_err but nearer to it than caparray's -0.108 %. A's one unit carries 1.69 fF of wiring to BOT and each
+of B's 1.24 fF, and that difference weighs more against the smaller unit.
 
 The 30 pF capacitor holds 30.16 pF of MIM in 51396 um2, 0.59 fF/um2 against the kit's 1.5 fF/um2. The dummy ring
 takes 34 of its 84 units, and the channels 27 % of the width.
