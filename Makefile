@@ -18,10 +18,11 @@ CONFIGS := $(wildcard signoff/primitives.toml signoff/mixer.toml signoff/cppfd.t
 JOBS    ?= $(shell nproc)
 
 # Cells and xschem benches
-CELLS   := quad guardring guardring_n diffpair diffpair_p mirror mirror_p caparray caparray_30p caparray_16 resarray resarray_s
+CELLS   := quad guardring guardring_n diffpair diffpair_p mirror mirror_p caparray caparray_30p caparray_16 resarray resarray_s \
+           inv nand2 nor2 clkinv inv_drive
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror clean
+.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror char-logic clean
 
 all: venv gds netlists benches check-geometry signoff
 
@@ -103,6 +104,10 @@ char-diffpair: gds netlists
 # Channel-length study of the mirror (doc/mirror.md)
 char-mirror:
 	bash benches/char/mirror_char.sh
+
+# Device counts and transient cost of the gates (doc/logic.md)
+char-logic: gds netlists
+	bash benches/char/logic_char.sh
 
 # ---- Tests ------------------------------------------------------------------
 test: venv

@@ -15,6 +15,7 @@ from suiro import devices, draw, tech  # noqa: E402
 from suiro.primitives.caparray import caparray  # noqa: E402
 from suiro.primitives.diffpair import diffpair  # noqa: E402
 from suiro.primitives.guardring import guardring  # noqa: E402
+from suiro.primitives.logic import clkinv, inverter, nand2, nor2  # noqa: E402
 from suiro.primitives.mirror import mirror  # noqa: E402
 from suiro.primitives.quad import quad  # noqa: E402
 from suiro.primitives.resarray import resarray  # noqa: E402
@@ -51,7 +52,7 @@ def ringed_mos(ly, name, kind):
 # ---- Cells ------------------------------------------------------------------
 # Reference instances of signoff/primitives.toml
 # The quad uses 5.0 um fingers (40 um a switch) for the reason given in doc/quad.md,
-# the diffpair, the mirror and the resarray the sizes of their documents in doc/.
+# the diffpair, the mirror, the resarray and the gates the sizes of their documents in doc/.
 CELLS = {
     "quad": lambda ly: quad(ly, "quad", finger_w=5.0),
     "guardring": lambda ly: ringed_mos(ly, "guardring", "nmos"),
@@ -66,6 +67,11 @@ CELLS = {
     "resarray": lambda ly: resarray(ly, "resarray", w=2.0, l=4.3, heads=["A", "B"], counts=[1, 4]),
     "resarray_s": lambda ly: resarray(ly, "resarray_s", w=1.0, l=8.0, heads=["A", "B"], counts=[1, 4],
                                       connect="series"),
+    "inv": lambda ly: inverter(ly, "inv", wn=1.0, n_fingers=1, wp=2.0, p_fingers=1),
+    "nand2": lambda ly: nand2(ly, "nand2", wn=1.0, n_fingers=2, wp=1.0, p_fingers=2),
+    "nor2": lambda ly: nor2(ly, "nor2", wn=0.5, n_fingers=2, wp=2.0, p_fingers=2),
+    "clkinv": lambda ly: clkinv(ly, "clkinv", wn=1.0, n_fingers=2, wp=2.0, p_fingers=2),
+    "inv_drive": lambda ly: inverter(ly, "inv_drive", wn=4.0, n_fingers=2, wp=8.0, p_fingers=2),
 }
 
 

@@ -1,0 +1,114 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# logic_char.sh  Device counts and simulation cost of the gates
+# ----------------------------------------------------------------------------
+# Usage: bash benches/char/logic_char.sh
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+cd "$ROOT"
+
+# ---- Inputs -----------------------------------------------------------------
+# The kit is set here, because the machine's default PDK may be a different one.
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+export OMP_NUM_THREADS=1
+KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
+CELLS="inv nand2 nor2 clkinv inv_drive"
+DECK=benches/char/logic_cost.sp
+ENERGY=benches/char/logic_energy.sp
+TMAX_PS="2 10"
+
+die() { echo "logic_char: $*" >&2; exit 1; }
+
+for cell in $CELLS; do
+    [ -s "build/netlist/$cell.spice" ] || die "missing schematic netlist build/netlist/$cell.spice (run: make netlists)"
+    [ -s "build/gds/$cell.gds" ] || die "missing layout build/gds/$cell.gds (run: make gds)"
+done
+[ -s "$KIT_NGSPICE/.spiceinit" ] || die "missing $KIT_NGSPICE/.spiceinit"
+[ -s "$DECK" ] || die "missing deck $DECK"
+[ -s "$ENERGY" ] || die "missing deck $ENERGY"
+[ -s benches/char/logic_cost.py ] || die "missing benches/char/logic_cost.py"
+command -v ngspice >/dev/null || die "ngspice not found"
+command -v signoff >/dev/null || die "signoff not found"
+[ -x /usr/bin/time ] || die "/usr/bin/time not found"
+
+# ---- Run folder -------------------------------------------------------------
+# One folder per netlist, with .spiceinit, the deck and every cell's netlist
+RUN=build/char/logic/$(date -u +%Y%m%dT%H%M%SZ)
+mkdir -p "$RUN/schematic"
+
+# ---- Extraction -------------------------------------------------------------
+# Netlists and signoff's logs go into the run folder, so no shared folder under build/ is touched.
+if ! signoff extract signoff/primitives.toml $CELLS --to "$RUN/extracted" --out "$RUN/signoff" \
+        >"$RUN/extract.log" 2>&1; then
+    cat "$RUN/extract.log" >&2
+    die "signoff extract failed"
+fi
+for cell in $CELLS; do
+    head -n 1 "$RUN/extracted/$cell.spice" 2>/dev/null | grep -q "^\* $cell, extracted by" \
+        || { cat "$RUN/extract.log" >&2; die "signoff extract wrote no $RUN/extracted/$cell.spice"; }
+    cp "build/netlist/$cell.spice" "$RUN/schematic/$cell.spice"
+done
+for view in extracted schematic; do
+    cp "$KIT_NGSPICE/.spiceinit" "$RUN/$view/.spiceinit"
+    cp "$DECK" "$RUN/$view/"
+done
+
+# ---- Cost runs --------------------------------------------------------------
+# One ngspice run in DIR at step limit PS, writing logic_cost_PSps.log and .time
+run_deck() {
+    local dir=$1 ps=$2 base=logic_cost_${2}ps
+    if ! (cd "$dir" && /usr/bin/time -f '%U' -o "$base.time" \
+            ngspice -b -D "tmax=${ps}e-12" "$(basename "$DECK")" >"$base.log" 2>&1); then
+        tail -n 20 "$dir/$base.log" >&2
+        die "ngspice failed on $dir/$base.log"
+    fi
+    if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log"; then
+        grep -Ei '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log" | head -n 5 >&2
+        die "ngspice reported an error in $dir/$base.log"
+    fi
+}
+
+# The runs go one at a time, because their CPU time is measured.
+load_before=$(cut -d ' ' -f 1-3 /proc/loadavg)
+for view in schematic extracted; do
+    for ps in $TMAX_PS; do
+        run_deck "$RUN/$view" "$ps"
+    done
+done
+load_after=$(cut -d ' ' -f 1-3 /proc/loadavg)
+
+# ---- Load charge ------------------------------------------------------------
+# The four loads of the logic_char bench on the extracted inverter, for the energy's hand calculation
+cp "$ENERGY" "$RUN/extracted/"
+if ! (cd "$RUN/extracted" && ngspice -b "$(basename "$ENERGY")" >logic_energy.log 2>&1); then
+    tail -n 20 "$RUN/extracted/logic_energy.log" >&2
+    die "ngspice failed on $RUN/extracted/logic_energy.log"
+fi
+if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$RUN/extracted/logic_energy.log"; then
+    die "ngspice reported an error in $RUN/extracted/logic_energy.log"
+fi
+energy=$(grep -E '^(q_rise_fc|q_fall_fc|e_load_fj) = [-+0-9.eE]+$' "$RUN/extracted/logic_energy.log" || true)
+[ "$(wc -l <<<"$energy")" = 3 ] || die "logic_energy.log lacks q_rise_fc, q_fall_fc or e_load_fj"
+
+# ---- Summary ----------------------------------------------------------------
+if ! python3 benches/char/logic_cost.py "$RUN" --cells "${CELLS// /,}" --tmax-ps "${TMAX_PS// /,}" \
+        >"$RUN/summary.txt"; then
+    cat "$RUN/summary.txt" >&2
+    die "logic_cost failed"
+fi
+cores=$(getconf _NPROCESSORS_ONLN)
+version=$(ngspice -v 2>/dev/null | grep -m 1 -o 'ngspice-[0-9][^ ]*' || echo "ngspice of unknown version")
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo "unknown commit")
+git diff --quiet HEAD -- 2>/dev/null || commit="$commit with local changes"
+{
+    echo "load charge of the logic_char bench, extracted inv at tt:"
+    sed 's/^/    /' <<<"$energy"
+    echo "load average (1, 5, 15 min) before the cost runs: $load_before, after: $load_after ($cores cores)"
+    echo "$version, $commit"
+} >>"$RUN/summary.txt"
+cat "$RUN/summary.txt"
+
+# Only a complete run becomes latest
+ln -sfn "$(basename "$RUN")" build/char/logic/latest

@@ -40,6 +40,11 @@ On a fresh machine, from the repository's root:
 | caparray_16 | two cap_cmim capacitors of 1 and 6 units of 10 x 10 um, with two interior dummy units in a 3 x 3 core, in a ring of dummy units | signoff/primitives.toml, doc/caparray.md |
 | resarray | two rppd resistors of 1 and 4 parallel segments of 2 x 4.3 um (596 and 149 Ohm), common tail, common centroid, dummies at both row ends, inside a ptap ring | signoff/primitives.toml, doc/resarray.md |
 | resarray_s | two rppd resistors of 1 and 4 series segments of 1 x 8 um, as the generator's series path | signoff/primitives.toml, doc/resarray.md |
+| inv | static CMOS inverter, nMOS 1 um and pMOS 2 um, one finger each, with ptap1 and ntap1 ties under its rails | signoff/primitives.toml, doc/logic.md |
+| nand2 | two-input NAND, each device 2 um in two fingers, the nMOS stacks joined at their inner node | signoff/primitives.toml, doc/logic.md |
+| nor2 | two-input NOR, nMOS 1 um and pMOS 4 um a device, in two fingers each | signoff/primitives.toml, doc/logic.md |
+| clkinv | C2MOS clocked inverter, nMOS 2 um and pMOS 4 um a device, in two fingers each, the clocked devices at the output | signoff/primitives.toml, doc/logic.md |
+| inv_drive | inverter of nMOS 2 x 4 um and pMOS 2 x 8 um, the last driver stage into a 40 um quad switch | signoff/primitives.toml, doc/logic.md |
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 
