@@ -17,6 +17,7 @@ KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
 CELLS="inv nand2 nor2 clkinv inv_drive"
 DECK=benches/char/logic_cost.sp
 ENERGY=benches/char/logic_energy.sp
+RING=benches/char/logic_ring.sp
 TMAX_PS="2 10"
 
 die() { echo "logic_char: $*" >&2; exit 1; }
@@ -28,6 +29,7 @@ done
 [ -s "$KIT_NGSPICE/.spiceinit" ] || die "missing $KIT_NGSPICE/.spiceinit"
 [ -s "$DECK" ] || die "missing deck $DECK"
 [ -s "$ENERGY" ] || die "missing deck $ENERGY"
+[ -s "$RING" ] || die "missing deck $RING"
 [ -s benches/char/logic_cost.py ] || die "missing benches/char/logic_cost.py"
 command -v ngspice >/dev/null || die "ngspice not found"
 command -v signoff >/dev/null || die "signoff not found"
@@ -79,18 +81,26 @@ for view in schematic extracted; do
 done
 load_after=$(cut -d ' ' -f 1-3 /proc/loadavg)
 
-# ---- Load charge ------------------------------------------------------------
-# The four loads of the logic_char bench on the extracted inverter, for the energy's hand calculation
-cp "$ENERGY" "$RUN/extracted/"
-if ! (cd "$RUN/extracted" && ngspice -b "$(basename "$ENERGY")" >logic_energy.log 2>&1); then
-    tail -n 20 "$RUN/extracted/logic_energy.log" >&2
-    die "ngspice failed on $RUN/extracted/logic_energy.log"
-fi
-if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$RUN/extracted/logic_energy.log"; then
-    die "ngspice reported an error in $RUN/extracted/logic_energy.log"
-fi
-energy=$(grep -E '^(q_rise_fc|q_fall_fc|e_load_fj) = [-+0-9.eE]+$' "$RUN/extracted/logic_energy.log" || true)
-[ "$(wc -l <<<"$energy")" = 3 ] || die "logic_energy.log lacks q_rise_fc, q_fall_fc or e_load_fj"
+# ---- Second simulations -----------------------------------------------------
+# Load charge and ring period on the extracted inverter, for the logic_char bench's cross-checks
+second=""
+for deck in "$ENERGY" "$RING"; do
+    base=$(basename "$deck" .sp)
+    cp "$deck" "$RUN/extracted/"
+    if ! (cd "$RUN/extracted" && ngspice -b "$base.sp" >"$base.log" 2>&1); then
+        tail -n 20 "$RUN/extracted/$base.log" >&2
+        die "ngspice failed on $RUN/extracted/$base.log"
+    fi
+    if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$RUN/extracted/$base.log"; then
+        die "ngspice reported an error in $RUN/extracted/$base.log"
+    fi
+    second+=$(grep -E '^(q_rise_fc|q_fall_fc|e_load_fj|ring_fo4_ps) = [-+0-9.eE]+$' "$RUN/extracted/$base.log" || true)
+    second+=$'\n'
+done
+second=$(sed '/^$/d' <<<"$second")
+for name in q_rise_fc q_fall_fc e_load_fj ring_fo4_ps; do
+    [ "$(grep -c "^$name = " <<<"$second")" = 1 ] || die "the second simulations print $name not exactly once"
+done
 
 # ---- Summary ----------------------------------------------------------------
 if ! python3 benches/char/logic_cost.py "$RUN" --cells "${CELLS// /,}" --tmax-ps "${TMAX_PS// /,}" \
@@ -103,8 +113,8 @@ version=$(ngspice -v 2>/dev/null | grep -m 1 -o 'ngspice-[0-9][^ ]*' || echo "ng
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo "unknown commit")
 git diff --quiet HEAD -- 2>/dev/null || commit="$commit with local changes"
 {
-    echo "load charge of the logic_char bench, extracted inv at tt:"
-    sed 's/^/    /' <<<"$energy"
+    echo "second simulations on the extracted inv at tt (logic_energy.sp, logic_ring.sp):"
+    sed 's/^/    /' <<<"$second"
     echo "load average (1, 5, 15 min) before the cost runs: $load_before, after: $load_after ($cores cores)"
     echo "$version, $commit"
 } >>"$RUN/summary.txt"
