@@ -709,3 +709,75 @@ The cases of the review of the mirror, capacitor-array and resistor-array landin
        kit PCell, says in its error to run the script with ``klayout -zz -r``.
      - tests/test_readme.py: test_the_example_draws_and_passes_the_geometry_check runs the README's script and
        commands as written, and test_plain_python_names_the_way_that_works.
+
+14. Landing of the logic gates
+------------------------------
+The cases found while the gate generator, its five reference cells, the logic_char bench and the cost script
+were built are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - G1
+     - A series row of more than one stack holds one inner node per stack, each on its own strip. Left apart,
+       the fingers of one input are not in parallel, and the layout matches no schematic of two devices.
+     - medium
+     - The inner-node strips of a row are joined by a Metal2 bus at the row's outer edge, and such a row needs
+       fingers of 0.80 um at least; narrower ones are refused.
+     - tests/test_logic.py: test_each_finger_lies_between_the_nets_of_its_stack (one inner net per series row,
+       nine sizes), test_sizes_the_generator_cannot_draw_are_refused. LVS of nand2, nor2 and clkinv (two
+       fingers a device) in every ``signoff run signoff/primitives.toml``; the scratch run of doc/logic.md,
+       section 5, on three-finger stacks.
+   * - G2
+     - The schematic's devices take the kit's pre_layout = 1, the extracted ones pre_layout = 0. The schematic
+       inverter reads an FO4 delay of 70.35 ps at tt against 55.88 ps extracted, and 19.90 fJ against 15.71 fJ.
+     - medium
+     - None in the gates: the benches judge extracted netlists. doc/logic.md, section 6 gives both and a
+       pre_layout = 0 schematic run (50.22 ps), so the LO-path issue sizes from extracted gates or with that
+       margin known, not from schematic figures alone.
+     - ``signoff sim signoff/primitives.toml logic_char --schematic`` at 101a080; logic_char in every
+       ``signoff run signoff/primitives.toml``.
+   * - G3
+     - The first logic_char bench left the three side loads of the shaping stage unloaded. They switched fast,
+       added Miller charge to n1 and slowed the device's input edge, so fo4_ps read 9 % above the stage delay of
+       a ring of loaded stages on the schematic.
+     - low
+     - Each side load drives four more, and a second shaping stage comes first, so n1 is loaded as n2 is.
+       fo4_ps is 0.3 % under the ring's stage delay on the extracted inv at tt.
+     - benches/char/logic_ring.sp in ``make char-logic`` (build/char/logic/20261220T091507Z, 56.05 ps against
+       55.88 ps).
+   * - G4
+     - xschem takes the .subckt port order from the symbol's pins, so the port-order check of
+       xschem/netlist.sh compares the symbol with itself and passes a symbol whose pins are swapped. Benches
+       place cells by position.
+     - low
+     - Every [[cell]] of signoff/primitives.toml has its symbol's pins compared with its ports list. The
+       seventeen cells agree.
+     - tests/test_ports.py: test_symbol_pins_are_in_the_signed_off_port_order and the bad-input cases.
+   * - G5
+     - e_fall_fj is negative at every corner (-0.68 fJ at tt), because the pMOS that turns off returns part of
+       its channel charge to VDD. A row with a lone max on it would pass only by being negative.
+     - low
+     - The row logic_energy takes e_tr_fj, the mean of both transitions, and doc/logic.md says why e_fall_fj
+       is negative.
+     - logic_char in every ``signoff run signoff/primitives.toml``.
+   * - G6
+     - Magic's "c" extraction leaves out the gate poly's resistance, and the gates contact each finger at one
+       end. An 8 um pMOS finger of inv_drive has about 3 ps of distributed gate RC.
+     - low
+     - Open for the driver issue, which judges the drivers on their own circuit and can split or double-contact
+       the fingers. doc/logic.md, section 10.
+     - None yet; the estimate of doc/logic.md, section 10.
+   * - G7
+     - CPU time of one cost run varies by up to a third between runs of the same netlists on a quiet machine,
+       and up to a factor of 2 for runs of a few seconds.
+     - low
+     - doc/logic.md, section 8 gives the spread of three runs beside the figures. The quad's two cost runs of
+       about 3 CPU-min differed by 10 % (doc/quad.md, section 5.2), so budgets are judged on long runs.
+     - ``make char-logic`` (build/char/logic/20261220T090912Z, 20261220T091304Z, 20261220T091507Z).
