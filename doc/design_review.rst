@@ -746,7 +746,7 @@ were built are listed below.
    * - G3
      - The first logic_char bench left the three side loads of the shaping stage unloaded. They switched fast,
        added Miller charge to n1 and slowed the device's input edge, so fo4_ps read 9 % above the stage delay of
-       a ring of loaded stages on the schematic.
+       a ring of loaded stages on the schematic (one-off runs in a scratch folder, not kept, 2026-12-20).
      - low
      - Each side load drives four more, and a second shaping stage comes first, so n1 is loaded as n2 is.
        fo4_ps is 0.3 % under the ring's stage delay on the extracted inv at tt.

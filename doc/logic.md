@@ -80,8 +80,8 @@ supplies on their rails.
 
 ## 4. Reference cells
 Five cells are signed off in signoff/primitives.toml, each with its own xschem schematic. The sizes below are the
-bounding boxes of the built GDS, and the areas and wiring capacitances are signoff's figures from the run of
-section 9.
+bounding boxes of the GDS that `make gds` built at 61a1e1d, and the areas and wiring capacitances are signoff's
+figures from the run of section 9.
 
 | cell | nMOS | pMOS | size | area | extracted wiring |
 |------|------|------|------|------|------------------|
@@ -162,8 +162,8 @@ e_rise_fj + e_fall_fj = 31.42 fJ at tt should equal C vdd^2 plus a little short-
 parts. The four loads with their own loads are driven by an ideal 60 ps ramp on n2 in place of the device under
 test (benches/char/logic_energy.sp, on the extracted inv). They take 21.79 fC on the rising edge and return
 21.79 fC on the falling one, 26.15 fJ at 1.2 V, in the run of section 8. The device under test's own output
-capacitance is calculated from its extracted netlist and the kit's parameters (sg13g2_moslv_parm.lib, tt,
-pre_layout = 0), as listed below.
+capacitance is calculated from its extracted netlist (build/signoff/primitives/netlists/inv.spice of the run of
+section 9) and the kit's parameters (sg13g2_moslv_parm.lib, tt, pre_layout = 0), as listed below.
 
 | part | expression | value |
 |------|------------|-------|
