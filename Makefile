@@ -22,7 +22,7 @@ CELLS   := quad guardring guardring_n diffpair diffpair_p mirror mirror_p caparr
            inv nand2 nor2 clkinv inv_drive
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror char-logic clean
+.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror char-logic char-lti clean
 
 all: venv gds netlists benches check-geometry signoff
 
@@ -108,6 +108,10 @@ char-mirror:
 # Device counts and transient cost of the gates (doc/logic.md)
 char-logic: gds netlists
 	bash benches/char/logic_char.sh
+
+# Ideal-pulse quad against the LTI model (doc/mixer.md)
+char-lti: venv gds netlists
+	bash benches/char/lti_check.sh
 
 # ---- Tests ------------------------------------------------------------------
 test: venv

@@ -7,8 +7,9 @@ This table holds every case found by a review of the plan ("Suiro architecture")
 Sections 2 to 6 come from "Design review of the Suiro plan", whose section names are kept, section 7 from the
 review of the quad's landing, section 8 from the landing of the guard ring, section 9 from the landing of the
 differential pair, section 10 from the landing of the current mirror, section 11 from the landing of the
-capacitor array, section 12 from the landing of the resistor array, and section 13 from the review after the
-arrays. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+capacitor array, section 12 from the landing of the resistor array, section 13 from the review after the
+arrays, section 14 from the landing of the logic gates, and section 15 from the landing of the LTI model and the
+design point. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
 "Suiro architecture", section 11.
 
@@ -116,7 +117,10 @@ The cases of the second reader, at limits, errors and mode changes, are listed b
      - medium
      - Design point R_sw = 20 Ohm and R_B = 120 to 150 Ohm. model.py checks that the quarter-width switch and one
        dead switch miss gain at tt and the clean design meets every row at ss_hot.
-     - Open. Plan issue 7 (model.py sizing conditions).
+     - Covered. suiro/design_point.py checks at every corner that the clean design keeps 3 dB of gain and 5 dB of
+       S11 margin and that the quarter-width and dead switches miss by 1 dB at tt and ss_hot, on the extracted
+       quad (20.08 Ohm) with R_B = 149.2 Ohm; tests/test_design_point.py runs it with a case just past each
+       margin. doc/mixer.md, section 3. On the schematic quad of 0.2 see T2.
 
 4. Budgets
 ----------
@@ -190,7 +194,7 @@ The case of the second reading is listed below.
      - high
      - lo_div2 holds I against Ib and Q against Qb with cross-coupled inverters. The bench lo_start starts it
        from both equal states and the operating point.
-     - Open. doc/mixer.md, section 2, holds the rule. The row lo_start comes with plan issue 8a and stands in
+     - Open. doc/mixer.md, section 5, holds the rule. The row lo_start comes with plan issue 8a and stands in
        signoff/pending as mixer:spec:lo_start.
 
 6. Benches, start-up and simulation cost
@@ -212,14 +216,14 @@ The cases of the review of the changed plan are listed below, with the severitie
      - high
      - Every bench starts the divider by .ic in one state on its cycle, and the post script fails when P0's phase
        differs between runs by more than 1 degree.
-     - Open. Plan issues 8b and 9. doc/mixer.md, section 3, holds the rule.
+     - Open. Plan issues 8b and 9. doc/mixer.md, section 6, holds the rule.
    * - E2
      - An exactly equal pair leaves the equal state only through round-off, the plain operating point was not
        tried, and counting pulses passes a stuck state whose four phases are one waveform.
      - medium to high
      - lo_start starts from both equal states and the operating point, each seeded with 1 mV in both signs, and
        passes only for P0 to P3 in order a quarter period apart, never two high, and abs(I - Ib) above 0.8 vdd.
-     - Open. Plan issue 8a. doc/mixer.md, section 2, holds the rule.
+     - Open. Plan issue 8a. doc/mixer.md, section 5, holds the rule.
    * - E3
      - The wall-clock budget left out the wait for the faults, which run after every other check on one core
        each.
@@ -240,6 +244,51 @@ The cases of the review of the changed plan are listed below, with the severitie
      - lo_start passes only when P0 to P3 give one pulse each per LO period at every corner, and the divider is
        proven first, with its power counted in the 3 mW budget.
      - Open. Plan issue 8a.
+   * - E6
+     - A sketch of the whole LO path drew 3.20 mW at ff_cold into four 82 fF gates with no pulse at ss_hot, and
+       the larger inverters that ss_hot needs drew 3.8 to 3.9 mW.
+     - high
+     - The switch width is chosen with the LO path, from its power at ff_cold, its phase sigma at tt and gain and
+       S11 at ss_hot; the divider is chosen by a study at ss_hot that reports its ff_cold power.
+     - Open. Plan issues 8a and 8b.
+   * - E7
+     - A current-mode divider whose gm R falls to about one at ss_hot rests in its symmetric state while the clock
+       runs.
+     - medium
+     - lo_start's seeded equal starts apply to a current-mode divider too, with the threshold on the CMOS-level
+       outputs after the converters.
+     - Open. Plan issue 8a.
+   * - E8
+     - The bare LTI model has neither the RF node's capacitance nor the gate edges. A sketch with 40 ps edges and
+       0.3 pF read S11 of -11.0 dB at ss_hot for a 24 um switch, where the bare model put a 30 um switch at
+       -18.9 dB.
+     - high
+     - The model takes the RF node's capacitance as a shunt, measured on the netlist it describes, and is checked
+       against an ideal-pulse run of the schematic quad (T1). The design point keeps 3 dB of gain and 5 dB of S11
+       margin for the edges and the mixer's wiring. The width is confirmed by simulated gain and S11 at ss_hot
+       with the LO path's own edges.
+     - Partly covered. The capacitance by ``make char-lti`` (doc/mixer.md, section 4). The edges are open for
+       plan issue 8b (rf bench at ss_hot).
+   * - E9
+     - A fan-out-of-4 delay is about 88 ps at ss_hot against a 100 ps pulse at 2.482 GHz, and two sketched LO paths
+       gave no pulse at the gates at ss_hot.
+     - high
+     - lo_start and the phase logic are judged at ss_hot first; 50 % lines travel and the 25 % pulse is formed in
+       the last stage before the driver.
+     - Open. Plan issue 8a.
+   * - E10
+     - 20 mismatch samples of a low-power LO path gave 5.8 ps of P0 to P1 skew sigma at tt, 13 times the budget,
+       and 9 samples lost a pulse.
+     - high
+     - The phase sigma over 40 samples is measured on every sizing; the stages that set the phase are few, large
+       and driven by steep edges; a sample that loses a pulse counts as failed.
+     - Open. Plan issues 8a and 9.
+   * - E11
+     - No sketched LO path held the ss_hot pulse, 3 mW and the phase budget at once.
+     - high
+     - Function at every corner first; the lowest-power sizing that pulses at every corner is chosen, and a row it
+       cannot meet stays pending with its best figure after three recorded attempts.
+     - Open. Plan issues 8a to 10.
 
 7. Review of the quad's landing
 -------------------------------
@@ -724,7 +773,7 @@ were built are listed below.
      - Severity
      - Fix or reason for none
      - Test or run that covers it
-   * - G1
+   * - C1
      - A series row of more than one stack holds one inner node per stack, each on its own strip. Left apart,
        the fingers of one input are not in parallel, and the layout matches no schematic of two devices.
      - medium
@@ -734,7 +783,7 @@ were built are listed below.
        nine sizes), test_sizes_the_generator_cannot_draw_are_refused. LVS of nand2, nor2 and clkinv (two
        fingers a device) in every ``signoff run signoff/primitives.toml``; the scratch run of doc/logic.md,
        section 5, on three-finger stacks.
-   * - G2
+   * - C2
      - The schematic's devices take the kit's pre_layout = 1, the extracted ones pre_layout = 0. The schematic
        inverter reads an FO4 delay of 70.35 ps at tt against 55.88 ps extracted, and 19.90 fJ against 15.71 fJ.
      - medium
@@ -743,7 +792,7 @@ were built are listed below.
        margin known, not from schematic figures alone.
      - ``signoff sim signoff/primitives.toml logic_char --schematic`` at 101a080; logic_char in every
        ``signoff run signoff/primitives.toml``.
-   * - G3
+   * - C3
      - The first logic_char bench left the three side loads of the shaping stage unloaded. They switched fast,
        added Miller charge to n1 and slowed the device's input edge, so fo4_ps read 9 % above the stage delay of
        a ring of loaded stages on the schematic (one-off runs in a scratch folder, not kept, 2026-12-20).
@@ -752,7 +801,7 @@ were built are listed below.
        fo4_ps is 0.3 % under the ring's stage delay on the extracted inv at tt.
      - benches/char/logic_ring.sp in ``make char-logic`` (build/char/logic/20261220T091507Z, 56.05 ps against
        55.88 ps).
-   * - G4
+   * - C4
      - xschem takes the .subckt port order from the symbol's pins, so the port-order check of
        xschem/netlist.sh compares the symbol with itself and passes a symbol whose pins are swapped. Benches
        place cells by position.
@@ -760,24 +809,75 @@ were built are listed below.
      - Every [[cell]] of signoff/primitives.toml has its symbol's pins compared with its ports list. The
        seventeen cells agree.
      - tests/test_ports.py: test_symbol_pins_are_in_the_signed_off_port_order and the bad-input cases.
-   * - G5
+   * - C5
      - e_fall_fj is negative at every corner (-0.68 fJ at tt), because the pMOS that turns off returns part of
        its channel charge to VDD. A row with a lone max on it would pass only by being negative.
      - low
      - The row logic_energy takes e_tr_fj, the mean of both transitions, and doc/logic.md says why e_fall_fj
        is negative.
      - logic_char in every ``signoff run signoff/primitives.toml``.
-   * - G6
+   * - C6
      - Magic's "c" extraction leaves out the gate poly's resistance, and the gates contact each finger at one
        end. An 8 um pMOS finger of inv_drive has about 3 ps of distributed gate RC.
      - low
      - Open for the driver issue, which judges the drivers on their own circuit and can split or double-contact
        the fingers. doc/logic.md, section 10.
      - None yet; the estimate of doc/logic.md, section 10.
-   * - G7
+   * - C7
      - CPU time of one cost run varies by up to a third between runs of the same netlists on a quiet machine,
        and up to a factor of 2 for runs of a few seconds.
      - low
      - doc/logic.md, section 8 gives the spread of three runs beside the figures. The quad's two cost runs of
        about 3 CPU-min differed by 10 % (doc/quad.md, section 5.2), so budgets are judged on long runs.
      - ``make char-logic`` (build/char/logic/20261220T090912Z, 20261220T091304Z, 20261220T091507Z).
+
+15. Landing of the LTI model and the design point
+-------------------------------------------------
+The cases found while the LTI model, the design point and their check against a simulation were built are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1
+     - Equation 4.12 has no capacitance at the RF node. Against the schematic quad under ideal 25 % pulses its
+       Z_in is 10.0 % off at tt and 11.3 % at ss_hot, nearly all of it reactance, which is at the edge of the
+       10 % that the check allows.
+     - medium
+     - The model takes the quad's RF node capacitance (one gate on, 116 fF on the schematic and 142 fF extracted
+       at tt) as a shunt at the pin. It then agrees within 2.4 % and 0.13 dB.
+     - ``make char-lti``, doc/mixer.md, section 4; tests/test_lti_check.py for the tolerances.
+   * - T2
+     - At 0.2 the switch_w_quarter faults are judged on the schematic quad (15.54 Ohm at tt). There the model puts
+       the quarter-width switch 0.13 dB under the gain row at tt, inside the S11 row at tt (-10.62 dB), and inside
+       both rows at ff_cold. Only ss_hot catches both, by 1.49 dB and 2.18 dB.
+     - medium
+     - None in the design, which is not made weaker for a fault. The rf bench runs at every corner, so ss_hot
+       catches both faults on the schematic; the gate edges of the real LO path lower the gain further.
+     - The schematic table of doc/mixer.md, section 3 (``python -m suiro.design_point``). Open for plan issue 8b,
+       whose faults run on the schematic mixer.
+   * - T3
+     - With a switch that never turns on, the charge balance at f_IF = 0 lets the image fold onto the tone, so the
+       model's figures there would be wrong.
+     - low
+     - model.response() refuses a dead switch at f_IF = 0.
+     - tests/test_model.py: test_dead_switch_at_zero_if_is_refused.
+   * - T4
+     - A model that refuses every negative input would also refuse a negative IF, which is the lower sideband
+       that the thesis plots in its Figure 4.5 and that the image term needs.
+     - low
+     - f_IF may be negative and every other input may not. The outputs are phasors at abs(f_IF), so Q lags I by
+       90 degrees for a tone below f_LO.
+     - tests/test_model.py: test_q_lags_i_for_the_image and the refused inputs.
+   * - T5
+     - Sections 7 and 14 both named their cases G1 to G7, so a reference such as "design review G3" named two
+       cases.
+     - low
+     - The cases of section 14 are C1 to C7.
+     - None; a naming fix.

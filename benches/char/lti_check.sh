@@ -1,0 +1,88 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# lti_check.sh  Ideal-pulse quad against the LTI model
+# ----------------------------------------------------------------------------
+# Usage: bash benches/char/lti_check.sh
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+cd "$ROOT"
+
+# ---- Inputs -----------------------------------------------------------------
+# The kit is set here, because the machine's default PDK may be a different one.
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+export OMP_NUM_THREADS=1
+KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
+PY=$ROOT/.venv/bin/python
+DECKS="lti_ron.sp lti_crf.sp lti_quad.sp"
+SCHEMATIC=build/netlist/quad.spice
+
+die() { echo "lti_check: $*" >&2; exit 1; }
+
+[ -s "$SCHEMATIC" ] || die "missing schematic netlist $SCHEMATIC (run: make netlists)"
+[ -s build/gds/quad.gds ] || die "missing layout build/gds/quad.gds (run: make gds)"
+[ -s "$KIT_NGSPICE/.spiceinit" ] || die "missing $KIT_NGSPICE/.spiceinit"
+for d in $DECKS lti_check.py; do [ -s "benches/char/$d" ] || die "missing benches/char/$d"; done
+[ -x "$PY" ] || die "missing $PY (run: make venv)"
+command -v ngspice >/dev/null || die "ngspice not found"
+command -v signoff >/dev/null || die "signoff not found"
+[ -x /usr/bin/time ] || die "/usr/bin/time not found"
+
+# ---- Run folders ------------------------------------------------------------
+# One folder per netlist and corner; the transients run on the schematic only.
+RUN=build/char/lti/$(date -u +%Y%m%dT%H%M%SZ)
+FOLDERS="schematic_tt schematic_ss_hot schematic_ff_cold extracted_tt extracted_ss_hot extracted_ff_cold"
+TRANSIENTS="schematic_tt schematic_ss_hot"
+mkdir -p "$RUN"
+
+# Netlists and signoff's logs go into the run folder, so no shared folder under build/ is touched.
+if ! signoff extract signoff/primitives.toml quad --to "$RUN/netlist" --out "$RUN/signoff" \
+        >"$RUN/extract.log" 2>&1; then
+    cat "$RUN/extract.log" >&2
+    die "signoff extract failed"
+fi
+head -n 1 "$RUN/netlist/quad.spice" 2>/dev/null | grep -q "^\* quad, extracted by" \
+    || { cat "$RUN/extract.log" >&2; die "signoff extract wrote no $RUN/netlist/quad.spice"; }
+
+for folder in $FOLDERS; do
+    view=${folder%%_*}
+    corner=${folder#*_}
+    mkdir -p "$RUN/$folder"
+    cp "$KIT_NGSPICE/.spiceinit" "$RUN/$folder/.spiceinit"
+    for d in $DECKS; do cp "benches/char/$d" "$RUN/$folder/$d"; done
+    "$PY" -m suiro.design_point --spice "$corner" >"$RUN/$folder/corner.inc" || die "no corner lines for $corner"
+    if [ "$view" = extracted ]; then
+        cp "$RUN/netlist/quad.spice" "$RUN/$folder/quad.spice"
+    else
+        cp "$SCHEMATIC" "$RUN/$folder/quad.spice"
+    fi
+done
+ln -sfn "$(basename "$RUN")" build/char/lti/latest
+
+# ---- Simulations ------------------------------------------------------------
+# One ngspice run in DIR, writing DECK.log and DECK.time
+run_deck() {
+    local dir=$1 deck=$2 base=${2%.sp}
+    if ! (cd "$dir" && /usr/bin/time -f '%U' -o "$base.time" ngspice -b "$deck" >"$base.log" 2>&1); then
+        tail -n 20 "$dir/$base.log" >&2
+        die "ngspice failed on $dir/$deck"
+    fi
+    if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log"; then
+        grep -Ei '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log" | head -n 5 >&2
+        die "ngspice reported an error in $dir/$base.log"
+    fi
+}
+
+for folder in $FOLDERS; do
+    run_deck "$RUN/$folder" lti_ron.sp
+    run_deck "$RUN/$folder" lti_crf.sp
+done
+
+# The transients run one at a time, because their CPU time is recorded.
+for folder in $TRANSIENTS; do
+    run_deck "$RUN/$folder" lti_quad.sp
+done
+
+# ---- Figures ----------------------------------------------------------------
+"$PY" benches/char/lti_check.py "$RUN" | tee "$RUN/lti_check.txt"

@@ -48,6 +48,11 @@ On a fresh machine, from the repository's root:
 
 The open items, and every cell, fault and view not built yet, stand in signoff/pending.
 
+The mixer's LTI model is suiro/model.py, after "Low Power Dual Mode Bluetooth 5.1/Bluetooth Low Energy Receiver
+Design", section 4.3.2. `python -m suiro.design_point` prints the mixer's design point at every corner from the
+cells as built and checks its sizing conditions, and `make char-lti` checks the model against an ngspice run of
+the quad under ideal LO pulses (doc/mixer.md).
+
 ## Using the generators
 
 Each generator draws one cell into a KLayout layout. The kit's PCells load only inside KLayout itself, so a

@@ -1,11 +1,186 @@
-# mixer: four-phase passive mixer front end (design rules ahead of the cells)
+# mixer: four-phase passive mixer front end (design point and the rules ahead of the cells)
 
 ## 1. Design
-The mixer is not built yet, and signoff/pending lists it as suiro:cell:mixer. This note holds the rules that its
-cells must keep. The structure and budgets are those of "Suiro architecture", section 6. The divider and the 25 %
-clock generation follow "Low Power Dual Mode Bluetooth 5.1/Bluetooth Low Energy Receiver Design", section 4.3.5.
+The mixer is not built yet, and signoff/pending lists it as suiro:cell:mixer. This note holds its design point,
+the LTI model behind it, the model's check against a simulation, and the rules that its cells must keep. The
+structure and budgets are those of "Suiro architecture", section 6. The model is that of "Low Power Dual Mode
+Bluetooth 5.1/Bluetooth Low Energy Receiver Design", section 4.3.2, and the divider and the 25 % clock
+generation follow its section 4.3.5.
 
-## 2. lo_div2, the divide-by-two
+The RF pin drives four switches of the quad (doc/quad.md), each of which connects it to one baseband load for a
+quarter of the LO period. Each load is R_B parallel C_B to VSS, built from resarray (B, four 586 Ohm rppd
+segments in parallel) and caparray_30p (50 cap_cmim units). I is BBIP - BBIN and Q is BBQP - BBQN.
+
+## 2. LTI model
+suiro/model.py holds equations 4.3 to 4.12 of the thesis for an odd LO harmonic n, with complex numbers
+throughout. The baseband load enters as Z_B = R_B || C_B at the IF, in place of the thesis's R_B, so that
+Z_in = R_sw + gamma Z_B || R_sh with gamma = 2 / (n pi)^2 and R_sh = 4 gamma / (1 - 4 gamma) (R_a + R_sw).
+The noise factor follows equation 4.10 with the real branch gamma R_B, as the thesis's Appendix B script does.
+
+model.response() solves the charge balance of equation 4.1 for each output on its own and returns phasors per
+volt of source EMF: the RF pin's voltage and current at n f_LO + f_IF and the four outputs at the IF. The gain is
+the bench's own figure, the smaller of |I| and |Q| over the pin's amplitude. With all four switches on, the result
+equals equation 4.12 to round-off. Because each output takes charge only in its own quarter period, a switch that
+never turns on leaves its output at zero and the pin open for that quarter. Its channel then falls to half, and
+the pin draws three quarters of the current. A tone above f_LO gives Q leading I by 90 degrees, and one below it
+gives Q lagging.
+
+The inputs and the values that the model accepts are listed below. A missing input, one that is not a real
+number, or one outside its range raises ModelError naming it.
+
+| input | unit | accepted |
+|-------|------|----------|
+| n     |      | odd whole number, 1 or more |
+| R_a   | Ohm  | finite, above 0 |
+| R_sw  | Ohm  | finite, 0 or more |
+| R_B   | Ohm  | finite, above 0 |
+| C_B   | F    | finite, 0 or more |
+| f_IF  | Hz   | finite, negative for a tone below n f_LO |
+| on    |      | four booleans, at least one true, and a non-zero f_IF when one is false |
+
+tests/test_model.py checks gamma for n = 1 and 3, the R_sh ratio of 43.23 between them, equation 4.10 against a
+line-for-line copy of the Appendix B script at three R_B, and equations 4.3 and 4.5 at four harmonics. The
+limiting cases worked by hand are R_sw = 0 (gain pi / sqrt 2, 6.93 dB, whatever R_B), C_B = 0 and f_IF = 0
+(both give the real R_in of equation 4.11, 47.596 Ohm at R_sw = 20 Ohm and R_B = 150 Ohm) and a shorted baseband
+(Z_in = R_sw). Each accepted range has a case just inside and one just outside.
+
+## 3. Design point
+The design point takes the cells as they are built. R_sw is quad_ron of the extracted 40 um quad
+(doc/quad.md, section 4), R_B is resarray's B (doc/resarray.md, section 8), and C_B is caparray_30p, 50 units of
+doc/caparray.md, section 6, plus its 88.9 fF of wiring. C_RF is the capacitance at the extracted quad's RF
+node with G0 on and every other node at AC ground (section 4). The model takes C_RF as a shunt at the pin,
+where it moves only S11. The inputs at each corner are listed below, with the schematic quad's values for 0.2.
+
+| corner | R_sw, extracted | R_B | C_B | C_RF, extracted | R_sw, schematic | C_RF, schematic |
+|---|---|---|---|---|---|---|
+| tt | 20.08 Ohm | 149.226 Ohm | 30.25 pF | 142.2 fF | 15.54 Ohm | 116.1 fF |
+| ss_hot | 25.99 Ohm | 164.410 Ohm | 33.26 pF | 147.6 fF | 21.45 Ohm | 116.9 fF |
+| ff_cold | 17.07 Ohm | 134.620 Ohm | 27.24 pF | 138.5 fF | 12.54 Ohm | 116.3 fF |
+
+suiro/design_point.py holds these inputs. `python -m suiro.design_point` prints the tables of this section and
+checks the sizing conditions, and tests/test_design_point.py runs it in `make test`, failing when a table here
+differs from its output. The model's figures for the extracted quad are listed below, for the clean design, for
+the switch cut to a quarter (4 R_sw) and for P1's switch never on. The model's gain does not depend on f_LO, and
+C_RF moves S11 by about 0.2 dB across the band.
+
+| corner | case | R_sw | Z_in | gain | S11, 2.399 GHz | S11, 2.441 GHz | S11, 2.482 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | clean | 20.08 Ohm | 47.5 - j0.71 Ohm | +2.17 dB | -23.76 dB | -23.65 dB | -23.54 dB |
+| tt | quarter | 80.32 Ohm | 109.0 - j0.77 Ohm | -4.67 dB | -8.46 dB | -8.45 dB | -8.45 dB |
+| tt | dead | 20.08 Ohm | 80.0 - j0.94 Ohm | -5.88 dB | -12.36 dB | -12.35 dB | -12.34 dB |
+| ss_hot | clean | 25.99 Ohm | 56.2 - j0.94 Ohm | +1.54 dB | -21.06 dB | -20.99 dB | -20.91 dB |
+| ss_hot | quarter | 103.96 Ohm | 135.6 - j1.04 Ohm | -5.70 dB | -6.61 dB | -6.61 dB | -6.60 dB |
+| ss_hot | dead | 25.99 Ohm | 91.6 - j1.25 Ohm | -6.22 dB | -10.38 dB | -10.37 dB | -10.36 dB |
+| ff_cold | clean | 17.07 Ohm | 42.0 - j0.52 Ohm | +2.40 dB | -19.77 dB | -19.73 dB | -19.70 dB |
+| ff_cold | quarter | 68.28 Ohm | 94.2 - j0.57 Ohm | -4.29 dB | -10.08 dB | -10.07 dB | -10.06 dB |
+| ff_cold | dead | 17.07 Ohm | 72.6 - j0.70 Ohm | -5.89 dB | -14.18 dB | -14.16 dB | -14.15 dB |
+
+The sizing conditions of "Suiro architecture", section 6.2, are checked at every corner and f_LO, with the
+margins listed below.
+
+| condition | corners | limit |
+|-----------|---------|-------|
+| clean gain | tt, ss_hot, ff_cold | 0 dB or more (3 dB above the row) |
+| clean S11 | tt, ss_hot, ff_cold | -15 dB or less (5 dB below the row) |
+| quarter-width gain | tt, ss_hot | -4 dB or less (1 dB below the row) |
+| quarter-width S11 | tt, ss_hot | -9 dB or more (1 dB above the row) |
+| dead-switch gain | tt, ss_hot | -4 dB or less |
+
+The clean margins hold back what the model leaves out. A plan sketch with 40 ps gate edges read the real part of
+Z_in about 10 Ohm above the model at ss_hot and S11 several dB worse (design review E8), and the whole mixer adds
+its own wiring. The 1 dB on the faults keeps a planted fault from resting on a fraction of a dB (design review
+R10). Every condition holds. The clean design keeps 4.54 dB of gain margin at ss_hot and S11 of -19.70 dB or
+better at every corner. The quarter-width switch misses gain by 1.67 dB and S11 by 1.55 dB at tt, and the dead
+switch misses gain by 2.88 dB at tt.
+
+R_B was chosen from the faults' side. The table below scales R_B at tt to each corner with the kit's rppd
+corners and gives the binding figures at f_LO = 2.441 GHz.
+
+| R_B at tt | clean gain, ss_hot | clean S11, ss_hot | quarter gain, tt | quarter S11, tt | dead gain, tt |
+|---|---|---|---|---|---|
+| 100.0 Ohm | -0.09 dB | -23.38 dB | -7.23 dB | -9.37 dB | -7.77 dB |
+| 125.0 Ohm | +0.86 dB | -23.61 dB | -5.77 dB | -8.88 dB | -6.67 dB |
+| 149.2 Ohm | +1.54 dB | -20.99 dB | -4.67 dB | -8.45 dB | -5.88 dB |
+| 175.0 Ohm | +2.10 dB | -18.35 dB | -3.72 dB | -8.06 dB | -5.23 dB |
+| 200.0 Ohm | +2.52 dB | -16.40 dB | -2.97 dB | -7.71 dB | -4.72 dB |
+
+Every condition holds for R_B at tt from 119 to 166 Ohm (`python -m suiro.design_point`, whole ohms). Below 119
+Ohm the quarter-width switch's Z_in comes near 50 Ohm and its S11 passes -9 dB at tt. Above 166 Ohm its gain at
+tt comes within 1 dB of the row. resarray's 149.2 Ohm lies 30 Ohm above the lower end and 17 Ohm below the upper.
+The clean conditions bind nowhere in that range. C_B sets only the baseband corner, 1 / (2 pi C_B (R_B ||
+4 (R_a + R_sw))) = 54 MHz at tt. At 1 MHz it changes the gain by less than 0.001 dB and adds the 0.71 Ohm of
+reactance seen in Z_in at tt. Its 30 pF serves the out-of-band rejection that the iip3 bench will judge.
+
+At 0.2 the faults are judged on the schematic (architecture section 8), whose quad reads 15.54 Ohm at tt. The
+model's figures with the schematic's R_sw and C_RF are listed below.
+
+| corner | case | R_sw | Z_in | gain | S11, 2.399 GHz | S11, 2.441 GHz | S11, 2.482 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | clean | 15.54 Ohm | 42.8 - j0.70 Ohm | +3.02 dB | -20.78 dB | -20.74 dB | -20.70 dB |
+| tt | quarter | 62.16 Ohm | 90.6 - j0.76 Ohm | -3.13 dB | -10.63 dB | -10.62 dB | -10.61 dB |
+| tt | dead | 15.54 Ohm | 73.8 - j0.93 Ohm | -5.23 dB | -13.98 dB | -13.97 dB | -13.95 dB |
+| ss_hot | clean | 21.45 Ohm | 51.5 - j0.93 Ohm | +2.25 dB | -25.12 dB | -25.00 dB | -24.89 dB |
+| ss_hot | quarter | 85.80 Ohm | 117.3 - j1.02 Ohm | -4.49 dB | -7.82 dB | -7.82 dB | -7.81 dB |
+| ss_hot | dead | 21.45 Ohm | 85.3 - j1.24 Ohm | -5.66 dB | -11.46 dB | -11.45 dB | -11.44 dB |
+| ff_cold | clean | 12.54 Ohm | 37.3 - j0.52 Ohm | +3.37 dB | -16.34 dB | -16.33 dB | -16.32 dB |
+| ff_cold | quarter | 50.16 Ohm | 75.8 - j0.56 Ohm | -2.48 dB | -13.47 dB | -13.46 dB | -13.45 dB |
+| ff_cold | dead | 12.54 Ohm | 66.4 - j0.69 Ohm | -5.16 dB | -16.43 dB | -16.42 dB | -16.40 dB |
+
+There the quarter-width switch misses gain at tt by only 0.13 dB, passes S11 at tt (-10.62 dB), and passes
+both at ff_cold. At ss_hot it misses gain by 1.49 dB and S11 by 2.18 dB, so on the schematic the two
+switch_w_quarter faults are caught by the ss_hot corner of the rf bench (design review T2).
+
+## 4. Model against a simulation
+`make char-lti` runs benches/char/lti_check.sh. It extracts the quad into its run folder, measures R_on of the
+four switches (lti_ron.sp, DC, 1 mV across) and the RF node capacitance (lti_crf.sp, AC at 2.442 GHz, outputs and
+gates at AC ground) of both netlists at every corner, and runs lti_quad.sp on the schematic quad at tt and ss_hot.
+That deck drives the four gates with ideal 25 % pulses of 5 ps edges at f_LO = 2.441 GHz, whose 50 % points lie a
+quarter period apart, loads each output with the corner's R_B and C_B, and feeds a 10 mV tone at f_LO + 1 MHz
+through 50 Ohm. After 30 ns of settling, ten baseband time constants, it records one whole IF period of 1 us at
+a 2 ps step limit. lti_check.py takes the phasors over that window with suiro.measure.phasor, which integrates
+the piecewise-linear waveform exactly and so needs no resampling. The gain, Z_in and the phase of Q - I are
+compared with the model at the R_sw and C_RF of the same netlist and corner. The check passes at tt when gain
+agrees within 0.5 dB, Z_in within 10 % and Q - I within 5 degrees. ss_hot is printed but not gated.
+
+The figures of run build/char/lti/RUN are listed below.
+
+| figure | tt, simulated | tt, model | ss_hot, simulated | ss_hot, model |
+|--------|---------------|-----------|-------------------|---------------|
+| R_sw (lti_ron) | 15.54 Ohm | | 21.45 Ohm | |
+| C_RF (lti_crf, G0 on) | 116.1 fF | | 116.9 fF | |
+| gain | +2.90 dB | +3.02 dB | +2.12 dB | +2.25 dB |
+| Z_in | 42.23 - j4.93 Ohm | 42.47 - j3.93 Ohm | 50.86 - j6.72 Ohm | 50.86 - j5.61 Ohm |
+| Z_in, model without C_RF | | 42.82 - j0.70 Ohm | | 51.47 - j0.93 Ohm |
+| S11 | -20.03 dB | -20.74 dB | -23.48 dB | -25.00 dB |
+| Q - I | +89.99 degrees | +90 degrees | +90.02 degrees | +90 degrees |
+| I/Q amplitude ratio | 0.998 | 1 | 1.000 | 1 |
+
+The check passes. Gain agrees within 0.12 dB at tt and 0.13 dB at ss_hot, and Z_in within 2.4 % and 2.2 %.
+Without C_RF the model's Z_in is 10.0 % and 11.3 % off, nearly all of it reactance, so the RF node's capacitance
+must stay in the model (design review T1). What remains is about 1 Ohm of extra capacitive reactance in the
+switched circuit, 0.7 dB of S11 at tt and 1.5 dB at ss_hot. tests/test_lti_check.py shows that a factor of 2 in
+gain or Z_in, or Q and its complement swapped, fails the check.
+
+The RF node capacitance and the on-resistance of both netlists are listed below, from the same run. The
+design point of section 3 takes the extracted crf_on.
+
+| netlist | corner | R_on, mean of four | C_RF, G0 on | C_RF, all gates off |
+|---------|--------|--------------------|-------------|---------------------|
+| extracted | tt      | 20.08 Ohm | 142.2 fF | 151.6 fF |
+| extracted | ss_hot  | 25.99 Ohm | 147.6 fF | 154.0 fF |
+| extracted | ff_cold | 17.07 Ohm | 138.5 fF | 150.0 fF |
+| schematic | tt      | 15.54 Ohm | 116.1 fF | 104.4 fF |
+| schematic | ss_hot  | 21.45 Ohm | 116.9 fF | 106.0 fF |
+| schematic | ff_cold | 12.54 Ohm | 116.3 fF | 103.8 fF |
+
+The extracted R_on agrees with doc/quad.md to 0.01 Ohm. The extracted RF node holds 142 fF at tt, under half of
+the 0.3 pF that "Suiro architecture", section 6.2, assumed, so S11 at the design point reads about 5 dB better
+than there. The mixer's own RF wiring is not in it yet.
+
+The schematic quad's transient of 1.03 us took 33.1 CPU-s at tt (656181 time points) and 38.1 CPU-s at ss_hot,
+0.54 and 0.62 CPU-min per microsecond at the 2 ps limit on one thread.
+
+## 5. lo_div2, the divide-by-two
 The divider has no reset, so it must divide from every state that it can power up in, at every corner. A state
 that holds still is a dead LO.
 
@@ -21,7 +196,7 @@ with 1 mV on I - Ib and Q - Qb in both signs. It prints lo_start.divides = 1 onl
 rise in order a quarter period apart, no two are high at once, and |I - Ib| exceeds 0.8 vdd. The row lo_start
 (min 1, every corner) comes with lo_div2, and signoff/pending holds it as mixer:spec:lo_start until then.
 
-## 3. Start state of a working divider
+## 6. Start state of a working divider
 A divider that divides from every start state may still start in either of its phases. That turns all four phases
 together by a multiple of 90 degrees and changes no figure of one run. Every bench other than lo_start starts the
 divider by .ic in one fixed state on its cycle, the same in every run of a deck, because phase-stepped runs combine
