@@ -850,7 +850,7 @@ below.
        Z_in is 10.0 % off at tt and 11.3 % at ss_hot, nearly all of it reactance, which is at the edge of the
        10 % that the check allows.
      - medium
-     - The model takes the quad's RF node capacitance (one gate on, 116 fF on the schematic and 142 fF extracted
+     - The model takes the quad's RF node capacitance (one gate on, 116 fF on the schematic and 141 fF extracted
        at tt) as a shunt at the pin. It then agrees within 2.4 % and 0.13 dB.
      - ``make char-lti``, doc/mixer.md, section 4; tests/test_lti_check.py for the tolerances.
    * - T2

@@ -46,9 +46,9 @@ class Corner:
 # C_B: 50 units of doc/caparray.md section 6 plus 88.9 fF of wiring (section 8).
 # C_RF: crf_on of lti_check.sh, doc/mixer.md section 4.
 CORNERS = (
-    Corner("tt",      "mos_tt", 27.0,  1.20, 20.08, 149.226, 30.2489e-12, 142.2e-15, 15.54, 116.1e-15),
-    Corner("ss_hot",  "mos_ss", 85.0,  1.08, 25.99, 164.410, 33.2559e-12, 147.6e-15, 21.45, 116.9e-15),
-    Corner("ff_cold", "mos_ff", -40.0, 1.32, 17.07, 134.620, 27.2424e-12, 138.5e-15, 12.54, 116.3e-15),
+    Corner("tt",      "mos_tt", 27.0,  1.20, 20.08, 149.226, 30.2489e-12, 140.8e-15, 15.54, 116.1e-15),
+    Corner("ss_hot",  "mos_ss", 85.0,  1.08, 25.99, 164.410, 33.2559e-12, 146.5e-15, 21.45, 116.9e-15),
+    Corner("ff_cold", "mos_ff", -40.0, 1.32, 17.07, 134.620, 27.2424e-12, 136.8e-15, 12.54, 116.3e-15),
 )
 
 

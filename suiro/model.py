@@ -10,6 +10,7 @@ is the one input that may be negative.
 """
 import cmath
 import math
+import numbers
 from dataclasses import dataclass
 
 WINDOWS = 4
@@ -24,7 +25,7 @@ def _number(name, value, least=None, above=None):
     """A finite real number, at least `least` or above `above` when given."""
     if value is None:
         raise ModelError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ModelError(f"{name} = {value!r} is not a real number")
     value = float(value)
     if not math.isfinite(value):
@@ -40,11 +41,11 @@ def _harmonic(n):
     """An odd LO harmonic; the four-phase outputs cancel every even one."""
     if n is None:
         raise ModelError("harmonic n is missing")
-    if isinstance(n, bool) or not isinstance(n, int):
+    if isinstance(n, bool) or not isinstance(n, numbers.Integral):
         raise ModelError(f"harmonic n = {n!r} is not a whole number")
     if n < 1 or n % 2 == 0:
         raise ModelError(f"harmonic n = {n}: an odd number of at least 1")
-    return n
+    return int(n)
 
 
 def _resistances(r_a, r_sw, r_b):
@@ -100,7 +101,7 @@ def s11(z, z0=50.0):
     """Reflection coefficient of z against z0."""
     if z is None:
         raise ModelError("impedance is missing")
-    if isinstance(z, bool) or not isinstance(z, (int, float, complex)):
+    if isinstance(z, bool) or not isinstance(z, numbers.Number):
         raise ModelError(f"impedance {z!r} is not a number")
     z = complex(z)
     if not (math.isfinite(z.real) and math.isfinite(z.imag)):

@@ -14,6 +14,7 @@ import deck
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "char" / "mirror_length.sp"
 SCRIPT = ROOT / "benches" / "char" / "mirror_char.sh"
+KIT = ROOT / "benches" / "char" / "kit.sh"
 FD_DECK = ROOT / "tests" / "cases" / "mirror_out_fd.spice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -45,6 +46,7 @@ def run_char(tmp_path, deck_text):
     char = tmp_path / "benches" / "char"
     char.mkdir(parents=True)
     shutil.copy(SCRIPT, char / SCRIPT.name)
+    shutil.copy(KIT, char / KIT.name)
     (char / DECK.name).write_text(deck_text)
     out = subprocess.run(["bash", str(char / SCRIPT.name)], cwd=tmp_path, capture_output=True, text=True,
                          timeout=120)

@@ -4,6 +4,7 @@
 import cmath
 import math
 
+import numpy as np
 import pytest
 
 from suiro import model
@@ -210,3 +211,8 @@ def test_error_names_the_input():
     with pytest.raises(ModelError, match="R_B = -5.0 is negative|R_B = -5.0 must be above"):
         model.z_in(1, 50, 20, -5, 30e-12, 1e6)
     assert cmath.isfinite(model.z_in(1, 50, 20, 5, 30e-12, 1e6))
+
+
+def test_numpy_scalars_are_taken():
+    z = model.z_in(np.int64(1), np.float64(R_A), np.int32(20), R_B, C_B, F_IF)
+    assert z == pytest.approx(model.z_in(1, R_A, R_SW, R_B, C_B, F_IF))

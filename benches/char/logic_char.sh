@@ -9,31 +9,23 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$ROOT"
 
 # ---- Inputs -----------------------------------------------------------------
-# The kit is set here, because the machine's default PDK may be a different one.
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
+NAME=logic_char
+source benches/char/kit.sh
 CELLS="inv nand2 nor2 clkinv inv_drive"
 DECK=benches/char/logic_cost.sp
 ENERGY=benches/char/logic_energy.sp
 RING=benches/char/logic_ring.sp
 TMAX_PS="2 10"
 
-die() { echo "logic_char: $*" >&2; exit 1; }
-
 for cell in $CELLS; do
     [ -s "build/netlist/$cell.spice" ] || die "missing schematic netlist build/netlist/$cell.spice (run: make netlists)"
     [ -s "build/gds/$cell.gds" ] || die "missing layout build/gds/$cell.gds (run: make gds)"
 done
-[ -s "$KIT_NGSPICE/.spiceinit" ] || die "missing $KIT_NGSPICE/.spiceinit"
 [ -s "$DECK" ] || die "missing deck $DECK"
 [ -s "$ENERGY" ] || die "missing deck $ENERGY"
 [ -s "$RING" ] || die "missing deck $RING"
 [ -s benches/char/logic_cost.py ] || die "missing benches/char/logic_cost.py"
-command -v ngspice >/dev/null || die "ngspice not found"
 command -v signoff >/dev/null || die "signoff not found"
-[ -x /usr/bin/time ] || die "/usr/bin/time not found"
 
 # ---- Run folder -------------------------------------------------------------
 # One folder per netlist, with .spiceinit, the deck and every cell's netlist
@@ -59,18 +51,7 @@ done
 
 # ---- Cost runs --------------------------------------------------------------
 # One ngspice run in DIR at step limit PS, writing logic_cost_PSps.log and .time
-run_deck() {
-    local dir=$1 ps=$2 base=logic_cost_${2}ps
-    if ! (cd "$dir" && /usr/bin/time -f '%U' -o "$base.time" \
-            ngspice -b -D "tmax=${ps}e-12" "$(basename "$DECK")" >"$base.log" 2>&1); then
-        tail -n 20 "$dir/$base.log" >&2
-        die "ngspice failed on $dir/$base.log"
-    fi
-    if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log"; then
-        grep -Ei '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log" | head -n 5 >&2
-        die "ngspice reported an error in $dir/$base.log"
-    fi
-}
+run_deck() { run_ngspice "$1" "$(basename "$DECK")" "logic_cost_${2}ps" -D "tmax=${2}e-12"; }
 
 # The runs go one at a time, because their CPU time is measured.
 load_before=$(cut -d ' ' -f 1-3 /proc/loadavg)
@@ -87,13 +68,7 @@ second=""
 for deck in "$ENERGY" "$RING"; do
     base=$(basename "$deck" .sp)
     cp "$deck" "$RUN/extracted/"
-    if ! (cd "$RUN/extracted" && ngspice -b "$base.sp" >"$base.log" 2>&1); then
-        tail -n 20 "$RUN/extracted/$base.log" >&2
-        die "ngspice failed on $RUN/extracted/$base.log"
-    fi
-    if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$RUN/extracted/$base.log"; then
-        die "ngspice reported an error in $RUN/extracted/$base.log"
-    fi
+    run_ngspice "$RUN/extracted" "$base.sp" "$base"
     second+=$(grep -E '^(q_rise_fc|q_fall_fc|e_load_fj|ring_fo4_ps) = [-+0-9.eE]+$' "$RUN/extracted/$base.log" || true)
     second+=$'\n'
 done

@@ -9,25 +9,17 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$ROOT"
 
 # ---- Inputs -----------------------------------------------------------------
-# The kit is set here, because the machine's default PDK may be a different one.
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
+NAME=lti_check
+source benches/char/kit.sh
 PY=$ROOT/.venv/bin/python
 DECKS="lti_ron.sp lti_crf.sp lti_quad.sp"
 SCHEMATIC=build/netlist/quad.spice
 
-die() { echo "lti_check: $*" >&2; exit 1; }
-
 [ -s "$SCHEMATIC" ] || die "missing schematic netlist $SCHEMATIC (run: make netlists)"
 [ -s build/gds/quad.gds ] || die "missing layout build/gds/quad.gds (run: make gds)"
-[ -s "$KIT_NGSPICE/.spiceinit" ] || die "missing $KIT_NGSPICE/.spiceinit"
 for d in $DECKS lti_check.py; do [ -s "benches/char/$d" ] || die "missing benches/char/$d"; done
 [ -x "$PY" ] || die "missing $PY (run: make venv)"
-command -v ngspice >/dev/null || die "ngspice not found"
 command -v signoff >/dev/null || die "signoff not found"
-[ -x /usr/bin/time ] || die "/usr/bin/time not found"
 
 # ---- Run folders ------------------------------------------------------------
 # One folder per netlist and corner; the transients run on the schematic only.
@@ -62,17 +54,7 @@ ln -sfn "$(basename "$RUN")" build/char/lti/latest
 
 # ---- Simulations ------------------------------------------------------------
 # One ngspice run in DIR, writing DECK.log and DECK.time
-run_deck() {
-    local dir=$1 deck=$2 base=${2%.sp}
-    if ! (cd "$dir" && /usr/bin/time -f '%U' -o "$base.time" ngspice -b "$deck" >"$base.log" 2>&1); then
-        tail -n 20 "$dir/$base.log" >&2
-        die "ngspice failed on $dir/$deck"
-    fi
-    if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log"; then
-        grep -Ei '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log" | head -n 5 >&2
-        die "ngspice reported an error in $dir/$base.log"
-    fi
-}
+run_deck() { run_ngspice "$1" "$2" "${2%.sp}"; }
 
 for folder in $FOLDERS; do
     run_deck "$RUN/$folder" lti_ron.sp

@@ -7,16 +7,10 @@ set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$ROOT"
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
+NAME=mirror_char
+source benches/char/kit.sh
 
-die() { echo "mirror_char: $*" >&2; exit 1; }
-
-[ -s "$KIT_NGSPICE/.spiceinit" ] || die "missing $KIT_NGSPICE/.spiceinit"
 [ -s benches/char/mirror_length.sp ] || die "missing deck benches/char/mirror_length.sp"
-command -v ngspice >/dev/null || die "ngspice not found"
 
 # ---- Sizes and corners ------------------------------------------------------
 # Units of w = 2 l, so every length runs at about the same overdrive
@@ -38,11 +32,7 @@ for corner in $CORNERS; do
         w=$(awk -v l="$l" 'BEGIN { printf "%g", 2 * l }')
         printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s lu=%su wu=%su\n' \
             "$process" "$temp" "$vdd" "$l" "$w" >"$dir/length.inc"
-        (cd "$dir" && ngspice -b mirror_length.sp >run.log 2>&1) || { tail -n 20 "$dir/run.log" >&2; die "ngspice failed in $dir"; }
-        if grep -Eiq '(^|[^a-z])error' "$dir/run.log"; then
-            grep -Ei '(^|[^a-z])error' "$dir/run.log" | head -n 5 >&2
-            die "ngspice reported an error in $dir/run.log"
-        fi
+        run_ngspice "$dir" mirror_length.sp run
     done
 done
 

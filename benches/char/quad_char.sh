@@ -9,22 +9,14 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cd "$ROOT"
 
 # ---- Inputs -----------------------------------------------------------------
-# The kit is set here, because the machine's default PDK may be a different one.
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-KIT_NGSPICE=$PDK_ROOT/$PDK/libs.tech/ngspice
+NAME=quad_char
+source benches/char/kit.sh
 DECKS="quad_cost.sp quad_ron_ss.sp quad_cg_ff.sp"
 SCHEMATIC=build/netlist/quad.spice
 
-die() { echo "quad_char: $*" >&2; exit 1; }
-
 [ -s "$SCHEMATIC" ] || die "missing schematic netlist $SCHEMATIC (run: make netlists)"
 [ -s build/gds/quad.gds ] || die "missing layout build/gds/quad.gds (run: make gds)"
-[ -s "$KIT_NGSPICE/.spiceinit" ] || die "missing $KIT_NGSPICE/.spiceinit"
 for d in $DECKS; do [ -s "benches/char/$d" ] || die "missing deck benches/char/$d"; done
-command -v ngspice >/dev/null || die "ngspice not found"
-[ -x /usr/bin/time ] || die "/usr/bin/time not found"
 
 # ---- Extraction -------------------------------------------------------------
 extract_log=$(signoff extract signoff/primitives.toml quad 2>&1) || { echo "$extract_log" >&2; die "signoff extract failed"; }
@@ -48,17 +40,7 @@ ln -sfn "$(basename "$RUN")" build/char/quad/latest
 
 # ---- Simulations ------------------------------------------------------------
 # One ngspice run in DIR, writing DECK.log and DECK.time
-run_deck() {
-    local dir=$1 deck=$2 base=${2%.sp}
-    if ! (cd "$dir" && /usr/bin/time -f '%U' -o "$base.time" ngspice -b "$deck" >"$base.log" 2>&1); then
-        tail -n 20 "$dir/$base.log" >&2
-        die "ngspice failed on $dir/$deck"
-    fi
-    if grep -Eiq '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log"; then
-        grep -Ei '(^|[^a-z])error|timestep too small|singular matrix' "$dir/$base.log" | head -n 5 >&2
-        die "ngspice reported an error in $dir/$base.log"
-    fi
-}
+run_deck() { run_ngspice "$1" "$2" "${2%.sp}"; }
 
 # The transients run last and one at a time, because their CPU time is measured.
 for view in extracted schematic; do

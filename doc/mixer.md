@@ -21,8 +21,8 @@ model.response() solves the charge balance of equation 4.1 for each output on it
 volt of source EMF: the RF pin's voltage and current at n f_LO + f_IF and the four outputs at the IF. The gain is
 the bench's own figure, the smaller of |I| and |Q| over the pin's amplitude. With all four switches on, the result
 equals equation 4.12 to round-off. Because each output takes charge only in its own quarter period, a switch that
-never turns on leaves its output at zero and the pin open for that quarter. Its channel then falls to half, and
-the pin draws three quarters of the current. A tone above f_LO gives Q leading I by 90 degrees, and one below it
+never turns on leaves its output at zero and the pin open for that quarter. The differential output that it
+belongs to then falls to half, and the pin draws three quarters of the clean mixer's current. A tone above f_LO gives Q leading I by 90 degrees, and one below it
 gives Q lagging.
 
 The inputs and the values that the model accepts are listed below. A missing input, one that is not a real
@@ -39,7 +39,7 @@ number, or one outside its range raises ModelError naming it.
 | on    |      | four booleans, at least one true, and a non-zero f_IF when one is false |
 
 tests/test_model.py checks gamma for n = 1 and 3, the R_sh ratio of 43.23 between them, equation 4.10 against a
-line-for-line copy of the Appendix B script at three R_B, and equations 4.3 and 4.5 at four harmonics. The
+line-for-line copy of the Appendix B script at three R_B, equation 4.3 at five harmonics and 4.5 at three. The
 limiting cases worked by hand are R_sw = 0 (gain pi / sqrt 2, 6.93 dB, whatever R_B), C_B = 0 and f_IF = 0
 (both give the real R_in of equation 4.11, 47.596 Ohm at R_sw = 20 Ohm and R_B = 150 Ohm) and a shorted baseband
 (Z_in = R_sw). Each accepted range has a case just inside and one just outside.
@@ -53,9 +53,9 @@ where it moves only S11. The inputs at each corner are listed below, with the sc
 
 | corner | R_sw, extracted | R_B | C_B | C_RF, extracted | R_sw, schematic | C_RF, schematic |
 |---|---|---|---|---|---|---|
-| tt | 20.08 Ohm | 149.226 Ohm | 30.25 pF | 142.2 fF | 15.54 Ohm | 116.1 fF |
-| ss_hot | 25.99 Ohm | 164.410 Ohm | 33.26 pF | 147.6 fF | 21.45 Ohm | 116.9 fF |
-| ff_cold | 17.07 Ohm | 134.620 Ohm | 27.24 pF | 138.5 fF | 12.54 Ohm | 116.3 fF |
+| tt | 20.08 Ohm | 149.226 Ohm | 30.25 pF | 140.8 fF | 15.54 Ohm | 116.1 fF |
+| ss_hot | 25.99 Ohm | 164.410 Ohm | 33.26 pF | 146.5 fF | 21.45 Ohm | 116.9 fF |
+| ff_cold | 17.07 Ohm | 134.620 Ohm | 27.24 pF | 136.8 fF | 12.54 Ohm | 116.3 fF |
 
 suiro/design_point.py holds these inputs. `python -m suiro.design_point` prints the tables of this section and
 checks the sizing conditions, and tests/test_design_point.py runs it in `make test`, failing when a table here
@@ -65,15 +65,15 @@ C_RF moves S11 by about 0.2 dB across the band.
 
 | corner | case | R_sw | Z_in | gain | S11, 2.399 GHz | S11, 2.441 GHz | S11, 2.482 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | clean | 20.08 Ohm | 47.5 - j0.71 Ohm | +2.17 dB | -23.76 dB | -23.65 dB | -23.54 dB |
-| tt | quarter | 80.32 Ohm | 109.0 - j0.77 Ohm | -4.67 dB | -8.46 dB | -8.45 dB | -8.45 dB |
-| tt | dead | 20.08 Ohm | 80.0 - j0.94 Ohm | -5.88 dB | -12.36 dB | -12.35 dB | -12.34 dB |
-| ss_hot | clean | 25.99 Ohm | 56.2 - j0.94 Ohm | +1.54 dB | -21.06 dB | -20.99 dB | -20.91 dB |
+| tt | clean | 20.08 Ohm | 47.5 - j0.71 Ohm | +2.17 dB | -23.82 dB | -23.71 dB | -23.61 dB |
+| tt | quarter | 80.32 Ohm | 109.0 - j0.77 Ohm | -4.67 dB | -8.46 dB | -8.46 dB | -8.45 dB |
+| tt | dead | 20.08 Ohm | 80.0 - j0.94 Ohm | -5.88 dB | -12.37 dB | -12.35 dB | -12.34 dB |
+| ss_hot | clean | 25.99 Ohm | 56.2 - j0.94 Ohm | +1.54 dB | -21.10 dB | -21.02 dB | -20.95 dB |
 | ss_hot | quarter | 103.96 Ohm | 135.6 - j1.04 Ohm | -5.70 dB | -6.61 dB | -6.61 dB | -6.60 dB |
-| ss_hot | dead | 25.99 Ohm | 91.6 - j1.25 Ohm | -6.22 dB | -10.38 dB | -10.37 dB | -10.36 dB |
-| ff_cold | clean | 17.07 Ohm | 42.0 - j0.52 Ohm | +2.40 dB | -19.77 dB | -19.73 dB | -19.70 dB |
-| ff_cold | quarter | 68.28 Ohm | 94.2 - j0.57 Ohm | -4.29 dB | -10.08 dB | -10.07 dB | -10.06 dB |
-| ff_cold | dead | 17.07 Ohm | 72.6 - j0.70 Ohm | -5.89 dB | -14.18 dB | -14.16 dB | -14.15 dB |
+| ss_hot | dead | 25.99 Ohm | 91.6 - j1.25 Ohm | -6.22 dB | -10.38 dB | -10.37 dB | -10.37 dB |
+| ff_cold | clean | 17.07 Ohm | 42.0 - j0.52 Ohm | +2.40 dB | -19.80 dB | -19.76 dB | -19.72 dB |
+| ff_cold | quarter | 68.28 Ohm | 94.2 - j0.57 Ohm | -4.29 dB | -10.08 dB | -10.07 dB | -10.07 dB |
+| ff_cold | dead | 17.07 Ohm | 72.6 - j0.70 Ohm | -5.89 dB | -14.19 dB | -14.17 dB | -14.16 dB |
 
 The sizing conditions of "Suiro architecture", section 6.2, are checked at every corner and f_LO, with the
 margins listed below.
@@ -89,8 +89,8 @@ margins listed below.
 The clean margins hold back what the model leaves out. A plan sketch with 40 ps gate edges read the real part of
 Z_in about 10 Ohm above the model at ss_hot and S11 several dB worse (design review E8), and the whole mixer adds
 its own wiring. The 1 dB on the faults keeps a planted fault from resting on a fraction of a dB (design review
-R10). Every condition holds. The clean design keeps 4.54 dB of gain margin at ss_hot and S11 of -19.70 dB or
-better at every corner. The quarter-width switch misses gain by 1.67 dB and S11 by 1.55 dB at tt, and the dead
+R10). Every condition holds. The clean design keeps 4.54 dB of gain margin at ss_hot and S11 of -19.72 dB or
+better at every corner. The quarter-width switch misses gain by 1.67 dB and S11 by 1.54 dB at tt, and the dead
 switch misses gain by 2.88 dB at tt.
 
 R_B was chosen from the faults' side. The table below scales R_B at tt to each corner with the kit's rppd
@@ -98,11 +98,11 @@ corners and gives the binding figures at f_LO = 2.441 GHz.
 
 | R_B at tt | clean gain, ss_hot | clean S11, ss_hot | quarter gain, tt | quarter S11, tt | dead gain, tt |
 |---|---|---|---|---|---|
-| 100.0 Ohm | -0.09 dB | -23.38 dB | -7.23 dB | -9.37 dB | -7.77 dB |
-| 125.0 Ohm | +0.86 dB | -23.61 dB | -5.77 dB | -8.88 dB | -6.67 dB |
-| 149.2 Ohm | +1.54 dB | -20.99 dB | -4.67 dB | -8.45 dB | -5.88 dB |
-| 175.0 Ohm | +2.10 dB | -18.35 dB | -3.72 dB | -8.06 dB | -5.23 dB |
-| 200.0 Ohm | +2.52 dB | -16.40 dB | -2.97 dB | -7.71 dB | -4.72 dB |
+| 100.0 Ohm | -0.09 dB | -23.43 dB | -7.23 dB | -9.38 dB | -7.77 dB |
+| 125.0 Ohm | +0.86 dB | -23.66 dB | -5.77 dB | -8.88 dB | -6.67 dB |
+| 149.2 Ohm | +1.54 dB | -21.02 dB | -4.67 dB | -8.46 dB | -5.88 dB |
+| 175.0 Ohm | +2.10 dB | -18.37 dB | -3.72 dB | -8.06 dB | -5.23 dB |
+| 200.0 Ohm | +2.52 dB | -16.41 dB | -2.97 dB | -7.71 dB | -4.72 dB |
 
 Every condition holds for R_B at tt from 119 to 166 Ohm (`python -m suiro.design_point`, whole ohms). Below 119
 Ohm the quarter-width switch's Z_in comes near 50 Ohm and its S11 passes -9 dB at tt. Above 166 Ohm its gain at
@@ -138,11 +138,11 @@ That deck drives the four gates with ideal 25 % pulses of 5 ps edges at f_LO = 2
 quarter period apart, loads each output with the corner's R_B and C_B, and feeds a 10 mV tone at f_LO + 1 MHz
 through 50 Ohm. After 30 ns of settling, ten baseband time constants, it records one whole IF period of 1 us at
 a 2 ps step limit. lti_check.py takes the phasors over that window with suiro.measure.phasor, which integrates
-the piecewise-linear waveform exactly and so needs no resampling. The gain, Z_in and the phase of Q - I are
-compared with the model at the R_sw and C_RF of the same netlist and corner. The check passes at tt when gain
-agrees within 0.5 dB, Z_in within 10 % and Q - I within 5 degrees. ss_hot is printed but not gated.
+the piecewise-linear waveform exactly and so needs no resampling. The gain, Z_in and the phase of Q relative to I
+are compared with the model at the R_sw and C_RF of the same netlist and corner. The check passes at tt when
+gain agrees within 0.5 dB, Z_in within 10 % and the phase of Q within 5 degrees. ss_hot is printed but not gated.
 
-The figures of run build/char/lti/RUN are listed below.
+The figures of run build/char/lti/20261220T093536Z (`make char-lti` at a1d87e6) are listed below.
 
 | figure | tt, simulated | tt, model | ss_hot, simulated | ss_hot, model |
 |--------|---------------|-----------|-------------------|---------------|
@@ -152,7 +152,7 @@ The figures of run build/char/lti/RUN are listed below.
 | Z_in | 42.23 - j4.93 Ohm | 42.47 - j3.93 Ohm | 50.86 - j6.72 Ohm | 50.86 - j5.61 Ohm |
 | Z_in, model without C_RF | | 42.82 - j0.70 Ohm | | 51.47 - j0.93 Ohm |
 | S11 | -20.03 dB | -20.74 dB | -23.48 dB | -25.00 dB |
-| Q - I | +89.99 degrees | +90 degrees | +90.02 degrees | +90 degrees |
+| phase of Q relative to I | +89.99 degrees | +90 degrees | +90.02 degrees | +90 degrees |
 | I/Q amplitude ratio | 0.998 | 1 | 1.000 | 1 |
 
 The check passes. Gain agrees within 0.12 dB at tt and 0.13 dB at ss_hot, and Z_in within 2.4 % and 2.2 %.
@@ -166,19 +166,26 @@ design point of section 3 takes the extracted crf_on.
 
 | netlist | corner | R_on, mean of four | C_RF, G0 on | C_RF, all gates off |
 |---------|--------|--------------------|-------------|---------------------|
-| extracted | tt      | 20.08 Ohm | 142.2 fF | 151.6 fF |
-| extracted | ss_hot  | 25.99 Ohm | 147.6 fF | 154.0 fF |
-| extracted | ff_cold | 17.07 Ohm | 138.5 fF | 150.0 fF |
+| extracted | tt      | 20.08 Ohm | 140.8 fF | 151.6 fF |
+| extracted | ss_hot  | 25.99 Ohm | 146.5 fF | 154.0 fF |
+| extracted | ff_cold | 17.07 Ohm | 136.8 fF | 150.0 fF |
 | schematic | tt      | 15.54 Ohm | 116.1 fF | 104.4 fF |
 | schematic | ss_hot  | 21.45 Ohm | 116.9 fF | 106.0 fF |
 | schematic | ff_cold | 12.54 Ohm | 116.3 fF | 103.8 fF |
 
-The extracted R_on agrees with doc/quad.md to 0.01 Ohm. The extracted RF node holds 142 fF at tt, under half of
+The extracted R_on agrees with doc/quad.md to 0.01 Ohm. The extracted RF node holds 141 fF at tt, under half of
 the 0.3 pF that "Suiro architecture", section 6.2, assumed, so S11 at the design point reads about 5 dB better
 than there. The mixer's own RF wiring is not in it yet.
 
-The schematic quad's transient of 1.03 us took 33.1 CPU-s at tt (656181 time points) and 38.1 CPU-s at ss_hot,
-0.54 and 0.62 CPU-min per microsecond at the 2 ps limit on one thread.
+Two more runs of the same decks read crf_on 0.8 to 1.2 % higher at each corner and every other figure but the
+CPU times the same: build/char/lti/20261220T093149Z, from a working copy before a1d87e6, and
+build/char/lti/20261220T093812Z, after the char scripts took their kit settings from benches/char/kit.sh. Each
+extraction of the same layout held a different resistor network, so C_RF is known to about 1 %, which moves S11
+by less than 0.1 dB.
+
+The schematic quad's transient of 1.03 us took 40.8 CPU-s at tt (656181 time points) and 46.6 CPU-s at ss_hot,
+0.66 and 0.75 CPU-min per microsecond at the 2 ps limit on one thread. The two other runs took 33.1 and 38.1 CPU-s,
+and 42.8 and 37.5 CPU-s.
 
 ## 5. lo_div2, the divide-by-two
 The divider has no reset, so it must divide from every state that it can power up in, at every corner. A state
