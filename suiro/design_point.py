@@ -2,6 +2,7 @@
 # design_point.py  Mixer design point and sizing conditions
 # ----------------------------------------------------------------------------
 import argparse
+import math
 import sys
 from dataclasses import dataclass, replace
 
@@ -163,6 +164,14 @@ def table_figures(corners=CORNERS):
     return lines
 
 
+def table_noise():
+    lines = ["| corner | R_sw | R_B | noise factor | noise figure |", "|---|---|---|---|---|"]
+    for c in CORNERS:
+        f = model.noise_factor(1, R_SOURCE, c.r_sw, c.r_b)
+        lines.append(f"| {c.name} | {c.r_sw:.2f} Ohm | {c.r_b:.1f} Ohm | {f:.3f} | {10 * math.log10(f):.2f} dB |")
+    return lines
+
+
 def table_sweep(values=(100.0, 125.0, 149.226, 175.0, 200.0)):
     """R_B at tt scaled to each corner: clean at ss_hot, faults at tt, mid-band."""
     lines = ["| R_B at tt | clean gain, ss_hot | clean S11, ss_hot | quarter gain, tt | quarter S11, tt | dead gain, tt |",
@@ -204,6 +213,8 @@ def main(argv=None):
     print("\n".join(table_figures()))
     print()
     print("\n".join(table_figures(tuple(schematic(c) for c in CORNERS))))
+    print()
+    print("\n".join(table_noise()))
     print()
     print("\n".join(table_sweep()))
     window = r_b_window()

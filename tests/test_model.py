@@ -56,7 +56,7 @@ def test_figure_45_point():
     assert model.z_in(1, 50, 15, 1e4, 0, 0) == pytest.approx(259.566, rel=1e-5)
 
 
-# ---- Limiting cases worked by hand ------------------------------------------
+# ---- Limiting cases ---------------------------------------------------------
 def test_no_baseband_capacitor_is_equation_411():
     # gamma R_B = 30.396, R_sh = 4.27898 x 70 = 299.529, parallel 27.596
     z = model.z_in(1, R_A, R_SW, R_B, 0, F_IF)

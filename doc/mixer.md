@@ -40,7 +40,7 @@ number, or one outside its range raises ModelError naming it.
 
 tests/test_model.py checks gamma for n = 1 and 3, the R_sh ratio of 43.23 between them, equation 4.10 against a
 line-for-line copy of the Appendix B script at three R_B, equation 4.3 at five harmonics and 4.5 at three. The
-limiting cases worked by hand are R_sw = 0 (gain pi / sqrt 2, 6.93 dB, whatever R_B), C_B = 0 and f_IF = 0
+limiting cases, each against its closed-form value, are R_sw = 0 (gain pi / sqrt 2, 6.93 dB, whatever R_B), C_B = 0 and f_IF = 0
 (both give the real R_in of equation 4.11, 47.596 Ohm at R_sw = 20 Ohm and R_B = 150 Ohm) and a shorted baseband
 (Z_in = R_sw). Each accepted range has a case just inside and one just outside.
 
@@ -105,11 +105,22 @@ corners and gives the binding figures at f_LO = 2.441 GHz.
 | 200.0 Ohm | +2.52 dB | -16.41 dB | -2.97 dB | -7.71 dB | -4.72 dB |
 
 Every condition holds for R_B at tt from 119 to 166 Ohm (`python -m suiro.design_point`, whole ohms). Below 119
-Ohm the quarter-width switch's Z_in comes near 50 Ohm and its S11 passes -9 dB at tt. Above 166 Ohm its gain at
+Ohm the quarter-width switch's Z_in falls toward 50 Ohm far enough that its S11 at tt comes under -9 dB. Above 166 Ohm its gain at
 tt comes within 1 dB of the row. resarray's 149.2 Ohm lies 30 Ohm above the lower end and 17 Ohm below the upper.
 The clean conditions bind nowhere in that range. C_B sets only the baseband corner, 1 / (2 pi C_B (R_B ||
 4 (R_a + R_sw))) = 54 MHz at tt. At 1 MHz it changes the gain by less than 0.001 dB and adds the 0.71 Ohm of
 reactance seen in Z_in at tt. Its 30 pF serves the out-of-band rejection that the iip3 bench will judge.
+
+Equation 4.10 gives the noise figures of the clean design listed below.
+
+| corner | R_sw | R_B | noise factor | noise figure |
+|---|---|---|---|---|
+| tt | 20.08 Ohm | 149.2 Ohm | 4.977 | 6.97 dB |
+| ss_hot | 25.99 Ohm | 164.4 Ohm | 5.341 | 7.28 dB |
+| ff_cold | 17.07 Ohm | 134.6 Ohm | 4.953 | 6.95 dB |
+
+The baseband resistors set most of it. At tt the term (R_a + R_sw)^2 / (gamma R_B R_a) gives 3.25 of the 3.98 of
+excess noise factor, R_sw 0.40 and R_sh 0.33. The stretch row nf_dsb will be measured by the noise bench.
 
 At 0.2 the faults are judged on the schematic (architecture section 8), whose quad reads 15.54 Ohm at tt. The
 model's figures with the schematic's R_sw and C_RF are listed below.
