@@ -97,8 +97,7 @@ def noise_factor(n, r_a, r_sw, r_b):
     return 1.0 + (r_sw + (r_aa / shunt) ** 2 * shunt + (r_aa / (g * r_b)) ** 2 * g * r_b) / r_a
 
 
-def s11(z, z0=50.0):
-    """Reflection coefficient of z against z0."""
+def _impedance(z):
     if z is None:
         raise ModelError("impedance is missing")
     if isinstance(z, bool) or not isinstance(z, numbers.Number):
@@ -106,16 +105,22 @@ def s11(z, z0=50.0):
     z = complex(z)
     if not (math.isfinite(z.real) and math.isfinite(z.imag)):
         raise ModelError(f"impedance {z} is not finite")
+    return z
+
+
+def s11(z, z0=50.0):
+    """Reflection coefficient of z against z0."""
+    z = _impedance(z)
     z0 = _number("Z_0", z0, above=0.0)
     return (z - z0) / (z + z0)
 
 
 def with_shunt(z, c, f):
     """z parallel a capacitance c at frequency f, for the RF node's own load."""
+    z = _impedance(z)
     c = _number("C_RF", c, least=0.0)
     f = _number("f_RF", f, above=0.0)
-    s11(z)
-    return 1.0 / (1.0 / complex(z) + 2j * math.pi * f * c)
+    return 1.0 / (1.0 / z + 2j * math.pi * f * c)
 
 
 def db(x):
@@ -171,7 +176,7 @@ def response(n, r_a, r_sw, r_b, c_b, f_if, on=(True,) * WINDOWS):
     r_a, r_sw, r_b = _resistances(r_a, r_sw, r_b)
     z_b = z_baseband(r_b, c_b, f_if)
     if len(on) != WINDOWS or not all(isinstance(x, bool) for x in on):
-        raise ModelError(f"on = {on!r}: four booleans, one a switch")
+        raise ModelError(f"on = {on!r}: four booleans, one per switch")
     if not any(on):
         raise ModelError("no switch turns on")
     if not all(on) and f_if == 0:

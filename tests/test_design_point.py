@@ -32,45 +32,28 @@ def test_window_ends_are_the_last_that_hold():
     assert dp.check(dp.with_r_b(float(high + 1))) != []
 
 
+def test_every_r_b_inside_the_window_holds():
+    low, high = dp.r_b_window()
+    assert [r for r in range(low, high + 1) if dp.check(dp.with_r_b(float(r)))] == []
+
+
 # ---- Each condition just past its limit -------------------------------------
-def worst(case, corner_names, key):
-    points = [p for c in dp.CORNERS if c.name in corner_names for p in dp.cases(c)[case][1]]
-    return [getattr(p, key) for p in points]
+ALL = ("tt", "ss_hot", "ff_cold")
+MARGINS = [
+    ("clean gain", "clean", ALL, "gain_db", "GAIN_MARGIN_DB", lambda v: min(v) - dp.GAIN_MIN_DB),
+    ("clean S11", "clean", ALL, "s11_db", "S11_MARGIN_DB", lambda v: dp.S11_MAX_DB - max(v)),
+    ("quarter-width gain", "quarter", dp.FAULT_CORNERS, "gain_db", "FAULT_MARGIN_DB", lambda v: dp.GAIN_MIN_DB - max(v)),
+    ("quarter-width S11", "quarter", dp.FAULT_CORNERS, "s11_db", "FAULT_MARGIN_DB", lambda v: min(v) - dp.S11_MAX_DB),
+    ("dead-switch gain", "dead", dp.FAULT_CORNERS, "gain_db", "FAULT_MARGIN_DB", lambda v: dp.GAIN_MIN_DB - max(v)),
+]
 
 
 @pytest.mark.parametrize("step, fails", [(0.01, True), (-0.01, False)])
-def test_clean_gain_margin(monkeypatch, step, fails):
-    least = min(worst("clean", ("tt", "ss_hot", "ff_cold"), "gain_db"))
-    monkeypatch.setattr(dp, "GAIN_MARGIN_DB", least - dp.GAIN_MIN_DB + step)
-    assert any(line.startswith("clean gain") for line in dp.check()) == fails
-
-
-@pytest.mark.parametrize("step, fails", [(0.01, True), (-0.01, False)])
-def test_clean_s11_margin(monkeypatch, step, fails):
-    most = max(worst("clean", ("tt", "ss_hot", "ff_cold"), "s11_db"))
-    monkeypatch.setattr(dp, "S11_MARGIN_DB", dp.S11_MAX_DB - most + step)
-    assert any(line.startswith("clean S11") for line in dp.check()) == fails
-
-
-@pytest.mark.parametrize("step, fails", [(0.01, True), (-0.01, False)])
-def test_quarter_gain_margin(monkeypatch, step, fails):
-    most = max(worst("quarter", dp.FAULT_CORNERS, "gain_db"))
-    monkeypatch.setattr(dp, "FAULT_MARGIN_DB", dp.GAIN_MIN_DB - most + step)
-    assert any(line.startswith("quarter-width gain") for line in dp.check()) == fails
-
-
-@pytest.mark.parametrize("step, fails", [(0.01, True), (-0.01, False)])
-def test_quarter_s11_margin(monkeypatch, step, fails):
-    least = min(worst("quarter", dp.FAULT_CORNERS, "s11_db"))
-    monkeypatch.setattr(dp, "FAULT_MARGIN_DB", least - dp.S11_MAX_DB + step)
-    assert any(line.startswith("quarter-width S11") for line in dp.check()) == fails
-
-
-@pytest.mark.parametrize("step, fails", [(0.01, True), (-0.01, False)])
-def test_dead_switch_margin(monkeypatch, step, fails):
-    most = max(worst("dead", dp.FAULT_CORNERS, "gain_db"))
-    monkeypatch.setattr(dp, "FAULT_MARGIN_DB", dp.GAIN_MIN_DB - most + step)
-    assert any(line.startswith("dead-switch gain") for line in dp.check()) == fails
+@pytest.mark.parametrize("label, case, corners, key, margin, held", MARGINS)
+def test_margin_just_past_its_limit(monkeypatch, step, fails, label, case, corners, key, margin, held):
+    values = [getattr(p, key) for c in dp.CORNERS if c.name in corners for p in dp.cases(c)[case][1]]
+    monkeypatch.setattr(dp, margin, held(values) + step)
+    assert any(line.startswith(label) for line in dp.check()) == fails
 
 
 def test_faults_are_not_judged_at_ff_cold():

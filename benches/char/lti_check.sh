@@ -50,7 +50,6 @@ for folder in $FOLDERS; do
         cp "$SCHEMATIC" "$RUN/$folder/quad.spice"
     fi
 done
-ln -sfn "$(basename "$RUN")" build/char/lti/latest
 
 # ---- Simulations ------------------------------------------------------------
 # One ngspice run in DIR, writing DECK.log and DECK.time
@@ -68,3 +67,6 @@ done
 
 # ---- Figures ----------------------------------------------------------------
 "$PY" benches/char/lti_check.py "$RUN" | tee "$RUN/lti_check.txt"
+
+# Only a run whose check passes becomes latest
+ln -sfn "$(basename "$RUN")" build/char/lti/latest
