@@ -25,11 +25,17 @@ def check_grid(**lengths):
             raise SizeError(f"{name} = {v} um is off the {tech.GRID} um grid")
 
 
-def check_counts(counts):
-    """Refuses a unit count that is no whole number of at least 1."""
-    for n in counts:
+def check_counts(counts, names=None, owner=None):
+    """Refuses a count that is no whole number of at least 1.
+
+    names gives the parameter of each count, counts[0], counts[1] ... by default,
+    and owner the generator that the message names.
+    """
+    names = names or [f"counts[{i}]" for i in range(len(counts))]
+    for name, n in zip(names, counts):
         if int(n) != n or n < 1:
-            raise SizeError(f"count {n}: a whole number of at least 1")
+            where = f"{owner}: " if owner else ""
+            raise SizeError(f"{where}{name} = {n}: a whole number of at least 1")
 
 
 def check_mos_size(w, l, ng, bare=True):

@@ -39,6 +39,29 @@ def test_sizes_the_generator_cannot_draw_are_refused(gate, kw, says):
         gate(db.Layout(), **kw)
 
 
+# ---- Refusal messages -------------------------------------------------------
+@pytest.mark.parametrize("gate, kw, says", [
+    (logic.inverter, dict(n_fingers=0), "inverter: n_fingers = 0: a whole number of at least 1"),
+    (logic.inverter, dict(p_fingers=1.5), "inverter: p_fingers = 1.5: a whole number of at least 1"),
+    (logic.nand2, dict(n_fingers=0, p_fingers=0), "nand2: n_fingers = 0: a whole number of at least 1"),
+    (logic.nor2, dict(n_fingers=2, p_fingers=-1), "nor2: p_fingers = -1: a whole number of at least 1"),
+    (logic.clkinv, dict(n_fingers=0, p_fingers=0), "clkinv: n_fingers = 0: a whole number of at least 1"),
+])
+def test_count_refusal_names_the_gate_and_the_parameter(gate, kw, says):
+    with pytest.raises(devices.SizeError, match=f"^{says}$"):
+        gate(db.Layout(), **kw)
+
+
+@pytest.mark.parametrize("gate, kw", [
+    (logic.nand2, dict(wn=0.795, n_fingers=2, p_fingers=2)),
+    (logic.clkinv, dict(wp=0.5, n_fingers=3, p_fingers=3)),
+])
+def test_two_stack_finger_refusal_gives_the_one_stack_limit(gate, kw):
+    with pytest.raises(devices.SizeError, match=r"below 0.8 um: in a row of two stacks or more .*"
+                                                r"\(a row of one stack is drawn down to 0.45 um\)$"):
+        gate(db.Layout(), **kw)
+
+
 @pytest.mark.parametrize("row", [
     logic._parallel("nmos", 0.45, ["A"], 3),                # narrowest finger
     logic._series("nmos", 0.45, "A", "B", 1),               # one stack, no inner bus
@@ -102,10 +125,21 @@ def expected(name):
         "nor2_3": parallel("n", n_rail, 3) + series("p", p_rail, "A", "B", 3),
         "clkinv_1": series("n", n_rail, "D", "CK", 1) + series("p", p_rail, "D", "CKB", 1),
         "clkinv_3": series("n", n_rail, "D", "CK", 3) + series("p", p_rail, "D", "CKB", 3),
+        "inv_l135": inv(1, 1),
+        "inv_l505": inv(1, 1),
+        "nand2_l135": series("n", n_rail, "A", "B", 2) + parallel("p", p_rail, 2),
+        "nand2_l505": series("n", n_rail, "A", "B", 2) + parallel("p", p_rail, 2),
+        "nor2_l135": parallel("n", n_rail, 2) + series("p", p_rail, "A", "B", 2),
+        "nor2_l505": parallel("n", n_rail, 2) + series("p", p_rail, "A", "B", 2),
+        "clkinv_l135": series("n", n_rail, "D", "CK", 2) + series("p", p_rail, "D", "CKB", 2),
+        "clkinv_l505": series("n", n_rail, "D", "CK", 2) + series("p", p_rail, "D", "CKB", 2),
     }[name]
 
 
-NAMES = ["inv_3_2", "inv_1_3", "inv_long", "nand2_1", "nand2_3", "nor2_1", "nor2_3", "clkinv_1", "clkinv_3"]
+# Gate lengths of an odd number of 5 nm grid steps, at the reference sizes
+ODD = {"inv_l135": 135, "inv_l505": 505, "nand2_l135": 135, "nand2_l505": 505,
+       "nor2_l135": 135, "nor2_l505": 505, "clkinv_l135": 135, "clkinv_l505": 505}
+NAMES = ["inv_3_2", "inv_1_3", "inv_long", "nand2_1", "nand2_3", "nor2_1", "nor2_3", "clkinv_1", "clkinv_3", *ODD]
 
 
 @pytest.fixture(scope="module")
@@ -151,3 +185,12 @@ def test_every_port_is_labelled_once_on_one_net(variants):
         assert set(geo.labels) == set(ports.split())
         assert all(len(nets) == 1 for nets in geo.labels.values()), name
         assert len(set().union(*geo.labels.values())) == len(geo.labels), name
+
+
+@pytest.mark.parametrize("name", ODD)
+def test_odd_gate_lengths_are_drawn_at_their_length(variants, name):
+    geo = load(variants / f"{name}.gds", name)
+    assert geo.dbu == 0.001
+    lengths = {d.box.width() if d.axis == "x" else d.box.height() for d in geo.devices}
+    assert lengths == {ODD[name]}
+    assert len(geo.devices) == sum(expected(name).values())

@@ -1,14 +1,23 @@
 # ----------------------------------------------------------------------------
 # test_sizes.py  Size and pattern refusals of the generators
 # ----------------------------------------------------------------------------
+import json
+import os
+import shutil
+import subprocess
+from collections import Counter
 from fractions import Fraction
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from suiro import devices
+from suiro import devices, geometry
 from suiro.primitives import caparray, diffpair, mirror, resarray
 from suiro.primitives.quad import quad
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 @pytest.mark.parametrize("w, l, ng", [
@@ -65,6 +74,69 @@ def test_quad_refuses_a_finger_too_short_for_its_buses():
 def test_quad_refuses_an_off_grid_finger():
     with pytest.raises(devices.SizeError, match="grid"):
         quad(db.Layout(), finger_w=5.002)
+
+
+# ---- Odd gate lengths -------------------------------------------------------
+# The quad and the cells of the shared unit rows at a gate length of an odd number
+# of grid steps, each beside its twin at the reference length. The kit's PCells
+# load only inside KLayout, so tests/cases/mos_variants.py draws them there.
+DRAW_CELLS = ROOT / "tests" / "cases" / "mos_variants.py"
+
+# Cell: generator, its sizes, the geometry check's arguments and the reference length of its twin
+ODD_CELLS = {
+    "quad_l135":       ("quad", dict(finger_w=5.0, l=0.135),
+                        "--groups G0,G1,G2,G3 --supplies VSS --ring VSS", 0.13),
+    "diffpair_l135":   ("diffpair", dict(kind="nmos", w=8.0, l=0.135, units=4, rows=2),
+                        "--groups GA,GB --supplies VSS --ring VSS", 0.13),
+    "diffpair_p_l505": ("diffpair", dict(kind="pmos", w=4.0, l=0.505, units=2, rows=1),
+                        "--groups GA,GB --supplies VDD --ring VDD --ring-kind n", 0.13),
+    "mirror_l505":     ("mirror", dict(kind="nmos", w=4.0, l=0.505, ratio=4, units_in=2, rows=2),
+                        "--groups IN,OUT --supplies VSS --terminal drain --ring VSS", 2.0),
+    "mirror_p_l2005":  ("mirror", dict(kind="pmos", w=8.0, l=2.005, ratio=4, units_in=1, rows=1),
+                        "--groups IN,OUT --supplies VDD --terminal drain --ring VDD --ring-kind n", 2.0),
+}
+
+
+@pytest.fixture(scope="module")
+def odd_cells(tmp_path_factory):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed")
+    out = tmp_path_factory.mktemp("odd_l")
+    cells = {}
+    for name, (generator, kw, _, reference) in ODD_CELLS.items():
+        cells[name] = (generator, kw)
+        cells[f"{name}_ref"] = (generator, {**kw, "l": reference})
+    env = {**os.environ, "KLAYOUT_PATH": str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"), "TMPDIR": str(out)}
+    run = subprocess.run(["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"out={out}", "-rd",
+                          f"cells={json.dumps(cells)}", "-r", str(DRAW_CELLS)],
+                         env=env, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return out
+
+
+def load_cell(folder, name):
+    geo = geometry.load(folder / f"{name}.gds", name)
+    assert geo.dbu == 0.001
+    return geo
+
+
+def finger_nets(geo):
+    return Counter((d.kind, geo.net_name(d.gate), frozenset(geo.net_name(n) for n in d.sides)) for d in geo.devices)
+
+
+@pytest.mark.parametrize("name", ODD_CELLS)
+def test_odd_gate_length_is_drawn_with_the_fingers_of_the_reference(odd_cells, capsys, name):
+    _, kw, args, _ = ODD_CELLS[name]
+    geo = load_cell(odd_cells, name)
+    ref = load_cell(odd_cells, f"{name}_ref")
+    assert not geo.stray
+    assert {d.box.width() if d.axis == "x" else d.box.height() for d in geo.devices} == {round(kw["l"] * 1000)}
+    assert finger_nets(geo) == finger_nets(ref)
+
+    rc = geometry.main([str(odd_cells / f"{name}.gds"), "--cell", name, *args.split()])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 0, out
+    assert out[-1] == f"geometry PASS {name}"
 
 
 # ---- Differential pair ------------------------------------------------------
@@ -231,6 +303,13 @@ def test_caparray_default_pattern_refusals(counts, says):
         caparray.default_pattern(counts)
 
 
+@pytest.mark.parametrize("counts", [[1, 1], [3, 2, 5]])
+def test_caparray_two_odd_counts_refusal_gives_the_remedy(counts):
+    with pytest.raises(devices.SizeError, match=r"more than one odd count cannot share the centre, so give a"
+                                                r" pattern or make every count but one even$"):
+        caparray.default_pattern(counts)
+
+
 @pytest.mark.parametrize("counts, want", [
     ([1, 8], ["BBB", "BAB", "BBB"]),
     ([8, 1], ["AAA", "ABA", "AAA"]),
@@ -326,6 +405,17 @@ def test_centres_tell_a_shifted_pattern():
 def test_caparray_refuses_ports_and_counts(caps, counts, bottom, dummy, says):
     with pytest.raises(devices.SizeError, match=says):
         caparray.caparray(db.Layout(), "c", 20.0, 20.0, caps, counts, bottom=bottom, dummy=dummy)
+
+
+@pytest.mark.parametrize("counts, says", [
+    ([0, 8], r"^counts\[0\] = 0: a whole number of at least 1$"),
+    ([1, 2.5], r"^counts\[1\] = 2.5: a whole number of at least 1$"),
+])
+def test_array_count_refusal_names_the_entry(counts, says):
+    with pytest.raises(devices.SizeError, match=says):
+        caparray.caparray(db.Layout(), "c", 20.0, 20.0, ["A", "B"], counts)
+    with pytest.raises(devices.SizeError, match=says):
+        resarray.resarray(db.Layout(), "r", 2.0, 4.3, ["A", "B"], counts)
 
 
 # ---- Resistor array ---------------------------------------------------------

@@ -89,7 +89,8 @@ def default_pattern(counts: list[int]) -> list[str]:
     interior dummies in point-symmetric pairs, at the corners first."""
     odd = [i for i, n in enumerate(counts) if n % 2]
     if len(odd) > 1:
-        raise devices.SizeError(f"counts {counts}: more than one odd count cannot share the centre")
+        raise devices.SizeError(f"counts {counts}: more than one odd count cannot share the centre, so give a"
+                                " pattern or make every count but one even")
     units = sum(counts)
     rows, cols = _core(units, bool(odd))
     grid = [[""] * cols for _ in range(rows)]

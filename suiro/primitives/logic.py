@@ -64,18 +64,19 @@ def _series(kind: str, wf: float, first: str, second: str, fingers: int) -> Row:
 # ---- Size checks ------------------------------------------------------------
 def check_row(row: Row, l: float) -> None:
     """Refuses a finger the strips or buses cannot be drawn on."""
-    devices.check_counts([len(row.gates)])
+    devices.check_counts([len(row.gates)], ["gates"], f"{row.kind} row")
     devices.check_mos_size(row.wf * len(row.gates), l, len(row.gates), bare=False)
     if row.wf < FINGER_MIN - 1e-9:
         raise devices.SizeError(f"{row.kind} finger width {row.wf} um is below {FINGER_MIN} um: a drain strip of"
                                 f" {STRIP_W} um would fail M1.d ({tech.M1_MIN_AREA} um^2)")
     if row.strips.count("x") > 1 and row.wf < FINGER_MIN_TWO - 1e-9:
-        raise devices.SizeError(f"{row.kind} finger width {row.wf} um is below {FINGER_MIN_TWO} um: the output"
-                                " bus and the bus of the stacks' inner nodes do not both fit over the strips")
+        raise devices.SizeError(f"{row.kind} finger width {row.wf} um is below {FINGER_MIN_TWO} um: in a row of"
+                                " two stacks or more the output bus and the bus of the stacks' inner nodes do"
+                                f" not both fit over the strips (a row of one stack is drawn down to {FINGER_MIN} um)")
 
 
 def _check_fingers(gate: str, n_fingers, p_fingers) -> None:
-    devices.check_counts([n_fingers, p_fingers])
+    devices.check_counts([n_fingers, p_fingers], ["n_fingers", "p_fingers"], gate)
     if n_fingers != p_fingers:
         raise devices.SizeError(f"{gate} shares every gate column between the n and p rows: give both the same"
                                 f" finger count, not {n_fingers} and {p_fingers}")
@@ -85,7 +86,7 @@ def _check_fingers(gate: str, n_fingers, p_fingers) -> None:
 def inverter(layout, name: str = "inv", wn: float = 1.0, n_fingers: int = 1, wp: float = 2.0,
              p_fingers: int = 1, l: float = 0.13) -> db.Cell:
     """Inverter A to Y; wn and wp are finger widths, the counts are the fingers of each device."""
-    devices.check_counts([n_fingers, p_fingers])
+    devices.check_counts([n_fingers, p_fingers], ["n_fingers", "p_fingers"], "inverter")
     n = _parallel("nmos", wn, ["A"], n_fingers)
     p = _parallel("pmos", wp, ["A"], p_fingers)
     return _gate(layout, name, n, p, l)
@@ -167,12 +168,13 @@ def _gate(layout, name: str, n: Row, p: Row, l: float) -> db.Cell:
     draw.label(top, "Metal2", "Y", xl - BUS_H / 2, ym - 0.1, xl + BUS_H / 2, ym + 0.1)
 
     # Gate columns and input bars
-    centres = [draw.grid_down((g[0] + g[2]) / 2) for g in (nmos.gates if len(n.gates) >= len(p.gates) else pmos.gates)]
-    hw = (nmos.gates[0][2] - nmos.gates[0][0]) / 2
-    for c, cx in enumerate(centres):
+    # The poly edges are taken from the PCell's own gates, because a gate of an odd
+    # number of grid steps has its centre between two grid points.
+    columns = [(g[0], g[2]) for g in (nmos.gates if len(n.gates) >= len(p.gates) else pmos.gates)]
+    centres = [draw.grid_down((xa + xb) / 2) for xa, xb in columns]
+    for c, (cx, (xa, xb)) in enumerate(zip(centres, columns)):
         gn = n.gates[c] if c < len(n.gates) else None
         gp = p.gates[c] if c < len(p.gates) else None
-        xa, xb = cx - hw, cx + hw
         if gn is not None and gn == gp:
             draw.rect(top, tech.GATPOLY, xa, yn1, xb, yp0)
         else:
