@@ -27,8 +27,8 @@ def cells() -> list[tuple[str, str]]:
     return [(c["name"], c["ports"]) for c in config["cell"]]
 
 
-# xschem takes the .subckt port order from the symbol, so xschem/netlist.sh
-# compares the symbol with itself; the benches place cells by position.
+# xschem takes the .subckt port order from the symbol, and the benches place
+# cells by position, so the symbol is held to the signed-off list.
 @pytest.mark.parametrize("name, ports", cells())
 def test_symbol_pins_are_in_the_signed_off_port_order(name, ports):
     assert pins(ROOT / "xschem" / f"{name}.sym") == ports.split()

@@ -105,16 +105,12 @@ fi
 [ "$(sed -n 3p "$tmp/out")" = "$headline" ] || die "output lacks the banner"
 
 if [ "$kind" = cell ]; then
-  # One .subckt, its .ends, ports in pin order
+  # One .subckt and its .ends
+  # xschem writes the ports in the symbol's pin order, so they are compared with the
+  # signed-off port lists in tests/test_ports.py, not here.
   [ "$(grep -ciE "^\.subckt[[:space:]]+$name([[:space:]]|$)" "$tmp/out")" = 1 ] \
     || die "output lacks one .subckt $name"
   grep -qiE '^\.ends' "$tmp/out" || die "output lacks .ends"
-  sym=$sch_dir/$name.sym
-  [ -f "$sym" ] || die "no symbol $name.sym beside $sch_rel"
-  want=$(sed -n 's/^B 5 .*{.*name=\([^ }]*\).*/\1/p' "$sym" | tr '\n' ' ' | sed 's/ $//')
-  [ -n "$want" ] || die "$name.sym has no pins"
-  got=$(grep -iE "^\.subckt[[:space:]]+$name([[:space:]]|$)" "$tmp/out" | awk '{ $1 = ""; $2 = ""; sub(/^  /, ""); print }')
-  [ "$got" = "$want" ] || die ".subckt ports '$got' differ from the pins of $name.sym '$want'"
 else
   # No subcircuit, library or include
   if grep -qiE '^[[:space:]]*\.(subckt|lib|include|inc)([[:space:]]|$)' "$tmp/out"; then
