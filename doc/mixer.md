@@ -57,9 +57,9 @@ where it moves only S11. The inputs at each corner are listed below, with the sc
 | ss_hot | 25.99 Ohm | 164.410 Ohm | 33.26 pF | 146.5 fF | 21.45 Ohm | 116.9 fF |
 | ff_cold | 17.07 Ohm | 134.620 Ohm | 27.24 pF | 136.8 fF | 12.54 Ohm | 116.3 fF |
 
-suiro/design_point.py holds these inputs. `python -m suiro.design_point` prints the tables of this section and
-checks the sizing conditions, and tests/test_design_point.py runs it in `make test`, failing when a table here
-differs from its output. The model's figures for the extracted quad are listed below, for the clean design, for
+suiro/design_point.py holds these inputs. `python -m suiro.design_point` prints the tables of this section, in
+order, and checks the design conditions. tests/test_design_point.py runs it in `make test` and fails when the
+tables here differ from its output in any line, a stale or missing row or table included. The model's figures for the extracted quad are listed below, for the clean design, for
 the switch cut to a quarter (4 R_sw) and for P1's switch never on. The model's gain does not depend on f_LO, and
 C_RF moves S11 by about 0.2 dB across the band.
 
@@ -75,41 +75,48 @@ C_RF moves S11 by about 0.2 dB across the band.
 | ff_cold | quarter | 68.28 Ohm | 94.2 - j0.57 Ohm | -4.29 dB | -10.08 dB | -10.07 dB | -10.07 dB |
 | ff_cold | dead | 17.07 Ohm | 72.6 - j0.70 Ohm | -5.89 dB | -14.19 dB | -14.17 dB | -14.16 dB |
 
-The sizing conditions of "Suiro architecture", section 6.2, are checked at every corner and f_LO, with the
-margins listed below.
+The design conditions are checked at every corner and f_LO with the margins listed below. They judge the clean
+mixer alone.
 
 | condition | corners | limit |
-|-----------|---------|-------|
+|---|---|---|
 | clean gain | tt, ss_hot, ff_cold | 0 dB or more (3 dB above the row) |
 | clean S11 | tt, ss_hot, ff_cold | -15 dB or less (5 dB below the row) |
-| quarter-width gain | tt, ss_hot | -4 dB or less (1 dB below the row) |
-| quarter-width S11 | tt, ss_hot | -9 dB or more (1 dB above the row) |
-| dead-switch gain | tt, ss_hot | -4 dB or less |
+| R_B at tt | tt, ss_hot, ff_cold | between the worst-corner S11 optima with and without the edge allowance |
 
 The clean margins hold back what the model leaves out. A plan sketch with 40 ps gate edges read the real part of
 Z_in about 10 Ohm above the model at ss_hot and S11 several dB worse (design review E8), and the whole mixer adds
-its own wiring. The 1 dB on the faults keeps a planted fault from resting on a fraction of a dB (design review
-R10). Every condition holds. The clean design keeps 4.54 dB of gain margin at ss_hot and S11 of -19.72 dB or
-better at every corner. The quarter-width switch misses gain by 1.67 dB and S11 by 1.54 dB at tt, and the dead
-switch misses gain by 2.88 dB at tt.
+its own wiring. Every condition holds. The clean design keeps 4.54 dB of gain margin at ss_hot and S11 of
+-19.72 dB or better at every corner.
 
-R_B was chosen from the faults' side. The table below scales R_B at tt to each corner with the kit's rppd
-corners and gives the binding figures at f_LO = 2.441 GHz.
+R_B is chosen for S11, the row that the model is least sure of. Gain and the noise figure both improve as R_B
+rises, but slowly, while S11 has an optimum. At low R_B, Z_in at ff_cold falls under 50 Ohm, and at high R_B,
+Z_in at ss_hot rises over it, so the worst-corner S11 is lowest where the two corners cross. The table below
+scales R_B at tt to each corner with the kit's rppd corners and gives the worst S11 over the three corners and
+f_LO of the rows, the same with the 10 Ohm of E8 added in series with Z_in at ss_hot (the edge allowance), the
+least gain over the corners, and the noise figure of equation 4.10 at tt, where the stretch row nf_dsb is
+judged.
 
-| R_B at tt | clean gain, ss_hot | clean S11, ss_hot | quarter gain, tt | quarter S11, tt | dead gain, tt |
-|---|---|---|---|---|---|
-| 100.0 Ohm | -0.09 dB | -23.43 dB | -7.23 dB | -9.38 dB | -7.77 dB |
-| 125.0 Ohm | +0.86 dB | -23.66 dB | -5.77 dB | -8.88 dB | -6.67 dB |
-| 149.2 Ohm | +1.54 dB | -21.02 dB | -4.67 dB | -8.46 dB | -5.88 dB |
-| 175.0 Ohm | +2.10 dB | -18.37 dB | -3.72 dB | -8.06 dB | -5.23 dB |
-| 200.0 Ohm | +2.52 dB | -16.41 dB | -2.97 dB | -7.71 dB | -4.72 dB |
+| R_B at tt | worst S11 | worst S11, edge allowance | least gain | noise figure, tt |
+|---|---|---|---|---|
+| 100.0 Ohm | -14.30 dB | -14.30 dB | -0.09 dB | 8.18 dB |
+| 125.0 Ohm | -16.90 dB | -16.90 dB | +0.86 dB | 7.49 dB |
+| 131.0 Ohm | -17.57 dB | -17.56 dB | +1.05 dB | 7.35 dB |
+| 149.2 Ohm | -19.72 dB | -16.13 dB | +1.54 dB | 6.97 dB |
+| 155.0 Ohm | -20.31 dB | -15.74 dB | +1.68 dB | 6.86 dB |
+| 175.0 Ohm | -18.33 dB | -14.55 dB | +2.10 dB | 6.53 dB |
+| 200.0 Ohm | -16.38 dB | -13.35 dB | +2.52 dB | 6.18 dB |
 
-Every condition holds for R_B at tt from 119 to 166 Ohm (`python -m suiro.design_point`, whole ohms). Below 119
-Ohm the quarter-width switch's Z_in falls toward 50 Ohm far enough that its S11 at tt comes under -9 dB. Above 166 Ohm its gain at
-tt comes within 1 dB of the row. resarray's 149.2 Ohm lies 30 Ohm above the lower end and 17 Ohm below the upper.
-The clean conditions bind nowhere in that range. C_B sets only the baseband corner, 1 / (2 pi C_B (R_B ||
-4 (R_a + R_sw))) = 54 MHz at tt. At 1 MHz it changes the gain by less than 0.001 dB and adds the 0.71 Ohm of
-reactance seen in Z_in at tt. Its 30 pF serves the out-of-band rejection that the iip3 bench will judge.
+The worst-corner S11 is lowest at 155 Ohm by the model and at 131 Ohm with the edge allowance. The slower edges
+at ss_hot raise Z_in there, so they move the optimum down, and the real optimum lies between the two. R_B must
+lie in that bracket, and within it the upper end is taken, because the noise figure falls by about 0.02 dB and
+the gain rises by about 0.02 dB per ohm. resarray's B, four 2 x 4.3 um rppd segments in parallel, gives
+149.2 Ohm at tt. It lies 0.6 dB from the model's best worst-corner S11 and 1.4 dB from the best with the
+allowance, and gives 0.11 dB more noise figure than 155 Ohm. The LO-path issue replaces the allowance with the
+mixer's own edges, and the bracket is drawn again from them. C_B sets only the baseband corner,
+1 / (2 pi C_B (R_B || 4 (R_a + R_sw))) = 54 MHz at tt. At 1 MHz it changes the gain by less than 0.001 dB and
+adds the 0.71 Ohm of reactance seen in Z_in at tt. Its 30 pF serves the out-of-band rejection that the iip3
+bench will judge.
 
 Equation 4.10 gives the noise figures of the clean design listed below.
 
@@ -121,6 +128,35 @@ Equation 4.10 gives the noise figures of the clean design listed below.
 
 The baseband resistors set most of it. At tt the term (R_a + R_sw)^2 / (gamma R_B R_a) gives 3.25 of the 3.98 of
 excess noise factor, R_sw 0.40 and R_sh 0.33. The stretch row nf_dsb will be measured by the noise bench.
+
+The planted faults are checked on the design chosen for its rows and never bound it. A fault that the chosen
+design lets pass stays in signoff/pending as not caught, with its analysis, and the design stands. The model
+counts a fault as caught when it misses its row by the margins listed below, so that a catch does not rest on
+a fraction of a dB (design review R10).
+
+| fault | corners | caught when |
+|---|---|---|
+| quarter-width gain | tt, ss_hot | -4 dB or less (1 dB below the row) |
+| quarter-width S11 | tt, ss_hot | -9 dB or more (1 dB above the row) |
+| dead-switch gain | tt, ss_hot | -4 dB or less |
+
+The table below gives the fault cases at tt and f_LO = 2.441 GHz against the same R_B.
+
+| R_B at tt | quarter gain, tt | quarter S11, tt | dead gain, tt |
+|---|---|---|---|
+| 100.0 Ohm | -7.23 dB | -9.38 dB | -7.77 dB |
+| 125.0 Ohm | -5.77 dB | -8.88 dB | -6.67 dB |
+| 131.0 Ohm | -5.47 dB | -8.77 dB | -6.46 dB |
+| 149.2 Ohm | -4.67 dB | -8.46 dB | -5.88 dB |
+| 155.0 Ohm | -4.44 dB | -8.36 dB | -5.72 dB |
+| 175.0 Ohm | -3.72 dB | -8.06 dB | -5.23 dB |
+| 200.0 Ohm | -2.97 dB | -7.71 dB | -4.72 dB |
+
+The model catches every fault for R_B at tt from 119 to 166 Ohm, so the chosen 149.2 Ohm is caught with room
+on both sides. The quarter-width switch misses gain by 1.67 dB and S11 by 1.54 dB at tt, and the dead switch
+misses gain by 2.88 dB at tt. Below 119 Ohm the quarter-width switch's Z_in falls toward 50 Ohm far enough that
+its S11 at tt comes under -9 dB, and above 166 Ohm its gain at tt comes within 1 dB of the row. These limits are
+printed beside the choice as a check and were not used to choose R_B.
 
 At 0.2 the faults are judged on the schematic (architecture section 8), whose quad reads 15.54 Ohm at tt. The
 model's figures with the schematic's R_sw and C_RF are listed below.
