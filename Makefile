@@ -69,9 +69,9 @@ GEOMETRY := \
   "diffpair_p --groups GA,GB --supplies VDD --ring VDD --ring-kind n" \
   "mirror --groups IN,OUT --supplies VSS --terminal drain --ring VSS" \
   "mirror_p --groups IN,OUT --supplies VDD --terminal drain --ring VDD --ring-kind n" \
-  "caparray --groups A,B --supplies VSS --terminal top" \
-  "caparray_30p --groups BB --supplies VSS --terminal top" \
-  "caparray_16 --groups A,B --supplies VSS --terminal top" \
+  "caparray --groups A,B --supplies VSS --terminal top --ports BOT" \
+  "caparray_30p --groups BB --supplies VSS --terminal top --ports BOT" \
+  "caparray_16 --groups A,B --supplies VSS --terminal top --ports BOT" \
   "resarray --groups A,B --supplies VSS --terminal head --ring VSS" \
   "resarray_s --groups A,B --supplies VSS --terminal head --ring VSS"
 

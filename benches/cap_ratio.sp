@@ -9,6 +9,9 @@ Vb b 0 dc {vdd/2} ac 0
 Vbot bot 0 0
 **** begin user architecture code
 
+.csparam drawn_ratio = 8
+
+
 .control
 ac lin 1 1e6 1e6
 let c_a_ff = imag(i(vbot)) / (2 * pi * 1e6) * 1e15
@@ -22,9 +25,9 @@ alter @vb[acmag] = 1
 ac lin 1 1e6 1e6
 let c_b_ff = imag(i(vbot)) / (2 * pi * 1e6) * 1e15
 let cb_node_ff = -imag(i(vb)) / (2 * pi * 1e6) * 1e15
-let ratio_dev_pct = (c_b_ff / (8 * $ca) - 1) * 100
+let ratio_dev_pct = (c_b_ff / (drawn_ratio * $ca) - 1) * 100
 let ratio_err_pct = abs(ratio_dev_pct)
-let ratio_vss_pct = ((cb_node_ff - $cab) / (8 * ($can - $cab)) - 1) * 100
+let ratio_vss_pct = ((cb_node_ff - $cab) / (drawn_ratio * ($can - $cab)) - 1) * 100
 let c_a_ff = $ca
 let c_ab_ff = $cab
 let ca_node_ff = $can

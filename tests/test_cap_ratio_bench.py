@@ -9,20 +9,36 @@ import deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "cap_ratio.sp"
+DECK_16 = ROOT / "benches" / "cap_ratio_16.sp"
 STANDIN = ROOT / "tests" / "cases" / "cap_ideal.spice"
 
 # ---- Bench point ------------------------------------------------------------
-RATIO = 8
-CA    = 600e-15    # F, A to BOT
+RATIO    = 8
+RATIO_16 = 6
+CA       = 600e-15    # F, A to BOT
+
+
+def standin(tmp_path, cell):
+    """The ideal stand-in under the cell name that the deck instantiates."""
+    text = STANDIN.read_text()
+    renamed = text.replace(".subckt caparray ", f".subckt {cell} ")
+    assert f".subckt {cell} " in renamed
+    path = tmp_path / f"{cell}_ideal.spice"
+    path.write_text(renamed)
+    return path
 
 
 def run_bench(tmp_path, ca=CA, cb=RATIO * CA, cab=33e-15, cav=29e-15, cbv=60e-15, cbot=100e-15,
-              subckt=True):
+              subckt=True, bench=DECK, cell="caparray"):
     """Runs the committed deck on the stand-in; returns the exit code and the printed figures."""
     head = [".param vdd=1.2", f".param ca={ca} cb={cb} cab={cab} cav={cav} cbv={cbv} cbot={cbot}"]
     if subckt:
-        head.append(f".include {STANDIN}")
-    return deck.run(DECK, tmp_path, head)
+        head.append(f".include {standin(tmp_path, cell)}")
+    return deck.run(bench, tmp_path, head)
+
+
+def run_bench_16(tmp_path, cb=RATIO_16 * CA, **kwargs):
+    return run_bench(tmp_path, cb=cb, bench=DECK_16, cell="caparray_16", **kwargs)
 
 
 # ---- Plate-to-plate capacitances --------------------------------------------
@@ -159,3 +175,66 @@ def test_open_capacitor_prints_no_vss_ratio(tmp_path, cab, cav, cbv):
 def test_open_cell_prints_no_vss_ratio(tmp_path):
     _, fig = run_bench(tmp_path, ca=0.0, cb=0.0, cab=0.0, cav=0.0, cbv=0.0, cbot=0.0)
     assert "ratio_vss_pct" not in fig
+
+
+# ---- The 1:6 deck -----------------------------------------------------------
+def control(path):
+    text = path.read_text()
+    return text[text.index(".control"):text.index(".endc")]
+
+
+def test_both_decks_share_one_control_block():
+    assert control(DECK) == control(DECK_16)
+    assert ".csparam drawn_ratio = 8" in DECK.read_text().splitlines()
+    assert ".csparam drawn_ratio = 6" in DECK_16.read_text().splitlines()
+    assert "xdut a b bot 0 caparray_16" in DECK_16.read_text().splitlines()
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.00505, 0.99495, 1.00495, 0.99505])
+def test_ratio_16_follows_the_plate_capacitances(tmp_path, scale):
+    rc, fig = run_bench_16(tmp_path, cb=RATIO_16 * CA * scale)
+    assert rc == 0
+    want = (scale - 1) * 100
+    assert fig["ratio_dev_pct"] == pytest.approx(want, rel=1e-4, abs=1e-7)
+    assert fig["ratio_err_pct"] == pytest.approx(abs(want), rel=1e-4, abs=1e-7)
+    assert (fig["ratio_err_pct"] > 0.5) == (abs(scale - 1) > 0.005)
+
+
+@pytest.mark.parametrize("bench, cell, units, want", [
+    (DECK_16, "caparray_16", 8, 100 / 3),     # eight units read against six
+    (DECK, "caparray", 6, -25.0),             # six units read against eight
+])
+def test_each_deck_holds_its_own_drawn_ratio(tmp_path, bench, cell, units, want):
+    rc, fig = run_bench(tmp_path, cb=units * CA, bench=bench, cell=cell)
+    assert rc == 0
+    assert fig["ratio_dev_pct"] == pytest.approx(want, rel=1e-6)
+
+
+@pytest.mark.parametrize("ca, cb", [(600e-15, 3600e-15), (3600e-15, 600e-15)])
+def test_ratio_16_plates_are_not_swapped(tmp_path, ca, cb):
+    rc, fig = run_bench_16(tmp_path, ca=ca, cb=cb, cav=50e-15, cbv=20e-15)
+    assert rc == 0
+    assert fig["ratio_dev_pct"] == pytest.approx((cb / (RATIO_16 * ca) - 1) * 100, rel=1e-6)
+    want = ((cb + 20e-15) / (RATIO_16 * (ca + 50e-15)) - 1) * 100
+    assert fig["ratio_vss_pct"] == pytest.approx(want, rel=1e-5)
+
+
+def test_ratio_16_missing_cell_or_open_capacitor_prints_no_ratio(tmp_path):
+    _, fig = run_bench_16(tmp_path, subckt=False)
+    assert not {"ratio_dev_pct", "ratio_err_pct", "ratio_vss_pct"} & fig.keys()
+    _, fig = run_bench_16(tmp_path, ca=0.0)
+    assert not {"ratio_dev_pct", "ratio_err_pct", "ratio_vss_pct"} & fig.keys()
+
+
+@pytest.mark.parametrize("line", [
+    None,                           # no drawn ratio
+    ".csparam drawn_ratio = 0",
+    ".csparam drawn_ratio = six",
+])
+def test_ratio_16_without_a_drawn_ratio_prints_no_ratio(tmp_path, line):
+    lines = [text if not text.startswith(".csparam") else line for text in DECK_16.read_text().splitlines()]
+    garbled = tmp_path / "garbled" / DECK_16.name
+    garbled.parent.mkdir()
+    garbled.write_text("\n".join(text for text in lines if text is not None) + "\n")
+    _, fig = run_bench(tmp_path, cb=RATIO_16 * CA, bench=garbled, cell="caparray_16")
+    assert not {"ratio_dev_pct", "ratio_err_pct", "ratio_vss_pct"} & fig.keys()

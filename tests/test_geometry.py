@@ -2,6 +2,8 @@
 # test_geometry.py  Geometry check on hand-placed layouts
 # ----------------------------------------------------------------------------
 # Layouts are drawn in 1 nm database units, so centroids read in nanometres.
+import os
+import shutil
 import subprocess
 import sys
 from fractions import Fraction
@@ -12,7 +14,11 @@ import pytest
 
 from suiro import geometry
 
-sys.path.insert(0, str(Path(__file__).parent / "cases"))
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+sys.path.insert(0, str(CASES))
 import geometry_layouts as gl  # noqa: E402
 
 ABBA = ["VSS", "A", "B", "B", "A", "VSS"]
@@ -591,6 +597,145 @@ def test_mim_bad_input_exits_2(tmp_path, capsys, make, terminal, extra, message)
     out = capsys.readouterr().out.splitlines()
     assert rc == 2
     assert message in out[-1]
+
+
+# ---- Ports kept apart -------------------------------------------------------
+def test_bottom_plate_named_as_a_port_passes(tmp_path, capsys):
+    path = gl.write_mims(tmp_path, "clean", RING_1_8)
+    rc = geometry.main([str(path), "--cell", "TOP", "--groups", "A,B", "--supplies", "VSS", "--terminal", "top",
+                        "--ports", "BOT"])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 0, out
+    assert "ports: A B VSS BOT on 4 separate nets" in out
+
+
+@pytest.mark.parametrize("nets, extra, rc, message", [
+    ({"C"}, [], 0, "ports: A B VSS C on 4 separate nets"),
+    ((), [("C", "A")], 1, "ports FAIL: ports A and C are one net"),
+    ((), [("C", "VSS")], 1, "ports FAIL: ports VSS and C are one net"),
+])
+def test_extra_port_of_a_mos_row(tmp_path, capsys, nets, extra, rc, message):
+    path = gl.write(tmp_path, "row", gl.row(ABBA), extra_nets=nets, extra_labels=extra)
+    got = geometry.main([str(path), "--cell", "TOP", "--groups", "A,B", "--supplies", "VSS", "--ports", "C"])
+    out = capsys.readouterr().out.splitlines()
+    assert got == rc, out
+    assert message in out
+
+
+def test_extra_port_of_an_rppd_row(tmp_path, capsys):
+    path = gl.write_rppd(tmp_path, "clean", gl.parallel(PARALLEL))
+    rc = geometry.main([str(path), "--cell", "TOP", "--groups", "A,B", "--supplies", "VSS", "--terminal", "head",
+                        "--ports", "C"])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 0, out
+    assert "ports: A B VSS C on 4 separate nets" in out
+
+
+@pytest.mark.parametrize("ports, message", [
+    ("A", "port A is already a group, a supply or the ring's tie"),
+    ("VSS", "port VSS is already a group, a supply or the ring's tie"),
+    ("BOT,", "ports: empty port name"),
+    ("BOT,BOT", "ports: port name repeated"),
+    ("TOP2", "port TOP2: no label"),
+])
+def test_bad_extra_port_exits_2(tmp_path, capsys, ports, message):
+    path = gl.write_mims(tmp_path, "clean", RING_1_8)
+    rc = geometry.main([str(path), "--cell", "TOP", "--groups", "A,B", "--supplies", "VSS", "--terminal", "top",
+                        "--ports", ports])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 2
+    assert message in out[-1]
+
+
+# ---- caparray_16 and its bottom plate ---------------------------------------
+CAP_16 = ["--cell", "caparray_16", "--groups", "A,B", "--supplies", "VSS", "--terminal", "top"]
+METAL5 = (67, 0)
+
+
+@pytest.fixture(scope="module")
+def caparray_16(tmp_path_factory):
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed")
+    out = tmp_path_factory.mktemp("caparray")
+    env = {**os.environ, "KLAYOUT_PATH": str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"), "TMPDIR": str(out)}
+    run = subprocess.run(["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"out={out}", "-r",
+                          str(CASES / "cap_layouts.py")], env=env, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return out / "caparray_16.gds"
+
+
+def bridged(clean, folder, reach):
+    """A Metal5 bar from the left column's bottom-plate strip towards the VSS shield on its right.
+
+    reach is how far the bar ends past the shield's edge, in nm; below 0 it stops short of it.
+    """
+    ly = db.Layout()
+    ly.read(str(clean))
+    top = ly.top_cell()
+    metal5 = ly.layer(*METAL5)
+    plates = db.Region(top.begin_shapes_rec(metal5)).merged()
+    vss = db.Region()
+    for text in db.Texts(top.begin_shapes_rec(ly.layer(67, 25))).each():
+        if text.string == "VSS":
+            vss = plates.interacting(db.Region(text.bbox().enlarged(1, 1)))
+    assert vss.count() == 1
+    strip = min((p.bbox() for p in (plates - vss).each()), key=lambda box: box.left)
+    y = strip.center().y
+    shield = (vss & db.Region(db.Box(strip.right, y - 1, strip.right + 5000, y + 1))).bbox().left
+    assert 0 < shield - strip.right < 5000
+    top.shapes(metal5).insert(db.Box(strip.right - 500, y - 1000, shield + reach, y + 1000))
+    path = Path(folder) / f"bridged_{reach}.gds"
+    ly.write(str(path))
+    return path
+
+
+def unlabelled(clean, folder, name):
+    ly = db.Layout()
+    ly.read(str(clean))
+    top = ly.top_cell()
+    for layer in ly.layer_indexes():
+        doomed = [shape for shape in top.shapes(layer).each() if shape.is_text() and shape.text_string == name]
+        for shape in doomed:
+            top.shapes(layer).erase(shape)
+    path = Path(folder) / f"no_{name}.gds"
+    ly.write(str(path))
+    return path
+
+
+def test_caparray_16_with_its_bottom_plate_passes(caparray_16, capsys):
+    rc = geometry.main([str(caparray_16)] + CAP_16 + ["--ports", "BOT"])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 0, out
+    assert "ports: A B VSS BOT on 4 separate nets" in out
+    assert "groups (top): A 1, B 6; dummies 18; other 0" in out
+    assert out[-1] == "geometry PASS caparray_16"
+
+
+def test_caparray_16_bottom_plate_short_to_vss_fails(caparray_16, tmp_path, capsys):
+    path = bridged(caparray_16, tmp_path, 500)
+    rc = geometry.main([str(path)] + CAP_16 + ["--ports", "BOT"])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 1
+    assert "ports FAIL: ports VSS and BOT are one net" in out
+    assert "centroid FAIL: not run, the ports failed" in out
+    assert out[-1].startswith("geometry FAIL caparray_16: ports VSS and BOT are one net")
+
+    # Without BOT named, the short leaves every unit's role as it was
+    assert geometry.main([str(path)] + CAP_16) == 0
+    capsys.readouterr()
+
+
+def test_caparray_16_bar_5_nm_short_of_the_shield_passes(caparray_16, tmp_path, capsys):
+    rc = geometry.main([str(bridged(caparray_16, tmp_path, -5))] + CAP_16 + ["--ports", "BOT"])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 0, out
+
+
+def test_caparray_16_without_a_bottom_plate_label_exits_2(caparray_16, tmp_path, capsys):
+    rc = geometry.main([str(unlabelled(caparray_16, tmp_path, "BOT"))] + CAP_16 + ["--ports", "BOT"])
+    out = capsys.readouterr().out.splitlines()
+    assert rc == 2
+    assert out[-1].startswith("geometry FAIL caparray_16: port BOT: no label")
 
 
 # ---- rppd arrays ------------------------------------------------------------

@@ -29,9 +29,12 @@ def main(argv=None) -> int:
     ap.add_argument("--ring", default=None, metavar="TIE", help="tie port of the guard ring around the devices")
     ap.add_argument("--ring-kind", default="p", choices=list(RING_KINDS),
                     help="p: ptap ring around nMOS or rppd segments; n: ntap ring around pMOS")
+    ap.add_argument("--ports", default="",
+                    help="more port names, comma-separated, that must each lie on a net of their own,"
+                         " such as the common bottom plate of a capacitor array")
     a = ap.parse_args(argv)
     try:
-        rep = check(a.gds, a.cell, a.groups, a.supplies, a.terminal, a.ring, a.ring_kind)
+        rep = check(a.gds, a.cell, a.groups, a.supplies, a.terminal, a.ring, a.ring_kind, a.ports)
     except InputError as e:
         print(f"geometry FAIL {a.cell}: {e}")
         return 2

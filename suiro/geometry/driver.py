@@ -36,13 +36,15 @@ def _names(text: str | list[str] | tuple[str, ...], what: str) -> list[str]:
 
 # ---- Check ------------------------------------------------------------------
 def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring: str | None = None,
-          ring_kind: str = "p") -> Report:
+          ring_kind: str = "p", ports=()) -> Report:
     """Every check asked for on one cell; input errors raise InputError.
 
-    groups: the centroid and dummy checks; ring: the tie port of a guard ring.
+    groups: the centroid and dummy checks; ring: the tie port of a guard ring;
+    ports: more ports that must each lie on a net of their own.
     """
     groups = _names(groups, "groups")
     supplies = _names(supplies, "supplies")
+    ports = _names(ports, "ports")
     if ring is not None:
         ring = ring.strip()
         if not ring:
@@ -58,6 +60,9 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
     both = sorted(set(groups) & set(supplies))
     if both:
         raise InputError(f"port {both[0]} is both a group and a supply")
+    again = [p for p in ports if p in groups or p in supplies or p == ring]
+    if again:
+        raise InputError(f"port {again[0]} is already a group, a supply or the ring's tie")
     if terminal not in TERMINALS:
         raise InputError(f"terminal {terminal!r}: not one of {', '.join(TERMINALS)}")
     if terminal == "top" and ring is not None:
@@ -67,9 +72,9 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
     geo = load(path, cell)
     rep = Report()
     if terminal == "top":
-        return _check_mims(geo, rep, path, cell, groups, supplies)
+        return _check_mims(geo, rep, path, cell, groups, supplies, ports)
     if terminal == "head":
-        return _check_segments(geo, rep, path, cell, groups, supplies, ring)
+        return _check_segments(geo, rep, path, cell, groups, supplies, ring, ports)
     if not geo.devices:
         raise InputError(f"{path}: cell {cell!r} holds no MOS gate (GatPoly 5/0 over Activ 1/0)")
     all_rows = rows(geo)
@@ -79,7 +84,7 @@ def check(path, cell: str, groups=(), supplies=(), terminal: str = "gate", ring:
     shown = "none" if widest is None else f"{geo.um(widest):.3f} um"
     rep.lines.append(f"rows: widest space between neighbouring gates {shown}; a new row past {ROW_BREAK:.3f} um")
 
-    names = groups + supplies + ([ring] if ring is not None and ring not in supplies else [])
+    names = groups + supplies + ([ring] if ring is not None and ring not in supplies else []) + ports
     nets = _ports(geo, rep, names, (["centroid", "dummies"] if groups else []) + (["ring"] if ring else []))
     if nets is None:
         return rep
@@ -103,7 +108,7 @@ def _ring_lines(geo: Geometry, rep: Report, ring: str, net: int, kind: str, term
 
 
 def _check_segments(geo: Geometry, rep: Report, path, cell: str, groups: list[str], supplies: list[str],
-                    ring: str | None) -> Report:
+                    ring: str | None, ports: list[str]) -> Report:
     if not geo.segments and not geo.body_faults:
         raise InputError(f"{path}: cell {cell!r} holds no rppd body ({RPPD_MARKERS})")
     all_rows = rows(geo, geo.segments)
@@ -116,7 +121,7 @@ def _check_segments(geo: Geometry, rep: Report, path, cell: str, groups: list[st
     if geo.body_faults:
         _failed(rep, "segments", geo.body_faults)
 
-    names = groups + supplies + ([ring] if ring is not None and ring not in supplies else [])
+    names = groups + supplies + ([ring] if ring is not None and ring not in supplies else []) + ports
     nets = _ports(geo, rep, names, (["centroid", "dummies"] if groups else []) + (["ring"] if ring else []))
     if nets is None:
         return rep
@@ -159,7 +164,8 @@ def _check_segment_groups(geo: Geometry, rep: Report, nets: dict[str, int], grou
         rep.lines.append(f"dummies PASS: {_count(checked, 'row')} with group segments; each row end is a dummy")
 
 
-def _check_mims(geo: Geometry, rep: Report, path, cell: str, groups: list[str], supplies: list[str]) -> Report:
+def _check_mims(geo: Geometry, rep: Report, path, cell: str, groups: list[str], supplies: list[str],
+                ports: list[str]) -> Report:
     if not geo.mims:
         raise InputError(f"{path}: cell {cell!r} holds no MIM unit (MIM 36/0)")
     if not groups:
@@ -170,7 +176,7 @@ def _check_mims(geo: Geometry, rep: Report, path, cell: str, groups: list[str], 
     rep.lines.append(f"units: {_count(len(geo.mims), 'MIM unit')} in {_count(n_rows, 'row')} and"
                      f" {_count(n_cols, 'column')} in cell {cell} of {path}")
 
-    nets = _ports(geo, rep, groups + supplies, ["centroid", "edges"])
+    nets = _ports(geo, rep, groups + supplies + ports, ["centroid", "edges"])
     if nets is None:
         return rep
 

@@ -283,7 +283,7 @@ def write_mims(folder, name: str, pattern: list[str], *, nets=("A", "B"), dummy=
     # Channels, shields, tracks and buses
     for c in range(n_cols):
         x = c * MIM_PX
-        _box(sh(tech.METAL5), x + MIM_W + 1200, y_low, x + MIM_W + 8000 - 600, y_top + MIM_ENC)
+        _box(sh(tech.METAL5), x + MIM_W + 1200, y_low, x + MIM_W + 8000 - 1200, y_top + MIM_ENC)
         for k in range(len(nets)):
             tx = x + MIM_W + 2000 + k * TRACK_STEP
             _box(sh(tech.TOPMETAL2), tx, y_low, tx + 1000, bus_y[-1] + 1000)

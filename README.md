@@ -50,7 +50,7 @@ The open items, and every cell, fault and view not built yet, stand in signoff/p
 
 The mixer's LTI model is suiro/model.py, after "Low Power Dual Mode Bluetooth 5.1/Bluetooth Low Energy Receiver
 Design", section 4.3.2. `python -m suiro.design_point` prints the mixer's design point at every corner from the
-cells as built and checks its sizing conditions, and `make char-lti` checks the model against an ngspice run of
+cells as built and checks its design conditions, and `make char-lti` checks the model against an ngspice run of
 the quad under ideal LO pulses (doc/mixer.md).
 
 ## Using the generators
@@ -89,7 +89,7 @@ on each. tests/test_readme.py runs the script and the lines as they stand here.
 export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$SUIRO
 klayout -zz -r my_cells.py
 $SUIRO/.venv/bin/python -m suiro.geometry mirror_13.gds --cell mirror_13 --groups IN,OUT --supplies VSS --terminal drain --ring VSS
-$SUIRO/.venv/bin/python -m suiro.geometry cap_22.gds --cell cap_22 --groups P,N --supplies VSS --terminal top
+$SUIRO/.venv/bin/python -m suiro.geometry cap_22.gds --cell cap_22 --groups P,N --supplies VSS --terminal top --ports BOT
 ```
 
 DRC and LVS of a cell of your own take a configuration of its own (see signoff/primitives.toml for the form).

@@ -106,7 +106,8 @@ The ports of the reference cell are listed below.
 | VSS | supply | dummy units and shields, labelled on the first shield |
 
 BOT is a port of its own, apart from VSS, so that a stage can use the bottom plate as a signal node. The loop
-filter and the baseband load tie it to VSS.
+filter and the baseband load tie it to VSS. `make check-geometry` names BOT as a port of every array
+(`--ports BOT`, doc/geometry.md section 1), so a short between BOT and VSS fails the geometry check as well as LVS.
 
 ## 4. Reference cells
 Three cells are signed off in signoff/primitives.toml, each with its own xschem schematic. Sizes are the bounding
@@ -131,7 +132,9 @@ section 6.2), 50 units of 603.2 fF (section 6), or 30.16 pF. It has no bench row
 
 caparray_16 shows the interior dummies of section 2. Seven units fill no point-symmetric core, so two dummies take
 opposite corners of a 3 x 3 core, and the right-hand column's strip takes its Via4 row in the upper gap, joined
-to the main bus by the Metal4 spine. It has no bench row, so its parasitics are "c".
+to the main bus by the Metal4 spine. Its ratio is measured by the bench cap_ratio_16 (section 5) and held to the
+0.5 % of cap_ratio_err by the project's own row cap_ratio_16_err in signoff/primitives.toml. Its parasitics are
+"c" for the reason given for caparray in section 8.
 
 ## 5. Ratio bench
 The bench cap_ratio (xschem/tb_cap_ratio.sch, netlisted into benches/cap_ratio.sp) holds both top plates at
@@ -140,6 +143,11 @@ the substrate stay at AC ground, and then drives B. The charge that reaches BOT 
 plate-to-plate capacitance, which holds the MIM itself and the coupling of the capacitor's wiring to the bottom
 plate. The current of the driven plate's own source gives its whole load: the plate-to-plate capacitance, the
 coupling c_ab to the other top plate, and the load of the plate's tracks to VSS and the substrate.
+
+The bench cap_ratio_16 (xschem/tb_cap_ratio_16.sch, netlisted into benches/cap_ratio_16.sp) measures caparray_16
+in the same way. The two schematics differ only in the cell and in the drawn unit-count ratio r, which a
+`.csparam drawn_ratio` line sets to 8 and to 6 as a vector of the control block. Their CONTROL blocks are the same
+text, and tests/test_cap_ratio_bench.py compares them in the two committed decks.
 
 Two ratios are printed, because the two kinds of stage that use the array see different loads. ratio_dev_pct
 fits a stage whose top plates are driven from low impedances and which transfers their charge to BOT, such as a
@@ -153,9 +161,9 @@ The figures it prints are listed below.
 
 | figure | unit | meaning |
 |--------|------|---------|
-| ratio_dev_pct | % | 100 x (c_b / (8 c_a) - 1) |
-| ratio_err_pct | % | its magnitude, judged by cap_ratio_err |
-| ratio_vss_pct | % | 100 x ((cb_node - c_ab) / (8 (ca_node - c_ab)) - 1), printed with no spec row |
+| ratio_dev_pct | % | 100 x (c_b / (r c_a) - 1) |
+| ratio_err_pct | % | its magnitude, judged by cap_ratio_err, and by cap_ratio_16_err for caparray_16 |
+| ratio_vss_pct | % | 100 x ((cb_node - c_ab) / (r (ca_node - c_ab)) - 1), printed with no spec row |
 | c_a_ff, c_b_ff | fF | plate-to-plate capacitance of A and of B, from imag(i(vbot)) / (2 pi f) |
 | c_ab_ff | fF | coupling from A to B, from the current into Vb with A driven |
 | ca_node_ff, cb_node_ff | fF | whole load on the driven plate, from its own source's current |
@@ -166,7 +174,10 @@ swap of the drives reads -98.4 %), coupling and plate loads from zero to 1 pF th
 with no cell, and an open capacitor A, which prints no ratio. For ratio_vss_pct it covers unequal plate loads in
 both orders and the plates in both orders of size, coupling from zero to 1 pF that must stay out of it, the
 plates and loads of the extracted cell at tt, and a deck with no cell, an open A and an open cell, none of which
-prints ratio_vss_pct.
+prints ratio_vss_pct. The 1:6 deck runs on the same stand-in under the name caparray_16. Its cases are the drawn
+ratio, deviations of 0.505 % and 0.495 % in both signs, the plates in both orders of size, eight units of B read
+by the 1:6 deck (+33.3 %) and six by the 1:8 deck (-25 %), a deck with no cell, an open A, and a deck whose
+drawn_ratio line is missing, set to 0 or not a number, none of which prints a ratio.
 
 The figures of the extracted caparray at each corner are listed below, from the `signoff run
 signoff/primitives.toml` of CI on a clean clone of aa8d9c9 (the run logs under
@@ -193,6 +204,24 @@ The ratio of the whole loads, cb_node / (8 ca_node) - 1, reads -7.7 % at tt, and
 figure for a top plate left at high impedance. It counts c_ab as a load to VSS on each plate, which it is in
 neither stage. With BOT on VSS, c_ab joins the two top plates, and in a charge-transfer stage it carries no
 charge to BOT. The load of a high-impedance top plate to VSS is given by ratio_vss_pct.
+
+The figures of the extracted caparray_16 at each corner are listed below, from a `signoff run
+signoff/primitives.toml -j 8` in a working tree of 8d8c967 with uncommitted changes, which ended in SIGNOFF PASS
+(build/signoff/primitives, the run logs under spec/cap_ratio_16). The same run printed the caparray figures of the
+table above to every digit shown.
+
+| corner | ratio_err_pct | ratio_dev_pct | ratio_vss_pct | c_a_ff | c_b_ff | c_ab_ff | ca_node_ff | cb_node_ff |
+|--------|---------------|---------------|---------------|--------|--------|---------|------------|------------|
+| tt      | 0.2942 | -0.2942 | -7.920 | 153.29 | 917.03  | 20.85 | 193.84 | 976.59  |
+| ss_hot  | 0.2679 | -0.2679 | -7.286 | 168.33 | 1007.24 | 20.85 | 208.88 | 1066.81 |
+| ff_cold | 0.3260 | -0.3260 | -8.674 | 138.26 | 826.84  | 20.85 | 178.81 | 886.40  |
+
+cap_ratio_16_err is met at every corner, with 0.17 % left to its 0.5 % limit at ff_cold. The deviation is
+negative at each corner and nearly three times that of caparray, for the reason given in section 8.
+
+ratio_vss_pct reads -7.92 % at tt, against -3.50 % for caparray. The tracks of A carry 19.70 fF to VSS and the
+substrate (ca_node - c_ab - c_a) and those of B 38.71 fF. As in caparray these loads do not follow the unit
+count, and a 10 x 10 um unit holds a quarter of the capacitance of a 20 x 20 um one, so they weigh more here.
 
 ## 6. Hand calculation
 The kit's cap_cmim (capacitors_mod.lib) is C = CJ w l + CJSW 2 (w + l), with CJ = cap_carea = 1.5 fF/um2 at tt
@@ -244,10 +273,14 @@ the centroids of A and B at (47.8, 29.0) um and all 16 edge units dummies.
 
 The wiring figures hold at every corner, because the extraction does not follow the corner (section 6).
 
-caparray_16 has no bench. By hand from those figures, with units of 151.6 fF at tt (section 6), its
-plate-to-plate ratio would read (6 x 151.6 + 7.43) / (6 x (151.6 + 1.69)) - 1 = -0.29 %, under the 0.5 % of
-cap_ratio_err but nearer to it than caparray's -0.108 %. A's one unit carries 1.69 fF of wiring to BOT and each
-of B's 1.24 fF, and that difference weighs more against the smaller unit.
+By hand from those figures, with units of 151.6 fF at tt (section 6), the plate-to-plate ratio of caparray_16
+is (6 x 151.6 + 7.43) / (6 x (151.6 + 1.69)) - 1 = -0.29 %. The bench of section 5 reads -0.294 % at tt, and its
+c_a_ff and c_b_ff equal the hand values 153.29 and 917.03 fF, so the MIM units match as drawn and the whole error
+is the wiring to BOT. A's one unit carries 1.69 fF of it and each of B's 1.24 fF, so A holds 6 x 1.69 - 7.43 =
+2.71 fF more than its share, and the deviation is -2.71 fF / (6 c_a). The hand estimate was made at tt only.
+Because the wiring does not follow the corner, the same expression gives the bench's -0.268 % at ss_hot and
+-0.326 % at ff_cold, where the unit is smallest. The difference in wiring weighs more against the smaller unit,
+which is why caparray_16 reads nearly three times caparray's -0.108 %.
 
 The 30 pF capacitor holds 30.16 pF of MIM in 51396 um2, 0.59 fF/um2 against the kit's 1.5 fF/um2. The dummy ring
 takes 34 of its 84 units, and the channels 27 % of the width.
@@ -257,13 +290,14 @@ The "c" setting is written in the configuration with its reason. At 1 MHz, even 
 cell with no MOS.
 
 ## 9. Planted faults
-Two patches of tests/faults are [[fault]] entries of signoff/primitives.toml, rebuilt with `make gds` and judged
-by `make check-geometry`.
+Three patches of tests/faults are [[fault]] entries of signoff/primitives.toml, rebuilt with `make gds` and
+judged by `make check-geometry`.
 
 | fault | patch | must print |
 |-------|-------|------------|
 | cap_unit_moved    | moves the A unit at the centre of caparray one 5 nm grid step to the right | centroid of A |
 | cap_dummy_missing | leaves out the middle dummy of the top row of every array | is on B, not a dummy |
+| cap_bot_short     | widens the first Metal5 shield of every array onto the bottom-plate strip of the first core column | ports VSS and BOT are one net |
 
 ## 10. Limits
 The bottom plate is common to all capacitors, so a differential pair of capacitors with separate bottom plates

@@ -1,13 +1,13 @@
 # geometry: centroid, dummy and guard-ring check
 
 ## 1. Design
-The geometry check (suiro/geometry/, command `suiro-geometry` or `python -m suiro.geometry`) judges a cell
-from its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, and the tie
-port of a guard ring, and it never reads a generator's parameters. Every later primitive with matched devices or
-a ring is held to it. `make check-geometry` runs it on the quad and the two differential pairs (groups by gate, and
-ring), on the two current mirrors (groups by drain, and ring), on the two guard-ring reference cells (ring), on
-the two capacitor arrays (MIM units by top plate) and on the two resistor arrays (rppd segments by head, and ring),
-and goes on to the next cell after a failure.
+The geometry check (suiro/geometry/, command `suiro-geometry` or `python -m suiro.geometry`) judges a cell from
+its GDS alone. It reads a file, a cell name, the port names of the matched groups and supplies, the tie port of a
+guard ring and any other ports that must stay apart, and it never reads a generator's parameters. Every later
+primitive with matched devices or a ring is held to it. `make check-geometry` runs it on the quad and the two
+differential pairs (groups by gate, and ring), on the two current mirrors (groups by drain, and ring), on the two
+guard-ring reference cells (ring), on the three capacitor arrays (MIM units by top plate, with BOT as a port) and
+on the two resistor arrays (rppd segments by head, and ring), and goes on to the next cell after a failure.
 
 The cell is flattened and its nets are extracted with klayout.db.LayoutToNetlist. Diffusion (Activ minus GatPoly)
 and GatPoly connect to Metal1 through Cont, and every metal connects to the next through its via, from Metal1 up
@@ -15,6 +15,12 @@ to TopMetal2. A MIM plate connects to TopMetal1 through Vmim (129/0) and never t
 under PolyRes (128/0) is resistor body and conducts nothing, as in the PDK's LVS deck, so the two heads of an rppd
 body are separate nets. A port is a text on a metal's text layer (x/25) or pin layer (x/2), and it names the net
 of that metal's drawing shape under the text's origin.
+
+Each named port must be labelled on exactly one net, and no two named ports may share a net. The groups, the
+supplies and the ring's tie are named by their own options. `--ports` names further ports, which are held to the
+same rule and take part in no other check. The capacitor arrays name their bottom plate there (`--ports BOT`). A
+dummy whose Metal5 plate reaches a bottom-plate strip joins BOT to VSS while every unit keeps its role, because a
+dummy's plates may lie on a supply. Without BOT named, only LVS would find that short.
 
 The check is a package, suiro/geometry/, with one module for each step, as listed below.
 
@@ -126,7 +132,7 @@ in a ring.
 
     python -m suiro.geometry build/gds/quad.gds --cell quad --groups G0,G1,G2,G3 --supplies VSS --ring VSS
     python -m suiro.geometry build/gds/guardring_n.gds --cell guardring_n --ring VDD --ring-kind n
-    python -m suiro.geometry build/gds/caparray.gds --cell caparray --groups A,B --supplies VSS --terminal top
+    python -m suiro.geometry build/gds/caparray.gds --cell caparray --groups A,B --supplies VSS --terminal top --ports BOT
     python -m suiro.geometry build/gds/resarray.gds --cell resarray --groups A,B --supplies VSS --terminal head --ring VSS
 
 Its exit codes are listed below.
@@ -135,11 +141,12 @@ Its exit codes are listed below.
 |------|---------|
 | 0    | every check passed |
 | 1    | a centroid, dummy, edge, ring or port check failed, a device has diffusions on two groups, a segment joins two groups, or an rppd body has other than two ends, and each failure is printed |
-| 2    | an input error (missing or garbled file, missing cell, no MOS gate, no MIM unit or no rppd body, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups, a ring asked with terminal top, an ntap ring asked with terminal head) |
+| 2    | an input error (missing or garbled file, missing cell, no MOS gate, no MIM unit or no rppd body, a port with no label on metal, a group with no device, a gate of unclear direction, no guarded gate, nothing asked, supplies without groups, a port under --ports that is also a group, a supply or the tie, a ring asked with terminal top, an ntap ring asked with terminal head) |
 
 ## 8. Tests
 The tests in tests/test_geometry.py draw plain rectangles with tests/cases/geometry_layouts.py into a temporary
-folder, in 1 nm database units. The cases are listed below.
+folder, in 1 nm database units. The caparray_16 cases draw the reference cell with the kit's PCells instead
+(tests/cases/cap_layouts.py, run by KLayout), and damage copies of it. The cases are listed below.
 
 | case | expected |
 |------|----------|
@@ -173,6 +180,14 @@ folder, in 1 nm database units. The cases are listed below.
 | two ring units on a third top-plate net, a ring unit with no Metal5 | fail, naming each |
 | overlapping and touching extents, in two orders | row and column bands as drawn |
 | a MIM array checked by gate, a MOS row checked by top plate, a ring with terminal top, a group with no MIM | exit 2 |
+| a 1:8 MIM array with BOT named as a port | pass |
+| a MOS row with a port C under --ports, on a net of its own, on A and on VSS | pass, then fail naming both ports |
+| the rppd row with its tail C under --ports | pass |
+| a port under --ports that is a group or a supply, empty, repeated or unlabelled | exit 2 |
+| caparray_16 with BOT under --ports | pass, A 1, B 6 and 18 dummies |
+| caparray_16 with a Metal5 bar from its left bottom-plate strip 0.5 um into the VSS shield | fail, VSS and BOT one net; pass without BOT named |
+| the same bar ending 5 nm short of the shield | pass |
+| caparray_16 without its BOT label | exit 2 |
 | an rppd row D B B A B B D, parallel (heads A and B, common tail C) and as series chains, groups in both orders | pass, A 1 and B 4 segments |
 | the series chains read by classify() | B through segments 1, 2, 4 and 5, A alone, the end segments dummies |
 | one segment of A or B moved by 5 nm along x or y, parallel and series, groups in both orders | fail, naming the moved group and the shift (5 nm for A, 1.25 nm for B) |
@@ -206,6 +221,10 @@ They are listed below.
 | contact space 0.360 um, and 0.365 um | pass, then fail |
 | no guarded gate, missing or garbled file, no tie label, bad arguments | exit 2 |
 | an ABBA row with groups and a ring asked, no ring drawn | centroid and dummies pass, ring fails |
+
+The hand-drawn MIM arrays of tests/cases/geometry_layouts.py placed each unit's Metal5 plate against the shield
+of the column to its left, so their BOT lay on VSS, and the first run of test_bottom_plate_named_as_a_port_passes
+failed on it. The shield now ends 0.6 um short of the next plate, and every MIM case passes as before.
 
 ## 9. Known misses
 A net is known as a signal only by its label. A dummy whose drain lies on an unlabelled signal net is taken as a
