@@ -83,9 +83,12 @@ check-geometry: venv gds
 	done; exit $$rc
 
 # Every configuration is run even after a FAIL verdict, and make fails at the end.
+# Each run's table of rows is printed, because signoff prints only the stretch rows' figures.
 signoff:
 	@rc=0; for c in $(CONFIGS); do \
 	  signoff run $$c -j $(JOBS) || rc=1; \
+	  table=build/signoff/$$(basename $$c .toml)/spec/table.md; \
+	  if [ -f $$table ]; then echo "Rows of $$c:"; cat $$table; else echo "no table $$table"; rc=1; fi; \
 	done; $(MAKE) --no-print-directory pending; exit $$rc
 
 pending:

@@ -8,8 +8,8 @@ Sections 2 to 6 come from "Design review of the Suiro plan", whose section names
 review of the quad's landing, section 8 from the landing of the guard ring, section 9 from the landing of the
 differential pair, section 10 from the landing of the current mirror, section 11 from the landing of the
 capacitor array, section 12 from the landing of the resistor array, section 13 from the review after the
-arrays, section 14 from the landing of the logic gates, and section 15 from the landing of the LTI model and the
-design point. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+arrays, section 14 from the landing of the logic gates, section 15 from the landing of the LTI model and the
+design point, and section 16 from the review after the logic gates and the LTI model. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. A row that no test or run covers yet names the plan issue that will cover it, numbered as in
 "Suiro architecture", section 11.
 
@@ -289,6 +289,29 @@ The cases of the review of the changed plan are listed below, with the severitie
      - Function at every corner first; the lowest-power sizing that pulses at every corner is chosen, and a row it
        cannot meet stays pending with its best figure after three recorded attempts.
      - Open. Plan issues 8a to 10.
+   * - E12
+     - CACE 2.13.0 re-extracts a layout with its own Magic settings when the GDS is newer than its netlist, and
+       read quad_ron_spread about 13 % above signoff's. Its '%' limits are divided by 100.
+     - medium
+     - ``make cace`` places signoff's extracted netlists where CACE reads them, the datasheet names the netlist
+       and the path that ran, a test holds CACE's figures to signoff's report at every corner of one cell, and
+       the limits come from the locked limits file.
+     - Open. Plan issue 6b.
+   * - E13
+     - The plan rejected R_sw = 15 Ohm with R_B = 200 Ohm because its quarter-width switch still passed gain at tt,
+       and the design point bounded R_B at 166 Ohm by the same fault. A design made weaker so that a fault is
+       caught is forbidden.
+     - high
+     - R_B is chosen for its rows and goals alone, and the faults are checked on that design and never bound it.
+       See V7.
+     - tests/test_design_point.py (section 16, V7).
+   * - E14
+     - The LO-path trade judged gain, S11 and phase sigma at ss_hot but not out-of-band IIP3. A plan sketch read
+       +6.0 dBm at 24 um with 70 ps edges before extraction, 1 dB over the row, and the tone offset was open.
+     - high
+     - D = 50 MHz. The trade judges out-of-band IIP3 at ss_hot on the LO path's own gate waveforms, with at least
+       1 dB of margin, on every sizing.
+     - Open. Plan issues 8a, 8b and 9.
 
 7. Review of the quad's landing
 -------------------------------
@@ -881,3 +904,92 @@ below.
      - low
      - The cases of section 14 are C1 to C7.
      - None; a naming fix.
+
+16. Review after the logic gates and the LTI model
+--------------------------------------------------
+The cases of the review held after the logic gates and the LTI model landed are listed below. It drew 100 random
+sizes through the generators with two fixed seeds (42 cells built, each clean in DRC, LVS and the geometry check,
+and 54 clear refusals) and made 80 random damages of capacitor arrays with interior dummies (50 of 50 real faults
+caught, 28 of 28 harmless changes passed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - V1
+     - A gate length on the 5 nm grid but an odd number of steps (0.135, 0.145, 0.155, 0.165, 0.195 and 0.505 um)
+       passed the size check of the logic gates and then stopped in suiro/draw.py with "0.3375 um is off the
+       0.005 um grid", because each gate column was centred by rounding down and then widened by half the length.
+     - medium
+     - The gate columns take their poly edges from the PCell's own gates, which lie on the grid. Only the contact
+       and its pad are centred by rounding down, 2.5 nm off the gate's centre for an odd length. The quad, the
+       differential pair and the mirror already drew odd lengths, because their two-finger units hold 2 l. The
+       reference GDS are unchanged (layer XOR of all seventeen cells against HEAD's build, empty).
+     - tests/test_logic.py: test_odd_gate_lengths_are_drawn_at_their_length (each gate at 0.135 and 0.505 um);
+       tests/test_sizes.py: test_odd_gate_length_is_drawn_with_the_fingers_of_the_reference (quad and pair at
+       0.135, pMOS pair and mirror at 0.505, pMOS mirror at 2.005 um). A scratch ``signoff run`` of fifteen
+       cells, the thirteen of these tests and two more logic sizes at 0.145 and 0.165 um (configuration under
+       build/, not committed, run build/signoff/odd_l), ended in SIGNOFF PASS, with DRC 15 of 15, LVS 30 of 30
+       and pex 15 of 15.
+   * - V2
+     - "count 0: a whole number of at least 1" named neither the parameter nor the gate. The refusal of fingers
+       under 0.80 um did not say that it holds only for rows of two stacks or more. The capacitor array's refusal
+       of two odd counts gave no remedy.
+     - low
+     - check_counts names the generator and the parameter ("nand2: n_fingers = 0", "counts[1] = 2.5"). The
+       finger refusal says that a row of one stack is drawn down to 0.45 um. The capacitor array's refusal says
+       to give a pattern or make every count but one even.
+     - tests/test_logic.py: test_count_refusal_names_the_gate_and_the_parameter,
+       test_two_stack_finger_refusal_gives_the_one_stack_limit; tests/test_sizes.py:
+       test_caparray_two_odd_counts_refusal_gives_the_remedy, test_array_count_refusal_names_the_entry.
+   * - V3
+     - tests/test_design_point.py checked only that each printed line stood somewhere in doc/mixer.md, so a stale
+       row left in a table passed.
+     - medium
+     - The test takes the tables of section 3 in order and compares them with the printed tables line for line.
+       The conditions and the fault margins are printed tables too, so every table of the section is generated.
+     - tests/test_design_point.py: test_datasheet_tables_are_current, test_stale_row_in_the_datasheet_fails,
+       test_missing_table_in_the_datasheet_fails, test_missing_section_fails.
+   * - V4
+     - xschem/netlist.sh compared a cell's .subckt ports with its own symbol's pins, which xschem wrote from the
+       same symbol, so the comparison could not fail (C4).
+     - low
+     - The comparison is removed. tests/test_ports.py holds every symbol to the port list of its [[cell]].
+     - tests/test_ports.py: test_symbol_pins_are_in_the_signed_off_port_order.
+   * - V5
+     - caparray_16's interior dummies exist for matching, and no run measured its ratio. Section 8 of
+       doc/caparray.md held a hand estimate of -0.29 % with no simulation behind it.
+     - medium
+     - The bench cap_ratio_16 runs the cap_ratio control block on caparray_16 with a drawn ratio of 6, set by a
+       ``.csparam`` line. The project's own row cap_ratio_16_err holds it to the 0.5 % of cap_ratio_err, and
+       the stretch row cap_ratio_16_vss prints ratio_vss_pct. ``make signoff`` prints each configuration's
+       table of rows, because signoff prints only the stretch rows' figures. The extracted cell reads 0.2942, 0.2679 and 0.3260 % at tt, ss_hot and ff_cold,
+       and the hand estimate agrees at tt to the digit shown.
+     - signoff/primitives.toml: cap_ratio_16, cap_ratio_16_err (doc/caparray.md, section 5);
+       tests/test_cap_ratio_bench.py: the 1:6 cases and the check that both decks share one control block.
+   * - V6
+     - A dummy whose Metal5 reaches a bottom-plate strip shorts BOT to VSS while every unit keeps its role. The
+       geometry check passed it, because it was given no BOT port. Only LVS caught it.
+     - medium
+     - ``--ports`` names further ports that must each lie on a net of their own, and every capacitor array's
+       entry in the Makefile names BOT there. The hand-drawn MIM fixtures of tests/cases/geometry_layouts.py
+       shorted BOT to VSS themselves, which the first run of the new case showed. Their shield now ends 0.6 um
+       short of the next plate.
+     - tests/test_geometry.py: test_caparray_16_bottom_plate_short_to_vss_fails and the other ``--ports`` cases;
+       the planted fault cap_bot_short (signoff/primitives.toml).
+   * - V7
+     - doc/mixer.md said that R_B was chosen from the faults' side, and the R_B window of suiro/design_point.py
+       was bounded by the quarter-width fault (E13).
+     - high
+     - R_B is chosen for S11, the row that the model is least sure of. It must lie between the worst-corner S11
+       optimum of the model (155 Ohm at tt) and that with the 10 Ohm edge allowance of E8 at ss_hot (131 Ohm),
+       and takes the upper part of that bracket because gain and the noise figure improve with R_B. resarray's
+       149.2 Ohm lies inside. The faults are checked on that design and printed beside it (caught for R_B from 119
+       to 166 Ohm), and a fault not caught stays in signoff/pending without failing the design point.
+     - tests/test_design_point.py: test_chosen_r_b_lies_between_the_optima, test_r_b_just_past_either_optimum_fails,
+       test_a_fault_not_caught_leaves_the_design_standing; doc/mixer.md, section 3.

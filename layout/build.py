@@ -2,7 +2,7 @@
 # build.py  Writes the GDS of every cell
 # ----------------------------------------------------------------------------
 # Usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#            klayout -zz -rd root=. [-rd cells=quad,...] -r layout/build.py
+#            klayout -zz -rd root=. [-rd cells=quad,...] [-rd out=FOLDER] -r layout/build.py
 import os
 import sys
 
@@ -90,7 +90,7 @@ def build(name, outdir):
 
 
 def main():
-    outdir = os.path.join(root, "build", "gds")
+    outdir = os.path.abspath(globals().get("out", os.path.join(root, "build", "gds")))
     os.makedirs(outdir, exist_ok=True)
     wanted = globals().get("cells")
     names = wanted.split(",") if wanted else list(CELLS)

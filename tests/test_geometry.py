@@ -658,8 +658,8 @@ def caparray_16(tmp_path_factory):
         pytest.fail("klayout is not installed")
     out = tmp_path_factory.mktemp("caparray")
     env = {**os.environ, "KLAYOUT_PATH": str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"), "TMPDIR": str(out)}
-    run = subprocess.run(["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", f"out={out}", "-r",
-                          str(CASES / "cap_layouts.py")], env=env, capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["klayout", "-zz", "-rd", f"root={ROOT}", "-rd", "cells=caparray_16", "-rd", f"out={out}",
+                          "-r", str(ROOT / "layout" / "build.py")], env=env, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
     return out / "caparray_16.gds"
 

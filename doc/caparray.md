@@ -163,7 +163,7 @@ The figures it prints are listed below.
 |--------|------|---------|
 | ratio_dev_pct | % | 100 x (c_b / (r c_a) - 1) |
 | ratio_err_pct | % | its magnitude, judged by cap_ratio_err, and by cap_ratio_16_err for caparray_16 |
-| ratio_vss_pct | % | 100 x ((cb_node - c_ab) / (r (ca_node - c_ab)) - 1), printed with no spec row |
+| ratio_vss_pct | % | 100 x ((cb_node - c_ab) / (r (ca_node - c_ab)) - 1), printed with no row for caparray, and as the stretch row cap_ratio_16_vss for caparray_16 |
 | c_a_ff, c_b_ff | fF | plate-to-plate capacitance of A and of B, from imag(i(vbot)) / (2 pi f) |
 | c_ab_ff | fF | coupling from A to B, from the current into Vb with A driven |
 | ca_node_ff, cb_node_ff | fF | whole load on the driven plate, from its own source's current |

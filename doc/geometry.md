@@ -146,7 +146,7 @@ Its exit codes are listed below.
 ## 8. Tests
 The tests in tests/test_geometry.py draw plain rectangles with tests/cases/geometry_layouts.py into a temporary
 folder, in 1 nm database units. The caparray_16 cases draw the reference cell with the kit's PCells instead
-(tests/cases/cap_layouts.py, run by KLayout), and damage copies of it. The cases are listed below.
+(layout/build.py, run by KLayout into a temporary folder), and damage copies of it. The cases are listed below.
 
 | case | expected |
 |------|----------|
