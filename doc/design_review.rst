@@ -970,7 +970,8 @@ caught, 28 of 28 harmless changes passed).
        the stretch row cap_ratio_16_vss prints ratio_vss_pct. ``make signoff`` prints each configuration's
        table of rows, because signoff prints only the stretch rows' figures. The extracted cell reads 0.2942, 0.2679 and 0.3260 % at tt, ss_hot and ff_cold,
        and the hand estimate agrees at tt to the digit shown.
-     - signoff/primitives.toml: cap_ratio_16, cap_ratio_16_err (doc/caparray.md, section 5);
+     - signoff/primitives.toml: cap_ratio_16, cap_ratio_16_err, CI on a clean clone of c77c666 (doc/caparray.md,
+       section 5);
        tests/test_cap_ratio_bench.py: the 1:6 cases and the check that both decks share one control block.
    * - V6
      - A dummy whose Metal5 reaches a bottom-plate strip shorts BOT to VSS while every unit keeps its role. The

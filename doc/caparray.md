@@ -205,10 +205,11 @@ figure for a top plate left at high impedance. It counts c_ab as a load to VSS o
 neither stage. With BOT on VSS, c_ab joins the two top plates, and in a charge-transfer stage it carries no
 charge to BOT. The load of a high-impedance top plate to VSS is given by ratio_vss_pct.
 
-The figures of the extracted caparray_16 at each corner are listed below, from a `signoff run
-signoff/primitives.toml -j 8` in a working tree of 8d8c967 with uncommitted changes, which ended in SIGNOFF PASS
-(build/signoff/primitives, the run logs under spec/cap_ratio_16). The same run printed the caparray figures of the
-table above to every digit shown.
+The figures of the extracted caparray_16 at each corner are listed below, from the `signoff run
+signoff/primitives.toml` of CI on a clean clone of c77c666 (the run logs under
+build/signoff/primitives/spec/cap_ratio_16), which ended in SIGNOFF PASS. A run in a working tree of 8d8c967 with
+the bench not yet committed printed the same figures. Both runs printed the caparray figures of the table above
+to every digit shown.
 
 | corner | ratio_err_pct | ratio_dev_pct | ratio_vss_pct | c_a_ff | c_b_ff | c_ab_ff | ca_node_ff | cb_node_ff |
 |--------|---------------|---------------|---------------|--------|--------|---------|------------|------------|
