@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from suiro import geometry
+from suiro import geometry, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -649,7 +649,7 @@ def test_bad_extra_port_exits_2(tmp_path, capsys, ports, message):
 
 # ---- caparray_16 and its bottom plate ---------------------------------------
 CAP_16 = ["--cell", "caparray_16", "--groups", "A,B", "--supplies", "VSS", "--terminal", "top"]
-METAL5 = (67, 0)
+METAL5 = tech.METAL5
 
 
 @pytest.fixture(scope="module")
@@ -675,7 +675,7 @@ def bridged(clean, folder, reach):
     metal5 = ly.layer(*METAL5)
     plates = db.Region(top.begin_shapes_rec(metal5)).merged()
     vss = db.Region()
-    for text in db.Texts(top.begin_shapes_rec(ly.layer(67, 25))).each():
+    for text in db.Texts(top.begin_shapes_rec(ly.layer(*tech.METALS["Metal5"][2]))).each():
         if text.string == "VSS":
             vss = plates.interacting(db.Region(text.bbox().enlarged(1, 1)))
     assert vss.count() == 1
