@@ -929,7 +929,7 @@ caught, 28 of 28 harmless changes passed).
      - The gate columns take their poly edges from the PCell's own gates, which lie on the grid. Only the contact
        and its pad are centred by rounding down, 2.5 nm off the gate's centre for an odd length. The quad, the
        differential pair and the mirror already drew odd lengths, because their two-finger units hold 2 l. The
-       reference GDS are unchanged (layer XOR of all seventeen cells against HEAD's build, empty).
+       reference GDS are unchanged (layer XOR of all seventeen cells against a build of e5fc1ac, empty).
      - tests/test_logic.py: test_odd_gate_lengths_are_drawn_at_their_length (each gate at 0.135 and 0.505 um);
        tests/test_sizes.py: test_odd_gate_length_is_drawn_with_the_fingers_of_the_reference (quad and pair at
        0.135, pMOS pair and mirror at 0.505, pMOS mirror at 2.005 um). A scratch ``signoff run`` of fifteen
