@@ -22,7 +22,7 @@ CELLS   := quad guardring guardring_n diffpair diffpair_p mirror mirror_p caparr
            inv nand2 nor2 clkinv inv_drive
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror char-logic char-lti clean
+.PHONY: all venv gds netlists benches update-benches check-geometry signoff pending test char-quad char-diffpair char-mirror char-logic char-lti char-snap char-step clean
 
 all: venv gds netlists benches check-geometry signoff
 
@@ -115,6 +115,15 @@ char-logic: gds netlists
 # Ideal-pulse quad against the LTI model (doc/mixer.md)
 char-lti: venv gds netlists
 	bash benches/char/lti_check.sh
+
+# Phase-stepped snapshots against a whole-period DFT (doc/measure.md)
+char-snap: venv netlists
+	bash benches/char/snap_check.sh
+
+# Step and window study of the mixer benches (doc/measure.md)
+# About three CPU hours, shared over JOBS cores, one thread a run.
+char-step: venv gds
+	bash benches/char/step_study.sh $(JOBS)
 
 # ---- Tests ------------------------------------------------------------------
 test: venv

@@ -155,5 +155,5 @@ def test_trace_missing_from_raw_fails(tmp_path):
     deck = CASE.read_text().replace(" v(out3)\n", "\n")
     (tmp_path / CASE.name).write_text(deck)
     subprocess.run(["ngspice", "-b", CASE.name], cwd=tmp_path, capture_output=True, timeout=60)
-    with pytest.raises(lti_check.CheckError, match="no trace v\\(out3\\)"):
+    with pytest.raises(lti_check.CheckError, match="no vector v\\(out3\\)"):
         lti_check.waves(tmp_path / "lti_quad.raw")

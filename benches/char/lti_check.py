@@ -60,35 +60,12 @@ def cpu_seconds(path):
     return value
 
 
-def _trace_name(name):
-    """ngspice writes v(x) as x and i(v) as v#branch in a binary raw file."""
-    m = re.fullmatch(r"([vi])\((\w+)\)", name)
-    if not m:
-        return {name}
-    kind, node = m.groups()
-    return {name, node} if kind == "v" else {name, f"{node}#branch"}
-
-
 def waves(raw):
     """Time and the traces of lti_quad.sp from its raw file."""
-    from spicelib import RawRead
-
-    path = Path(raw)
-    if not path.is_file():
-        raise CheckError(f"missing raw file {path}")
     try:
-        data = RawRead(str(path), verbose=False)
-    except Exception as e:
-        raise CheckError(f"unreadable raw file {path}: {e}") from None
-    names = {n.lower(): n for n in data.get_trace_names()}
-    out = {}
-    for name in ("time",) + TRACES:
-        found = [names[n] for n in _trace_name(name) if n in names]
-        if not found:
-            raise CheckError(f"raw file {path} holds no trace {name}")
-        out[name] = np.real(np.asarray(data.get_trace(found[0]).get_wave(0), dtype=complex))
-    out["time"] = np.abs(out["time"])
-    return out
+        return measure.read_raw(raw, TRACES)
+    except measure.MeasureError as e:
+        raise CheckError(str(e)) from None
 
 
 # ---- Figures ----------------------------------------------------------------

@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------------
+# step_study.py  Figures, errors and choices of the step study
+# ----------------------------------------------------------------------------
+# Usage: python benches/char/step_study.py RUN
+import math
+import re
+import sys
+from pathlib import Path
+
+from suiro import measure
+
+# ---- Run conditions ---------------------------------------------------------
+F_LO       = 2.441e9
+F_IF       = 1e6
+PERIODS    = 8                  # LO periods in a window
+STEPS_PS   = (1, 2, 5, 10)
+RELTOLS    = ("1e-3", "1e-4", "1e-5")
+PHASES_DEG = (0, 120, 240)
+SETTLE_NS  = (4, 6, 8, 10, 12, 14, 16, 20, 25)
+REF_SNAP   = (1, "1e-5", 30)    # step in ps, reltol, settling in ns
+RECORDS    = ((1, "1e-3"), (2, "1e-3"), (5, "1e-3"), (10, "1e-3"), (2, "1e-4"), (5, "1e-4"), (10, "1e-4"))
+REF_RECORD = (1, "1e-3")
+ASIG       = 10e-3              # V
+ATONE      = 63.2456e-3         # V
+RECORD     = (30e-9, 1.03e-6)
+TRACES     = measure.Traces()
+
+# ---- Agreement with the reference -------------------------------------------
+# Each bench takes the figures that its rows read.
+TOL_DB  = 0.05
+TOL_DEG = 0.05
+BENCHES = {
+    "rf":   ("gain_db", "s11_db"),
+    "irr":  ("ratio_db", "quadrature_deg"),
+    "iip3": ("iip3_dbm",),
+}
+
+
+class StudyError(Exception):
+    """A run output that cannot be read."""
+
+
+# ---- Run outputs ------------------------------------------------------------
+def figure(log, name):
+    """The last `name = number` line of an ngspice log."""
+    path = Path(log)
+    if not path.is_file():
+        raise StudyError(f"missing log {path}")
+    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
+    if not hits:
+        raise StudyError(f"missing figure {name} in {path}")
+    try:
+        value = float(hits[-1])
+    except ValueError:
+        raise StudyError(f"figure {name} in {path} is not a number: {hits[-1]}") from None
+    if not math.isfinite(value) or value < 0:
+        raise StudyError(f"figure {name} in {path} is not a count or time: {hits[-1]}")
+    return value
+
+
+def cost(folder):
+    """CPU seconds, time points and simulated seconds of one run."""
+    log = Path(folder) / "step_lo.log"
+    return {
+        "cpu_s": figure(log, "Total analysis time (seconds)"),
+        "points": figure(log, "Transient timepoints"),
+        "stop_s": figure(log, "tend_ns") * 1e-9,
+    }
+
+
+# ---- Agreement ---------------------------------------------------------------
+def errors(fig, ref):
+    """Distance of each figure from the reference, in its own unit."""
+    return {k: abs(fig[k] - ref[k]) for k in ref}
+
+
+def agrees(err, bench):
+    """True when every figure of the bench lies within its tolerance."""
+    for key in BENCHES[bench]:
+        tol = TOL_DEG if key.endswith("_deg") else TOL_DB
+        if not err[key] <= tol:
+            return False
+    return True
+
+
+def choose(candidates, bench):
+    """Cheapest candidate whose figures agree; None when none does.
+
+    Each candidate is a dict with its errors under "err" and its CPU seconds
+    for one run of the bench under "cpu_s".
+    """
+    passing = [c for c in candidates if agrees(c["err"], bench)]
+    if not passing:
+        return None
+    return min(passing, key=lambda c: c["cpu_s"])
+
+
+# ---- Report -----------------------------------------------------------------
+def unit(key):
+    return "degrees" if key.endswith("_deg") else "dBm" if key.endswith("_dbm") else "dB"
+
+
+def snapshot_figures(waves, settle_ns, windows):
+    """Figures of three phase-stepped runs from one window, or three extrapolated."""
+    t_w = PERIODS / F_LO
+    t0 = settle_ns * 1e-9
+    parts = [measure.phase_stepped([measure.snapshot(w, F_LO, t0 + n * t_w, t0 + (n + 1) * t_w, TRACES)
+                                    for w in waves]) for n in range(windows)]
+    if windows == 1:
+        return measure.mixer_figures(parts[0]), parts[0]
+    centres = [t0 + (n + 0.5) * t_w for n in range(3)]
+    settled = {k: measure.settled([p[k] for p in parts], centres, F_IF) for k in ("v", "i", "I", "Q")}
+    return measure.mixer_figures(settled), settled
+
+
+def read_run(folder, stop):
+    c = cost(folder)
+    if c["stop_s"] < stop * (1 - 1e-9):
+        raise StudyError(f"{folder}: transient ended at {c['stop_s']} s, before {stop} s")
+    return c, measure.read_raw(folder / "step_lo.raw", TRACES.names)
+
+
+def report(run):
+    run = Path(run)
+    lines = []
+    t_w = PERIODS / F_LO
+
+    def put(name, value, u=""):
+        if not math.isfinite(value):
+            raise StudyError(f"figure {name} is not finite")
+        lines.append(f"{name} = {value:.6g} {u}".rstrip())
+
+    # Snapshot runs
+    last = max(SETTLE_NS + (REF_SNAP[2],))
+    figs, rate, reference = {}, {}, None
+    for reltol in RELTOLS:
+        for step in STEPS_PS:
+            tag = f"snap_{step}ps_{reltol}"
+            runs = [read_run(run / f"{tag}_{p}", last * 1e-9 + t_w) for p in PHASES_DEG]
+            cpu = sum(c["cpu_s"] for c, _ in runs)
+            sim = sum(c["stop_s"] for c, _ in runs)
+            rate[step, reltol] = cpu / sim
+            put(f"{tag}_cpu_min_per_us", rate[step, reltol] / 60 * 1e-6, "CPU-min/us")
+            put(f"{tag}_points_per_lo", sum(c["points"] for c, _ in runs) / (sim * F_LO), "points")
+            waves = [w for _, w in runs]
+            for settle in SETTLE_NS:
+                for windows in (1, 3):
+                    figs[step, reltol, settle, windows] = snapshot_figures(waves, settle, windows)[0]
+            if (step, reltol) == REF_SNAP[:2]:
+                fig, phasors = snapshot_figures(waves, REF_SNAP[2], 1)
+                reference = fig, phasors
+    if reference is None:
+        raise StudyError(f"no reference run {REF_SNAP}")
+    ref, ref_phasors = reference
+    for key, value in ref.items():
+        put(f"reference_{key}", value, unit(key))
+
+    # Errors against the reference, and the cheapest agreeing deck of each bench
+    candidates = []
+    for (step, reltol, settle, windows), fig in sorted(figs.items()):
+        err = errors(fig, ref)
+        span = settle * 1e-9 + windows * t_w
+        candidates.append({"step": step, "reltol": reltol, "settle": settle, "windows": windows, "err": err,
+                           "cpu_s": rate[step, reltol] * span * len(PHASES_DEG), "rate": rate[step, reltol]})
+        tag = f"snap_{step}ps_{reltol}_{settle}ns_{windows}w"
+        for key, value in err.items():
+            put(f"{tag}_{key}_error", value, unit(key))
+
+    # Two-tone records, referred by the reference's in-band gain
+    p_in = measure.available_dbm(ATONE)
+    gain = [ref_phasors["I"] / ASIG, ref_phasors["Q"] / ASIG]
+    put("record_p_in_dbm", p_in, "dBm")
+    iip3, records = {}, []
+    for step, reltol in RECORDS:
+        tag = f"record_{step}ps_{reltol}"
+        c, w = read_run(run / tag, RECORD[1])
+        t = w["time"]
+        im3 = [measure.coherent_dft(t, w[TRACES.bbip] - w[TRACES.bbin], F_IF, *RECORD),
+               measure.coherent_dft(t, w[TRACES.bbqp] - w[TRACES.bbqn], F_IF, *RECORD)]
+        iip3[step, reltol] = measure.iip3_dbm(p_in, im3, gain)
+        put(f"{tag}_iip3_dbm", iip3[step, reltol], "dBm")
+        put(f"{tag}_cpu_min_per_us", c["cpu_s"] / c["stop_s"] / 60 * 1e-6, "CPU-min/us")
+        put(f"{tag}_points_per_lo", c["points"] / (c["stop_s"] * F_LO), "points")
+        records.append({"step": step, "reltol": reltol, "settle": RECORD[0] * 1e9, "windows": 0,
+                        "cpu_s": c["cpu_s"], "rate": c["cpu_s"] / c["stop_s"], "iip3_dbm": iip3[step, reltol]})
+    for r in records:
+        r["err"] = errors({"iip3_dbm": r["iip3_dbm"]}, {"iip3_dbm": iip3[REF_RECORD]})
+        put(f"record_{r['step']}ps_{r['reltol']}_iip3_error", r["err"]["iip3_dbm"], "dB")
+
+    for bench in BENCHES:
+        pick = choose(records if bench == "iip3" else candidates, bench)
+        if pick is None:
+            raise StudyError(f"{bench}: no step and window agrees with the reference")
+        put(f"{bench}_step_ps", pick["step"], "ps")
+        put(f"{bench}_reltol", float(pick["reltol"]))
+        put(f"{bench}_settle_ns", pick["settle"], "ns")
+        put(f"{bench}_windows", pick["windows"])
+        put(f"{bench}_cpu_min_per_us", pick["rate"] / 60 * 1e-6, "CPU-min/us")
+
+    lines.append(f"made by run {run} (ngspice batch, one thread a run)")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: step_study.py RUN", file=sys.stderr)
+        return 2
+    try:
+        lines = report(argv[1])
+    except (StudyError, measure.MeasureError) as e:
+        print(f"step_study: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
