@@ -310,6 +310,26 @@ def phase_stepped(snaps, steps_deg=STEPS_DEG):
     }
 
 
+def stepped(waves, f_lo, f_if, t_settle, periods, windows=1, steps_deg=STEPS_DEG, traces=Traces()):
+    """Phasors of three phase-stepped runs from one window, or three settled ones.
+
+    With three windows one after the other, each wanted term is taken to its
+    settled limit. P0's phase must agree between the runs and, over whole LO
+    periods, between the windows, so an LO that is still drifting fails.
+    """
+    if windows not in (1, 3):
+        raise MeasureError(f"windows = {windows}: one, or three for the settled limit")
+    t0, t1 = lo_window(t_settle, f_lo, periods)
+    span = t1 - t0
+    snaps = [[snapshot(w, f_lo, t0 + n * span, t1 + n * span, traces) for w in waves] for n in range(windows)]
+    check_lo_phases([s["lo"] for window in snaps for s in window])
+    parts = [phase_stepped(window, steps_deg) for window in snaps]
+    if windows == 1:
+        return parts[0]
+    centres = [t0 + (n + 0.5) * span for n in range(3)]
+    return {k: settled([p[k] for p in parts], centres, f_if) for k in ("v", "i", "I", "Q")}
+
+
 def mixer_figures(p):
     """Gain, S11, I/Q amplitude ratio and phase of Q less phase of I."""
     return {

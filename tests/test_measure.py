@@ -199,24 +199,29 @@ Z_IN = 45 - 8j
 I_TONE, Q_TONE = 0.012 * cmath.exp(0.3j), 0.0118 * cmath.exp(0.3j + 1j * math.radians(90.4))
 
 
-def mixer_runs(lo_shift_deg=(0, 0, 0)):
-    """Waves of three phase-stepped runs of a mixer with known phasors."""
+def mixer_runs(lo_shift_deg=(0, 0, 0), tau=None, f_gate=F_LO):
+    """Waves of three phase-stepped runs of a mixer with known phasors.
+
+    With tau, the outputs start from rest and the pin's voltage and current
+    from other amplitudes, and each settles by one exponential.
+    """
     t = uneven(step=2e-12, stop=30e-9)
+    rest = np.zeros_like(t) if tau is None else np.exp(-t / tau)
     v_pin = 0.006 * cmath.exp(-0.2j)
     out = []
     for s, shift in zip(measure.STEPS_DEG, lo_shift_deg):
         turn = cmath.exp(1j * math.radians(s))
         rf = np.exp(2j * math.pi * (F_LO + F_IF) * t)
         bb = np.exp(2j * math.pi * F_IF * t)
-        phase = (t * F_LO + shift / 360) % 1
+        phase = (t * f_gate + shift / 360) % 1
         w = {
             "time": t,
-            "v(rf)": np.real(v_pin * turn * rf) + 0.001 * np.cos(2 * math.pi * F_LO * t),
-            "i(vpin)": np.real(v_pin / Z_IN * turn * rf),
-            "v(bbip)": np.real(I_TONE / 2 * turn * bb) + 0.001,
-            "v(bbin)": -np.real(I_TONE / 2 * turn * bb) + 0.001,
-            "v(bbqp)": np.real(Q_TONE / 2 * turn * bb),
-            "v(bbqn)": -np.real(Q_TONE / 2 * turn * bb),
+            "v(rf)": np.real(v_pin * turn * rf * (1 + 0.3 * rest)) + 0.001 * np.cos(2 * math.pi * F_LO * t),
+            "i(vpin)": np.real(v_pin / Z_IN * turn * rf * (1 - 0.5 * rest)),
+            "v(bbip)": np.real(I_TONE / 2 * turn * (bb - rest)) + 0.001,
+            "v(bbin)": -np.real(I_TONE / 2 * turn * (bb - rest)) + 0.001,
+            "v(bbqp)": np.real(Q_TONE / 2 * turn * (bb - rest)),
+            "v(bbqn)": -np.real(Q_TONE / 2 * turn * (bb - rest)),
             "v(g0)": 1.2 * (phase < 0.25),
         }
         out.append(w)
@@ -250,6 +255,31 @@ def test_runs_whose_lo_started_half_a_period_apart_fail():
     t0 = 20e-9
     with pytest.raises(MeasureError, match="differ"):
         measure.phase_stepped([measure.snapshot(w, F_LO, t0, t0 + T_W) for w in waves])
+
+
+def test_three_windows_settle_what_one_window_does_not():
+    waves, _ = mixer_runs(tau=3e-9)
+    one = measure.stepped(waves, F_LO, F_IF, 2e-9, 8)
+    three = measure.stepped(waves, F_LO, F_IF, 2e-9, 8, windows=3)
+    expected = turned(I_TONE, 2e-9)
+    assert abs(one["I"] / expected - 1) > 0.2
+    assert three["I"] == pytest.approx(expected, rel=1e-4)
+    assert three["Q"] / three["I"] == pytest.approx(Q_TONE / I_TONE, rel=1e-4)
+    assert three["v"] / three["i"] == pytest.approx(Z_IN, rel=1e-4)
+
+
+def test_an_lo_drifting_between_windows_fails():
+    waves, _ = mixer_runs(f_gate=F_LO * (1 + 1e-3))
+    measure.stepped(waves, F_LO, F_IF, 2e-9, 8)
+    with pytest.raises(MeasureError, match="differ"):
+        measure.stepped(waves, F_LO, F_IF, 2e-9, 8, windows=3)
+
+
+@pytest.mark.parametrize("windows", [0, 2, 4])
+def test_stepped_windows_refused(windows):
+    waves, _ = mixer_runs()
+    with pytest.raises(MeasureError, match="windows"):
+        measure.stepped(waves, F_LO, F_IF, 2e-9, 8, windows=windows)
 
 
 def test_snapshot_of_a_run_missing_a_vector_fails():

@@ -38,19 +38,38 @@ def study(tmp_path, text=STUDY):
 
 # ---- Schedule ---------------------------------------------------------------
 @pytest.mark.parametrize("jobs", [[5, 3, 3, 1], [1, 3, 5, 3], [3, 1, 3, 5]])
-def test_makespan_whatever_the_order(jobs):
-    assert replay.makespan(jobs, 2) == 6
+def test_longest_first_on_dedicated_cores_whatever_the_order(jobs):
+    assert replay.share([jobs], [2], 2) == (pytest.approx(6), pytest.approx(5))
 
 
-def test_makespan_with_more_cores_than_jobs():
-    assert replay.makespan([4, 2], 8) == 4
-    assert replay.makespan([], 8) == 0
+def test_more_slots_than_cores_share_them():
+    # Four equal jobs on two cores run at half speed together.
+    assert replay.share([[2, 2, 2, 2]], [4], 2) == (pytest.approx(4), pytest.approx(4))
 
 
-@pytest.mark.parametrize("jobs, cores", [([1], 0), ([1], 1.5), ([-1], 1), ([float("nan")], 1)])
-def test_makespan_refused(jobs, cores):
+@pytest.mark.parametrize("jobs", [[1, 3], [3, 1]])
+def test_one_core_does_the_work_in_sum(jobs):
+    assert replay.share([jobs], [2], 1)[0] == pytest.approx(4)
+
+
+def test_queues_keep_their_own_slots():
+    # One slot each: the long queue runs its jobs one after another.
+    end, longest = replay.share([[1, 1, 1], [2]], [1, 1], 8)
+    assert end == pytest.approx(3)
+    assert longest == pytest.approx(2)
+
+
+def test_nothing_to_run():
+    assert replay.share([[]], [8], 8) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("queues, slots, cores", [
+    ([[1]], [0], 8), ([[1]], [1.5], 8), ([[1]], [1, 1], 8), ([[-1]], [1], 8), ([[float("nan")]], [1], 8),
+    ([[1]], [1], 0),
+])
+def test_schedule_refused(queues, slots, cores):
     with pytest.raises(replay.ReplayError):
-        replay.makespan(jobs, cores)
+        replay.share(queues, slots, cores)
 
 
 # ---- Run table --------------------------------------------------------------
@@ -63,17 +82,24 @@ def test_deck_costs_by_hand(tmp_path):
     assert [len(f) for f in faults] == [9, 9, 9, 40]
 
 
-def test_faults_share_the_cores_one_each_at_eight(tmp_path):
+def test_faults_take_one_core_each_at_eight(tmp_path):
     figs = study(tmp_path)
-    main_min, fault_min, total = replay.replay(figs, 8)
+    main_min, fault_min, total, longest = replay.replay(figs, 8)
     irr = 20 * 3 * (8e-3 + 8 / 2.441e9 * 1e6)
     assert fault_min == pytest.approx(40 * irr)
     assert total == pytest.approx(main_min + fault_min)
+    assert longest == pytest.approx(8 * 1.03 + 20 * 3 * (12e-3 + 8 / 2.441e9 * 1e6))
 
 
-def test_more_cores_never_take_longer(tmp_path):
+def test_more_jobs_than_cores_end_the_faults_sooner(tmp_path):
     figs = study(tmp_path)
-    assert replay.replay(figs, 40)[2] <= replay.replay(figs, 8)[2]
+    assert replay.replay(figs, 40)[1] < replay.replay(figs, 8)[1]
+
+
+@pytest.mark.parametrize("jobs", [0, 2.5])
+def test_jobs_refused(tmp_path, jobs):
+    with pytest.raises(replay.ReplayError):
+        replay.replay(study(tmp_path), jobs)
 
 
 # ---- Inputs -----------------------------------------------------------------

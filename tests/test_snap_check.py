@@ -61,7 +61,7 @@ def test_three_windows_give_the_settled_figures():
 
 def test_two_windows_refused():
     runs = [waves(s, stop=44e-9) for s in measure.STEPS_DEG]
-    with pytest.raises(snap_check.CheckError):
+    with pytest.raises(measure.MeasureError, match="windows"):
         snap_check.stepped(runs, 12, 2)
 
 

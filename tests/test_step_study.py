@@ -38,26 +38,62 @@ def test_a_non_finite_error_never_agrees():
 
 
 # ---- Choice -----------------------------------------------------------------
-def candidate(name, cpu_s, e):
-    return {"name": name, "cpu_s": cpu_s, "err": e}
+def candidate(step, reltol, settle, windows, cpu_s, e):
+    return {"step": step, "reltol": reltol, "settle": settle, "windows": windows, "cpu_s": cpu_s, "err": e}
+
+
+def pick(candidates, bench="rf"):
+    c = step_study.choose(candidates, bench)
+    return None if c is None else (c["step"], c["reltol"], c["settle"], c["windows"])
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_cheaper_of_two_agreeing_runs_is_chosen(order):
-    pair = [candidate("slow", 90.0, err()), candidate("fast", 30.0, err(gain=0.04))]
-    pick = step_study.choose([pair[k] for k in order], "rf")
-    assert pick["name"] == "fast"
+def test_the_cheaper_of_two_agreeing_decks_is_chosen(order):
+    pair = [candidate(2, "1e-4", 2, 3, 90.0, err()), candidate(5, "1e-4", 2, 3, 30.0, err(gain=0.04))]
+    assert pick([pair[k] for k in order]) == (5, "1e-4", 2, 3)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_a_cheaper_run_that_misses_is_passed_over(order):
-    pair = [candidate("slow", 90.0, err()), candidate("fast", 30.0, err(quad=0.06))]
-    assert step_study.choose([pair[k] for k in order], "irr")["name"] == "slow"
+def test_decks_of_equal_cost_go_to_the_more_accurate(order):
+    pair = [candidate(5, "1e-3", 2, 3, 31.0, err(s11=0.04)), candidate(5, "1e-4", 2, 3, 30.0, err(s11=0.01))]
+    assert pick([pair[k] for k in order]) == (5, "1e-4", 2, 3)
+    pair = [candidate(5, "1e-3", 2, 3, 30.0, err(s11=0.04)), candidate(5, "1e-4", 2, 3, 31.0, err(s11=0.01))]
+    assert pick([pair[k] for k in order]) == (5, "1e-4", 2, 3)
 
 
-def test_no_agreeing_run_gives_none():
-    assert step_study.choose([candidate("a", 1.0, err(gain=0.1))], "rf") is None
-    assert step_study.choose([], "rf") is None
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_cost_just_past_the_noise_is_cheaper(order):
+    pair = [candidate(5, "1e-3", 2, 3, 30.0, err(s11=0.04)), candidate(5, "1e-4", 2, 3, 33.1, err(s11=0.01))]
+    assert pick([pair[k] for k in order]) == (5, "1e-3", 2, 3)
+
+
+def test_a_step_with_one_missing_extrapolation_is_dropped():
+    group = [candidate(10, "1e-3", 16, 1, 10.0, err()),
+             candidate(10, "1e-3", 2, 3, 12.0, err()),
+             candidate(10, "1e-3", 8, 3, 14.0, err(quad=0.06))]
+    other = [candidate(5, "1e-4", 2, 3, 20.0, err())]
+    assert pick(group + other, "irr") == (5, "1e-4", 2, 3)
+    assert pick(group, "irr") is None
+
+
+def test_a_settling_must_agree_at_every_longer_settling():
+    group = [candidate(5, "1e-4", 2, 3, 20.0, err()),
+             candidate(5, "1e-4", 12, 1, 15.0, err()),
+             candidate(5, "1e-4", 16, 1, 17.0, err(gain=0.06)),
+             candidate(5, "1e-4", 20, 1, 19.0, err())]
+    assert pick(group) == (5, "1e-4", 20, 1)
+
+
+def test_no_agreeing_deck_gives_none():
+    assert pick([candidate(5, "1e-4", 2, 3, 1.0, err(gain=0.1))]) is None
+    assert pick([]) is None
+
+
+def test_a_record_is_judged_on_its_own():
+    records = [candidate(1, "1e-3", 30, 0, 100.0, {"iip3_dbm": 0.0}),
+               candidate(10, "1e-3", 30, 0, 10.0, {"iip3_dbm": 0.06}),
+               candidate(5, "1e-3", 30, 0, 20.0, {"iip3_dbm": 0.02})]
+    assert pick(records, "iip3") == (5, "1e-3", 30, 0)
 
 
 # ---- Run outputs ------------------------------------------------------------

@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------------
 # replay.py  Wall-clock replay of one whole mixer sign-off
 # ----------------------------------------------------------------------------
-# Usage: python benches/char/replay.py STUDY_TXT [CORES]
-import heapq
+# Usage: python benches/char/replay.py STUDY_TXT
 import math
 import re
 import sys
@@ -18,8 +17,9 @@ RECORD_US  = 1.03
 CORNERS    = 3
 SAMPLES    = 40
 FLO_POINTS = 3
-MIXER_FAULTS = 5
-BUDGET_MIN = 40.0
+MIXER_FAULTS = 5                # lo_driver_open_lvs simulates nothing
+CORES      = 8
+JOBS       = (8, 16, 24, 40)
 
 
 class ReplayError(Exception):
@@ -76,46 +76,71 @@ def decks(figs):
 
 
 # ---- Schedule ---------------------------------------------------------------
-def makespan(jobs, cores):
-    """Longest-first list schedule of jobs (minutes) on cores; the last finish."""
-    if cores != int(cores) or cores < 1:
-        raise ReplayError(f"cores = {cores}: a whole number of at least 1")
-    if any(not (j >= 0 and math.isfinite(j)) for j in jobs):
-        raise ReplayError(f"job lengths {jobs} must be finite and not negative")
-    finish = [0.0] * int(cores)
-    for job in sorted(jobs, reverse=True):
-        heapq.heapreplace(finish, finish[0] + job)
-    return max(finish)
+def share(queues, slots, cores):
+    """Wall time of job queues whose running jobs share the cores equally.
+
+    Each queue runs up to its own number of slots at once, longest job first,
+    and every running job advances at min(1, cores / running) CPU-minutes per
+    minute. Returns the time when the last job ends and the longest wall time
+    of any one job.
+    """
+    if cores <= 0 or not math.isfinite(cores):
+        raise ReplayError(f"cores = {cores}: above 0")
+    if len(slots) != len(queues) or any(n != int(n) or n < 1 for n in slots):
+        raise ReplayError(f"slots {slots}: a whole number of at least 1 for each of {len(queues)} queues")
+    for jobs in queues:
+        if any(not (j >= 0 and math.isfinite(j)) for j in jobs):
+            raise ReplayError(f"job lengths {jobs} must be finite and not negative")
+    pending = [sorted(jobs) for jobs in queues]
+    running = [[] for _ in queues]        # [remaining CPU-minutes, start time]
+    now, longest = 0.0, 0.0
+    while True:
+        for q, jobs in enumerate(pending):
+            while jobs and len(running[q]) < slots[q]:
+                running[q].append([jobs.pop(), now])
+        active = [job for q in running for job in q]
+        if not active:
+            return now, longest
+        rate = min(1.0, cores / len(active))
+        step = min(job[0] for job in active) / rate
+        now += step
+        for q in running:
+            for job in q:
+                job[0] -= step * rate
+            for job in [j for j in q if j[0] <= 1e-12]:
+                longest = max(longest, now - job[1])
+                q.remove(job)
 
 
-def replay(figs, cores):
-    """Minutes of main checks, of faults, and in all."""
+def replay(figs, jobs, cores=8):
+    """Minutes of main checks, of faults, in all, and of the longest run."""
+    if jobs != int(jobs) or jobs < 1:
+        raise ReplayError(f"-j {jobs}: a whole number of at least 1")
     main, faults = decks(figs)
-    per_fault = max(1, cores // MIXER_FAULTS)
-    main_min = makespan(main, cores)
-    fault_min = max(makespan(f, per_fault) for f in faults)
-    return main_min, fault_min, main_min + fault_min
+    per_fault = max(1, int(jobs) // MIXER_FAULTS)
+    main_min, main_run = share([main], [int(jobs)], cores)
+    fault_min, fault_run = share(faults, [per_fault] * len(faults), cores)
+    return main_min, fault_min, main_min + fault_min, max(main_run, fault_run)
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: replay.py STUDY_TXT [CORES]", file=sys.stderr)
+    if len(argv) != 2:
+        print("usage: replay.py STUDY_TXT", file=sys.stderr)
         return 2
     try:
-        cores = int(argv[2]) if len(argv) == 3 else 8
         figs = study_figures(argv[1])
-        main_min, fault_min, total = replay(figs, cores)
-        cpu = sum(decks(figs)[0]) + sum(sum(f) for f in decks(figs)[1])
-    except (ReplayError, ValueError) as e:
+        main, faults = decks(figs)
+        print(f"cpu_min = {sum(main) + sum(map(sum, faults)):.4g} CPU-min")
+        for jobs in JOBS:
+            main_min, fault_min, total, longest = replay(figs, jobs, CORES)
+            print(f"j{jobs}_main_min = {main_min:.4g} min")
+            print(f"j{jobs}_faults_min = {fault_min:.4g} min")
+            print(f"j{jobs}_total_min = {total:.4g} min")
+            print(f"j{jobs}_longest_run_min = {longest:.4g} min")
+    except ReplayError as e:
         print(f"replay: {e}", file=sys.stderr)
         return 1
-    print(f"cores = {cores}")
-    print(f"cpu_min = {cpu:.4g} CPU-min")
-    print(f"main_min = {main_min:.4g} min")
-    print(f"faults_min = {fault_min:.4g} min")
-    print(f"total_min = {total:.4g} min")
-    print(f"headroom = {BUDGET_MIN / total:.3g} (cost factor that reaches {BUDGET_MIN:g} minutes)")
-    print(f"replayed from {argv[1]} (simulation only; builds, extraction and DRC/LVS left out)")
+    print(f"replayed from {argv[1]} on {CORES} cores (simulation only; builds, extraction, DRC and LVS left out)")
     return 0
 
 

@@ -17,11 +17,12 @@ SNAP_STOP = 44e-9
 TRACES  = measure.Traces()
 
 # ---- Agreement --------------------------------------------------------------
-# Windows of the benches: name, settling in ns, windows, figures that are gated
+# Windows: name, settling in ns, windows, gated figures. rf and irr are the
+# benches' own (doc/measure.md, section 5); one window after 25 ns is printed.
 WINDOWS = (
-    ("rf",  16, 1, ("gain_db", "s11_db")),
-    ("irr", 12, 1, ("quadrature_deg",)),
-    ("long", 40, 1, ("gain_db", "s11_db", "quadrature_deg")),
+    ("rf",     2, 3, ("gain_db", "s11_db")),
+    ("irr",    2, 3, ("quadrature_deg",)),
+    ("single", 25, 1, ()),
 )
 TOLERANCE = {"gain_db": 0.05, "s11_db": 0.5, "quadrature_deg": 0.05}
 
@@ -43,18 +44,9 @@ def whole_period(w, f_lo=F_LO, f_if=F_IF, record=RECORD):
     }
 
 
-def stepped(waves, settle_ns, windows, f_lo=F_LO, f_if=F_IF):
+def stepped(waves, settle_ns, windows):
     """Phasors of the phase-stepped runs, from one window or three."""
-    t_w = PERIODS / f_lo
-    t0 = settle_ns * 1e-9
-    parts = [measure.phase_stepped([measure.snapshot(w, f_lo, t0 + n * t_w, t0 + (n + 1) * t_w, TRACES)
-                                    for w in waves]) for n in range(windows)]
-    if windows == 1:
-        return parts[0]
-    if windows != 3:
-        raise CheckError(f"windows = {windows}: one, or three for the settled limit")
-    centres = [t0 + (n + 0.5) * t_w for n in range(3)]
-    return {k: measure.settled([p[k] for p in parts], centres, f_if) for k in ("v", "i", "I", "Q")}
+    return measure.stepped(waves, F_LO, F_IF, settle_ns * 1e-9, PERIODS, windows, traces=TRACES)
 
 
 def compare(snap, dft, gated):

@@ -13,7 +13,7 @@ NAME=snap_check
 source benches/char/kit.sh
 PY=$ROOT/.venv/bin/python
 SCHEMATIC=build/netlist/quad.spice
-RELTOL=1e-5          # the rf and irr benches' own, from the step study
+RELTOL=1e-4          # the rf and irr benches' own, from the step study
 
 [ -s "$SCHEMATIC" ] || die "missing schematic netlist $SCHEMATIC (run: make netlists)"
 for f in snap_quad.sp snap_check.py; do [ -s "benches/char/$f" ] || die "missing benches/char/$f"; done

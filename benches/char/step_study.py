@@ -16,7 +16,7 @@ PERIODS    = 8                  # LO periods in a window
 STEPS_PS   = (1, 2, 5, 10)
 RELTOLS    = ("1e-3", "1e-4", "1e-5")
 PHASES_DEG = (0, 120, 240)
-SETTLE_NS  = (4, 6, 8, 10, 12, 14, 16, 20, 25)
+SETTLE_NS  = (2, 4, 6, 8, 10, 12, 14, 16, 20, 25)
 REF_SNAP   = (1, "1e-5", 30)    # step in ps, reltol, settling in ns
 RECORDS    = ((1, "1e-3"), (2, "1e-3"), (5, "1e-3"), (10, "1e-3"), (2, "1e-4"), (5, "1e-4"), (10, "1e-4"))
 REF_RECORD = (1, "1e-3")
@@ -27,8 +27,9 @@ TRACES     = measure.Traces()
 
 # ---- Agreement with the reference -------------------------------------------
 # Each bench takes the figures that its rows read.
-TOL_DB  = 0.05
-TOL_DEG = 0.05
+TOL_DB     = 0.05
+TOL_DEG    = 0.05
+COST_NOISE = 0.10               # CPU times closer than this are not told apart
 BENCHES = {
     "rf":   ("gain_db", "s11_db"),
     "irr":  ("ratio_db", "quadrature_deg"),
@@ -74,25 +75,47 @@ def errors(fig, ref):
     return {k: abs(fig[k] - ref[k]) for k in ref}
 
 
+def worst(err, bench):
+    """Largest error of the bench's figures, as a fraction of its tolerance."""
+    return max(err[key] / (TOL_DEG if key.endswith("_deg") else TOL_DB) for key in BENCHES[bench])
+
+
 def agrees(err, bench):
     """True when every figure of the bench lies within its tolerance."""
-    for key in BENCHES[bench]:
-        tol = TOL_DEG if key.endswith("_deg") else TOL_DB
-        if not err[key] <= tol:
-            return False
-    return True
+    value = worst(err, bench)
+    return math.isfinite(value) and value <= 1
 
 
 def choose(candidates, bench):
-    """Cheapest candidate whose figures agree; None when none does.
+    """The deck that the bench runs; None when no candidate qualifies.
 
-    Each candidate is a dict with its errors under "err" and its CPU seconds
-    for one run of the bench under "cpu_s".
+    Each candidate holds its step, reltol, settle, windows, errors (err) and
+    CPU seconds for one deck (cpu_s). A step and reltol qualify when every
+    three-window candidate of theirs agrees, because the extrapolation takes
+    out the settling and leaves the numerical error; with no such candidate,
+    every candidate of theirs must agree. A settling qualifies when it and
+    every longer settling with the same windows agree. Of the qualifying
+    decks, those within COST_NOISE of the cheapest count as equal, and the
+    one whose step and reltol have the smallest worst error is taken.
     """
-    passing = [c for c in candidates if agrees(c["err"], bench)]
-    if not passing:
+    configs = {}
+    for c in candidates:
+        configs.setdefault((c["step"], c["reltol"]), []).append(c)
+    qualified = []
+    for group in configs.values():
+        judged = [c for c in group if c["windows"] == 3] or group
+        if not all(agrees(c["err"], bench) for c in judged):
+            continue
+        error = max(worst(c["err"], bench) for c in judged)
+        for c in group:
+            later = [d for d in group if d["windows"] == c["windows"] and d["settle"] >= c["settle"]]
+            if all(agrees(d["err"], bench) for d in later):
+                qualified.append((c, error))
+    if not qualified:
         return None
-    return min(passing, key=lambda c: c["cpu_s"])
+    cheapest = min(c["cpu_s"] for c, _ in qualified)
+    near = [(c, e) for c, e in qualified if c["cpu_s"] <= cheapest * (1 + COST_NOISE)]
+    return min(near, key=lambda ce: (ce[1], ce[0]["cpu_s"]))[0]
 
 
 # ---- Report -----------------------------------------------------------------
@@ -101,16 +124,9 @@ def unit(key):
 
 
 def snapshot_figures(waves, settle_ns, windows):
-    """Figures of three phase-stepped runs from one window, or three extrapolated."""
-    t_w = PERIODS / F_LO
-    t0 = settle_ns * 1e-9
-    parts = [measure.phase_stepped([measure.snapshot(w, F_LO, t0 + n * t_w, t0 + (n + 1) * t_w, TRACES)
-                                    for w in waves]) for n in range(windows)]
-    if windows == 1:
-        return measure.mixer_figures(parts[0]), parts[0]
-    centres = [t0 + (n + 0.5) * t_w for n in range(3)]
-    settled = {k: measure.settled([p[k] for p in parts], centres, F_IF) for k in ("v", "i", "I", "Q")}
-    return measure.mixer_figures(settled), settled
+    """Figures and phasors of three phase-stepped runs."""
+    p = measure.stepped(waves, F_LO, F_IF, settle_ns * 1e-9, PERIODS, windows, PHASES_DEG, TRACES)
+    return measure.mixer_figures(p), p
 
 
 def read_run(folder, stop):
@@ -143,9 +159,11 @@ def report(run):
             put(f"{tag}_cpu_min_per_us", rate[step, reltol] / 60 * 1e-6, "CPU-min/us")
             put(f"{tag}_points_per_lo", sum(c["points"] for c, _ in runs) / (sim * F_LO), "points")
             waves = [w for _, w in runs]
+            stop = min(c["stop_s"] for c, _ in runs)
             for settle in SETTLE_NS:
                 for windows in (1, 3):
-                    figs[step, reltol, settle, windows] = snapshot_figures(waves, settle, windows)[0]
+                    if settle * 1e-9 + windows * t_w <= stop:
+                        figs[step, reltol, settle, windows] = snapshot_figures(waves, settle, windows)[0]
             if (step, reltol) == REF_SNAP[:2]:
                 fig, phasors = snapshot_figures(waves, REF_SNAP[2], 1)
                 reference = fig, phasors

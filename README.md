@@ -53,6 +53,11 @@ Design", section 4.3.2. `python -m suiro.design_point` prints the mixer's design
 cells as built and checks its design conditions, and `make char-lti` checks the model against an ngspice run of
 the quad under ideal LO pulses (doc/mixer.md).
 
+The mixer's benches take their figures from suiro/measure.py: phase-stepped snapshots, the coherent DFT of a
+whole IF period, gain, S11, image rejection and IIP3 (doc/measure.md). `make char-snap` checks the snapshots
+against a whole-period DFT, and `make char-step` runs the study that sets the benches' time step, simulator
+tolerance and settling windows, about three CPU hours shared over JOBS cores.
+
 ## Using the generators
 
 Each generator draws one cell into a KLayout layout. The kit's PCells load only inside KLayout itself, so a

@@ -1,0 +1,164 @@
+# measure: figures of the mixer benches, and the step and windows they run at
+
+## 1. Design
+The mixer's benches print their figures from suiro/measure.py, which reads the raw files that the decks write
+and turns waveforms into phasors. The rf, irr and leak benches use phase-stepped snapshots, because one whole IF
+period of the extracted mixer costs more than CI can spend ("Suiro architecture", sections 6.4 and 6.5). The
+iip3 bench keeps a coherent DFT of one whole IF period, as its row asks.
+
+A deck runs three transients of one sample with the RF source's phase theta at 0, 120 and 240 degrees. Each
+run settles for T_s and then gives one snapshot over a window of K whole LO periods. Over the window the 1 MHz
+IF turns by less than 0.02 rad, so every baseband channel is taken as its mean over the window, and the RF
+pin's voltage and current as their phasors at f_LO. Averaging over whole LO periods removes the LO ripple and
+its harmonics. Each snapshot is split by how it turns with theta:
+
+    x_k = W exp(j theta_k) + M exp(-j theta_k) + F
+
+W is the wanted term, M the image term and F the fixed term (DC offset at baseband, LO leakage at the pin).
+For the steps of 0, 120 and 240 degrees, W = (1/3) sum x_k exp(-j theta_k). A real baseband channel has
+M = conj(W), and its tone's phasor is 2W. The wanted terms of the pin and of I and Q are all referred to the
+window's centre and carry the same window average, so their ratios are the mixer's transfer functions.
+
+The three runs of a deck combine only when the LO started in the same state in each (design review E1).
+phase_stepped() therefore takes P0's phase at f_LO over each window and fails when two runs differ by more than
+1 degree.
+
+The figures follow the rows of mixer.limits.toml. The conversion gain is the smaller of |I| and |Q| over the
+pin's amplitude at f_LO + 1 MHz. S11 is taken against 50 Ohm from the pin's voltage and the current into it.
+The image rejection uses the I/Q amplitude ratio g = |Q| / |I| and the phase error
+dphi = wrap(phi_Q - phi_I - 90 degrees) into (-180, 180], with no absolute value and no folding:
+
+    IRR = (1 + 2 g cos(dphi) + g^2) / (1 - 2 g cos(dphi) + g^2)
+
+A swapped quadrature (Q lagging I) reads far below 0 dB. The out-of-band IIP3 takes the IM3 output of each
+channel at 1 MHz from the DFT of the two-tone record, refers it to the input through that channel's in-band gain
+at 1 MHz (output phasor per volt of source EMF, from a phase-stepped run in the same deck), and reports the
+worse channel:
+
+    IIP3 = P_in + (P_in - P_IM3,in) / 2,   P_IM3,in = P_IM3,out - G_av
+
+P_in is the available power of one tone. The tones' own outputs lie in the loads' stopband and are never the
+reference (design review R4).
+
+## 2. Functions
+The functions of suiro/measure.py are listed below. Every phasor follows x(t) = Re{X exp(j 2 pi f t)}.
+
+| function | returns |
+|----------|---------|
+| read_raw(path, names) | time and the named vectors of an ngspice raw file (v(x) and i(v) names) |
+| lo_window(t_settle, f_lo, periods) | start and end of a window of whole LO periods |
+| phasor(t, x, f, t0, t1) | exact phasor of the piecewise-linear waveform at f |
+| mean(t, x, f_lo, t0, t1) | exact mean over whole LO periods |
+| coherent_dft(t, x, f, t0, t1, points) | phasor at f from a DFT of the record resampled onto a uniform grid |
+| terms(values, steps_deg) | wanted, image and fixed terms of three snapshots |
+| settled(values, t_centres, f_if) | limit of a wanted term from three windows in a row (Aitken's delta-squared step) |
+| snapshot(w, f_lo, t0, t1) | pin phasors at f_LO, means of I and Q, P0's phase, of one run |
+| phase_stepped(snaps) | wanted pin phasors, I and Q tones and the pin's fixed term of three runs |
+| mixer_figures(p) | gain_db, s11_db, ratio_db and quadrature_deg |
+| gain_db, s11_db, irr_db, quadrature_error_deg | the figures of section 1 |
+| available_dbm(emf), iip3_dbm(p_in, im3, gain) | available power and IIP3, the worse of the channels |
+
+The default grid of coherent_dft is the power of two whose step lies at or below the median simulator step.
+settled() turns each window's term back by the IF, so that a term that settles by one exponential approaches
+its limit geometrically, and takes Aitken's step over the three values.
+
+Every input is refused with MeasureError when it cannot give a figure. The refusals are listed below.
+
+| input | refused when |
+|-------|--------------|
+| raw file | missing, unreadable, lacking a named vector, or holding a non-finite sample |
+| waveform | of unequal lengths, shorter than two points, non-finite, or with time running backwards |
+| window | outside the waveform, or not a whole number of periods of f (1e-6 of a cycle) |
+| snapshots | not three, not finite, or at phases that do not separate the three terms |
+| LO phases | fewer than two, or spread over more than 1 degree |
+| settling windows | not three, not equally spaced in time order, or not settling |
+| figures | a zero or non-finite phasor, Z_0 not above 0, or I and Q in exact quadrature with equal amplitudes (no finite IRR) |
+| DFT grid | fewer than four points, or too few to hold the record's periods of f |
+
+## 3. Tests
+tests/test_measure.py runs every function on synthetic waveforms with known answers, on a 2 ps grid whose
+points are moved at random by up to a quarter step. The cases are listed below.
+
+| case | known answer |
+|------|--------------|
+| pin with a wanted tone at f_LO + 1 MHz, an image tone at f_LO - 1 MHz, LO leakage and a 2 f_LO term | all three terms within 5e-6 V |
+| baseband channel with a tone, an offset and LO ripple | tone and offset, image term the conjugate |
+| three runs of a mixer with known pin, I and Q phasors | gain, S11, I/Q ratio and phase |
+| the LTI model's response | gain, S11 and phase of the model itself |
+| one run's LO started half a period late | refused |
+| IRR with Q leading (0.5 % and 0.3 degrees) and Q lagging | the closed form, and below -40 dB |
+| gain error and phase error each just inside and just past 30 dB, in both orders and signs | pass and miss |
+| IIP3 of y = x - 0.5 x^3 behind a first-order low-pass at 10 MHz, tones at 50 and 99 MHz | 4/3 a1/a3 within 0.05 dB |
+| the same IIP3 referred to the tones' own output at 50 MHz | more than 5 dB off, so that reference fails |
+| unequal I and Q amplitudes, and unequal I and Q IM3, in both orders | the worse channel |
+| a settling exponential turning at the IF | the limit to 1e-12 |
+| S11 just either side of -10 dB, and the current reversed | the side, and above 0 dB |
+| a tone between DFT bins, and the DFT against the exact phasor | zero, and agreement within 2e-6 |
+
+tests/test_snap_check.py, tests/test_step_study.py and tests/test_replay.py cover the scripts of sections 4 to
+6: a case just past each tolerance, the cheaper of two agreeing choices in both orders, the schedule of unequal
+runs in every order, and missing or garbled inputs.
+
+## 4. Snapshots against a whole-period DFT
+`make char-snap` runs benches/char/snap_check.sh. Its deck (benches/char/snap_quad.sp) drives the schematic quad
+with the ideal 25 % gate pulses of doc/mixer.md, section 4 (5 ps edges, f_LO = 2.441 GHz), loads each output with
+R_B and C_B of the design point at tt, and feeds a 10 mV tone at f_LO + 1 MHz through 50 Ohm. One ngspice run
+holds four transients, set by alterparam and reset: three snapshot runs of 44 ns with the source at 0, 120 and
+240 degrees, and one run of 1.03 us at 0 degrees. Every transient runs at a 2 ps step limit and at the rf and irr
+benches' reltol of 1e-4 (section 5). snap_check.py takes the DFT figures from the last 1 us of the long run, a
+whole IF period, and the snapshot figures from the benches' own windows. The check passes when gain agrees within
+0.05 dB, the phase of Q relative to I within 0.05 degrees and S11 within 0.5 dB.
+
+The figures of run RUN_SNAP are listed below.
+
+TABLE_SNAP
+
+A first run at ngspice's default reltol of 1e-3 (build/char/snap/20261220T160655Z, same deck without the
+options line) failed this check. Over single windows of eight LO periods its phase of Q relative to I wandered
+between 89.94 and 90.07 degrees as the window moved from 8 to 40 ns, and S11 by 0.05 dB, while the DFT of the
+whole period read 89.994 degrees. The wander, about 1e-3 rad, is of the order of reltol, and a window of 3.3 ns
+averages little of it, where a whole IF period averages it out. A scratch run at reltol 1e-5 (not kept) read the
+same windows smoothly, within 0.002 degrees of its own DFT at 40 ns. The simulator's tolerance therefore became
+the study's second variable (design review W1).
+
+## 5. Step and window study
+Pulse sources force a time point at every edge and hide timing error, so the step is chosen on a circuit whose
+edges come from gates (design review E4). benches/char/step_lo.sp holds the extracted quad, driven by extracted
+cells of the logic primitive from four sine sources at f_LO, and the loads R_B and C_B of the design point at tt.
+Each sine (I, Ib, Q, Qb, Q lagging I by a quarter period) is squared up by an inv_drive, whose line feeds four
+NOR2 inputs. Each phase P0 to P3 is two nor2 in parallel, then four inv in parallel and one inv_drive on its
+switch gate. Input A of every NOR2 takes the line that starts its pulse, so that the four pulses see one stack
+order. The circuit holds 168 devices (40 in the quad, 128 in the LO path). It is no design of the LO path, and
+issue 34 sizes that.
+
+`make char-step` runs benches/char/step_study.sh. It extracts the four cells with `signoff extract` into its run
+folder and runs, one ngspice thread each and JOBS at a time, two sets of transients at tt.
+
+- Snapshot runs of 34 ns, with the 10 mV tone at 0, 120 and 240 degrees, at step limits of 1, 2, 5 and 10 ps and
+  reltol 1e-3, 1e-4 and 1e-5: 36 runs.
+- Two-tone records of 1.03 us, two tones of -20 dBm available power each at f_LO + 50 and f_LO + 99 MHz: 1, 2, 5
+  and 10 ps at reltol 1e-3, and 2, 5 and 10 ps at 1e-4.
+
+step_study.py reads the snapshots over windows of K = 8 LO periods (3.28 ns) after settling times T_s of 2 to
+25 ns, each from one window and from three windows in a row taken to their settled limit (section 2). The
+reference is the 1 ps run at reltol 1e-5, one window after 30 ns, where the baseband residue is about
+e^(-30/2.95), 4e-5. Every other reading is compared with it: gain, S11 and the I/Q amplitude ratio in dB, and
+the phase of Q relative to I in degrees.
+
+A bench takes the cheapest deck whose figures stay within 0.05 dB and 0.05 degrees of the reference, judged on
+the figures its rows read: gain and S11 for rf, I/Q ratio and phase for irr. A step and reltol qualify only when
+every three-window reading of theirs agrees, at every T_s. Extrapolation takes out the settling, so what remains
+is the simulator's error, and one lucky window cannot carry a step. A settling time qualifies when it and every
+longer one with the same windows agree. Decks whose CPU times lie within 10 % of each other are not told apart,
+and of those the one with the smallest worst error is taken. The iip3 record is judged on IIP3 against the 1 ps
+record at 1e-3, each referred by the reference's in-band gain.
+
+The run is RUN_STEP.
+
+TABLE_COST
+
+TABLE_SETTLE
+
+TABLE_RECORD
+
+CHOICES
