@@ -53,14 +53,17 @@ The cases of the first reader, on ordinary operation, are listed below.
        quadrature pass.
      - high
      - dphi = wrap(phi_Q - phi_I - 90 degrees), Q leading I for the upper sideband, no absolute value.
-     - Open. Plan issue 7 (measure.py tests, Q leading and Q lagging) and plan issue 9 (quadrature_swap).
+     - Partly. suiro/measure.py (irr_db, quadrature_error_deg); tests/test_measure.py:
+       test_irr_q_leading_is_high, test_irr_q_lagging_is_far_below_0_db, test_irr_just_either_side_of_30_db.
+       The fault quadrature_swap comes with plan issue 9.
    * - R4
      - The out-of-band IIP3 tones come out in the loads' stopband. Extrapolating from them reads IIP3 about 5 dB
        low, and a memoryless cubic test cannot see it.
      - high
      - A second small-tone transient in the same deck gives the in-band gain at 1 MHz as the reference. The test
        cubic has a low-pass after it.
-     - Open. Plan issue 7 (cubic and low-pass test) and plan issue 9 (iip3 bench).
+     - Partly. suiro/measure.py (iip3_dbm); tests/test_measure.py: test_iip3_of_a_cubic_behind_a_low_pass, whose
+       reference at the tones' own output reads more than 5 dB off. The iip3 bench comes with plan issue 9.
    * - R5
      - CI run count.
      - high
@@ -216,7 +219,10 @@ The cases of the review of the changed plan are listed below, with the severitie
      - high
      - Every bench starts the divider by .ic in one state on its cycle, and the post script fails when P0's phase
        differs between runs by more than 1 degree.
-     - Open. Plan issues 8b and 9. doc/mixer.md, section 6, holds the rule.
+     - Partly. measure.phase_stepped and measure.stepped fail when P0's phase differs by more than 1 degree
+       between runs or windows (tests/test_measure.py: test_runs_whose_lo_started_half_a_period_apart_fail,
+       test_an_lo_drifting_between_windows_fails). The .ic start comes with plan issues 8b and 9. doc/mixer.md,
+       section 6, holds the rule.
    * - E2
      - An exactly equal pair leaves the equal state only through round-off, the plain operating point was not
        tried, and counting pulses passes a stuck state whose four phases are one waveform.
@@ -236,7 +242,8 @@ The cases of the review of the changed plan are listed below, with the severitie
      - medium
      - The step and window study runs on the extracted quad driven by extracted phase gates and driver chains from
        sine sources, within 0.05 dB and 0.05 degrees of a 1 ps reference.
-     - Open. Plan issue 7.
+     - Done. doc/measure.md, section 5, on 168 extracted devices driven from sines; run RUN_STEP
+       (``make char-step``).
    * - E5
      - The divide-by-two runs from a clock of up to 4.964 GHz and must divide at ss_hot. Two sketches divided by
        about 3 or only at ff_cold.
@@ -994,3 +1001,64 @@ caught, 28 of 28 harmless changes passed).
        to 166 Ohm), and a fault not caught stays in signoff/pending without failing the design point.
      - tests/test_design_point.py: test_chosen_r_b_lies_between_the_optima, test_r_b_just_past_either_optimum_fails,
        test_a_fault_not_caught_leaves_the_design_standing; doc/mixer.md, section 3.
+
+17. Landing of the measurement code and the step study
+------------------------------------------------------
+The cases found while the measurement code of the mixer's benches was written and its step and window study
+was run (doc/measure.md) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - W1
+     - At ngspice's default reltol of 1e-3, single snapshot windows of eight LO periods on the ideal-pulse quad
+       read the phase of Q relative to I between 89.94 and 90.07 degrees as the window moved, and S11 within
+       0.05 dB, against 89.994 degrees from the DFT of a whole IF period. The snapshot check failed on the phase.
+       A step limit alone cannot reach the irr bench's 0.05 degrees.
+     - high
+     - The simulator's tolerance is the study's second variable. The rf and irr benches run at reltol 1e-4, and
+       the snapshot check runs at the benches' reltol.
+     - build/char/snap/20261220T160655Z (the failing run at 1e-3) and build/char/snap/20261220T165524Z at
+       97f1569 (doc/measure.md, section 4);
+       the step study RUN_STEP (section 5).
+   * - W2
+     - At a 10 ps step the errors wander from window to window. At reltol 1e-3 three windows read within
+       tolerance after 8 and 12 ns and 0.196 dB off in S11 after 16 ns, so a choice of the cheapest agreeing
+       window would rest on one lucky reading.
+     - medium
+     - A step and reltol qualify only when every three-window reading of theirs agrees, and a settling only when
+       every longer one with the same windows agrees.
+     - tests/test_step_study.py: test_a_step_with_one_missing_extrapolation_is_dropped,
+       test_a_settling_must_agree_at_every_longer_settling.
+   * - W3
+     - The study's LO path, whose four chains are equal and whose NOR2 inputs keep one stack order, reads an I/Q
+       amplitude ratio of -0.173 dB and a phase of Q relative to I of 89.943 degrees on the extracted quad. The
+       same quad under ideal pulses reads 0.004 dB and 90.02 degrees (scratch run, not kept). The quad's gate
+       nets carry 20.5, 31.9, 32.5 and 20.9 fF of extracted wiring on G0 to G3, but 11.4 and 11.6 fF added to G0
+       and G3 left the ratio at -0.180 dB (scratch run, not kept), so the wiring capacitance is not the whole
+       cause. That ratio alone limits IRR to about 40 dB against a mean of 47 dB that the mismatch budget needs.
+     - high
+     - None here. The study circuit stands in for the LO path only to set the step. The LO-path issue measures
+       the I/Q ratio and phase of its own drivers on the extracted quad, and finds the cause of this imbalance
+       before its sizes are kept.
+     - Open. Plan issues 8a and 9. doc/measure.md, sections 5 and 7.
+   * - W4
+     - The three-window limit assumes one exponential and an LO in its periodic state from T_s. An LO still
+       drifting, or a bias node settling slower than the baseband, would be extrapolated without an error.
+     - medium
+     - measure.stepped holds P0's phase to 1 degree over every window of every run, and settled() refuses a
+       sequence that does not shrink. A slow bias node that leaves P0's phase alone is not caught here, and the
+       mixer's benches show their own LO path settled before T_s.
+     - tests/test_measure.py: test_an_lo_drifting_between_windows_fails, test_settled_refused,
+       test_three_windows_settle_what_one_window_does_not. Open for the mixer: plan issue 8b.
+   * - W5
+     - REPLAY_W5
+     - high
+     - CI passes -j from the replay. The replay on the mixer's own extracted costs comes with plan issue 10.
+     - benches/char/replay.py and tests/test_replay.py; doc/measure.md, section 6.

@@ -87,7 +87,7 @@ def _clip(t, x, t0, t1):
     return tw[keep], xw[keep]
 
 
-# ---- Raw files --------------------------------------------------------------
+# ---- Raw files and logs -----------------------------------------------------
 def _raw_names(name):
     """ngspice writes v(x) as x and i(v) as v#branch in a binary raw file."""
     m = re.fullmatch(r"([vi])\(([\w.#]+)\)", name)
@@ -124,6 +124,23 @@ def read_raw(path, names):
     # ngspice marks some time points by their sign
     out["time"] = np.abs(out["time"])
     return out
+
+
+def log_figure(log, name):
+    """The last `name = number` line of an ngspice log."""
+    path = Path(log)
+    if not path.is_file():
+        raise MeasureError(f"missing log {path}")
+    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
+    if not hits:
+        raise MeasureError(f"missing figure {name} in {path}")
+    try:
+        value = float(hits[-1])
+    except ValueError:
+        raise MeasureError(f"figure {name} in {path} is not a number: {hits[-1]}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"figure {name} in {path} is not finite: {hits[-1]}")
+    return value
 
 
 # ---- Windows ----------------------------------------------------------------

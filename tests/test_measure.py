@@ -579,6 +579,50 @@ def test_raw_garbled_file_fails(tmp_path):
         measure.read_raw(raw, ["v(rf)"])
 
 
-def test_raw_non_finite_value_fails():
+NAN_RAW = """Title: a deliberate non-finite sample
+Date: Sun Dec 20 00:00:00  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 2
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+Values:
+ 0\t0.0
+\t1.0
+ 1\t1.0e-09
+\tnan
+ 2\t2.0e-09
+\t1.0
+"""
+
+
+def test_raw_non_finite_value_fails(tmp_path):
+    raw = tmp_path / "nan.raw"
+    raw.write_text(NAN_RAW)
     with pytest.raises(MeasureError, match="not finite"):
-        measure.read_raw(CASES / "raw_nan.raw", ["v(a)"])
+        measure.read_raw(raw, ["v(a)"])
+
+
+# ---- Logs -------------------------------------------------------------------
+def test_log_figure_takes_the_last(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("gain_db = 1.5\nnoise\n  gain_db = 2.5e-1\n")
+    assert measure.log_figure(log, "gain_db") == 0.25
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "missing figure"), ("gain_db = x\n", "not a number"), ("gain_db = inf\n", "not finite"),
+    ("gain_dbm = 1\n", "missing figure"),
+])
+def test_log_figure_garbled(tmp_path, text, match):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError, match=match):
+        measure.log_figure(log, "gain_db")
+
+
+def test_log_figure_missing_log(tmp_path):
+    with pytest.raises(MeasureError, match="missing log"):
+        measure.log_figure(tmp_path / "none.log", "gain_db")

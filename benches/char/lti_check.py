@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 # Usage: python benches/char/lti_check.py RUN
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -33,19 +32,10 @@ class CheckError(Exception):
 # ---- Run outputs ------------------------------------------------------------
 def figure(log, name):
     """The last `name = number` line of an ngspice log."""
-    path = Path(log)
-    if not path.is_file():
-        raise CheckError(f"missing log {path}")
-    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
-    if not hits:
-        raise CheckError(f"missing figure {name} in {path}")
     try:
-        value = float(hits[-1])
-    except ValueError:
-        raise CheckError(f"figure {name} in {path} is not a number: {hits[-1]}") from None
-    if not math.isfinite(value):
-        raise CheckError(f"figure {name} in {path} is not finite: {hits[-1]}")
-    return value
+        return measure.log_figure(log, name)
+    except measure.MeasureError as e:
+        raise CheckError(str(e)) from None
 
 
 def cpu_seconds(path):

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 # Usage: python benches/char/step_study.py RUN
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -43,19 +42,13 @@ class StudyError(Exception):
 
 # ---- Run outputs ------------------------------------------------------------
 def figure(log, name):
-    """The last `name = number` line of an ngspice log."""
-    path = Path(log)
-    if not path.is_file():
-        raise StudyError(f"missing log {path}")
-    hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
-    if not hits:
-        raise StudyError(f"missing figure {name} in {path}")
+    """A count or time that an ngspice log prints as `name = number`."""
     try:
-        value = float(hits[-1])
-    except ValueError:
-        raise StudyError(f"figure {name} in {path} is not a number: {hits[-1]}") from None
-    if not math.isfinite(value) or value < 0:
-        raise StudyError(f"figure {name} in {path} is not a count or time: {hits[-1]}")
+        value = measure.log_figure(log, name)
+    except measure.MeasureError as e:
+        raise StudyError(str(e)) from None
+    if value < 0:
+        raise StudyError(f"figure {name} in {log} is not a count or time: {value}")
     return value
 
 

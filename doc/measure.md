@@ -21,7 +21,7 @@ window's centre and carry the same window average, so their ratios are the mixer
 
 The three runs of a deck combine only when the LO started in the same state in each (design review E1).
 phase_stepped() therefore takes P0's phase at f_LO over each window and fails when two runs differ by more than
-1 degree.
+1 degree. stepped() holds P0's phase to the same 1 degree over every window of every run.
 
 The figures follow the rows of mixer.limits.toml. The conversion gain is the smaller of |I| and |Q| over the
 pin's amplitude at f_LO + 1 MHz. S11 is taken against 50 Ohm from the pin's voltage and the current into it.
@@ -46,6 +46,7 @@ The functions of suiro/measure.py are listed below. Every phasor follows x(t) = 
 | function | returns |
 |----------|---------|
 | read_raw(path, names) | time and the named vectors of an ngspice raw file (v(x) and i(v) names) |
+| log_figure(log, name) | the last `name = number` line of an ngspice log |
 | lo_window(t_settle, f_lo, periods) | start and end of a window of whole LO periods |
 | phasor(t, x, f, t0, t1) | exact phasor of the piecewise-linear waveform at f |
 | mean(t, x, f_lo, t0, t1) | exact mean over whole LO periods |
@@ -54,6 +55,7 @@ The functions of suiro/measure.py are listed below. Every phasor follows x(t) = 
 | settled(values, t_centres, f_if) | limit of a wanted term from three windows in a row (Aitken's delta-squared step) |
 | snapshot(w, f_lo, t0, t1) | pin phasors at f_LO, means of I and Q, P0's phase, of one run |
 | phase_stepped(snaps) | wanted pin phasors, I and Q tones and the pin's fixed term of three runs |
+| stepped(waves, f_lo, f_if, t_settle, periods, windows) | the same from one window, or from three windows in a row taken to their settled limit |
 | mixer_figures(p) | gain_db, s11_db, ratio_db and quadrature_deg |
 | gain_db, s11_db, irr_db, quadrature_error_deg | the figures of section 1 |
 | available_dbm(emf), iip3_dbm(p_in, im3, gain) | available power and IIP3, the worse of the channels |
@@ -67,6 +69,7 @@ Every input is refused with MeasureError when it cannot give a figure. The refus
 | input | refused when |
 |-------|--------------|
 | raw file | missing, unreadable, lacking a named vector, or holding a non-finite sample |
+| log | missing, lacking the figure, or giving it as no finite number |
 | waveform | of unequal lengths, shorter than two points, non-finite, or with time running backwards |
 | window | outside the waveform, or not a whole number of periods of f (1e-6 of a cycle) |
 | snapshots | not three, not finite, or at phases that do not separate the three terms |
@@ -109,9 +112,18 @@ benches' reltol of 1e-4 (section 5). snap_check.py takes the DFT figures from th
 whole IF period, and the snapshot figures from the benches' own windows. The check passes when gain agrees within
 0.05 dB, the phase of Q relative to I within 0.05 degrees and S11 within 0.5 dB.
 
-The figures of run RUN_SNAP are listed below.
+The figures of run build/char/snap/20261220T165524Z (`make char-snap` at 97f1569) are listed below. The
+last column is a single window after 25 ns, printed and not gated.
 
-TABLE_SNAP
+| figure | DFT of one IF period | snapshots, T_s = 2 ns, three windows | difference | tolerance | one window after 25 ns |
+|--------|----------------------|--------------------------------------|------------|-----------|------------------------|
+| gain | +2.8977 dB | +2.8983 dB | +0.0006 dB | 0.05 dB | +2.8976 dB |
+| S11 | -20.0366 dB | -20.0398 dB | -0.0031 dB | 0.5 dB | -20.0429 dB |
+| phase of Q relative to I | 90.0050 degrees | 90.0321 degrees | +0.0272 degrees | 0.05 degrees | 90.0089 degrees |
+
+The check passes. The four transients took 70.8 CPU-s in all. The gain and S11 of the DFT agree with the run of
+doc/mixer.md, section 4 (+2.90 dB and -20.03 dB at the default reltol), and a factor of 2 in gain or a swapped
+Q would stand far outside the tolerances.
 
 A first run at ngspice's default reltol of 1e-3 (build/char/snap/20261220T160655Z, same deck without the
 options line) failed this check. Over single windows of eight LO periods its phase of Q relative to I wandered

@@ -234,6 +234,9 @@ The schematic quad's transient of 1.03 us took 40.8 CPU-s at tt (656181 time poi
 0.66 and 0.75 CPU-min per microsecond at the 2 ps limit on one thread. The two other runs took 33.1 and 38.1 CPU-s,
 and 42.8 and 37.5 CPU-s.
 
+The mixer's benches do not run whole IF periods. Their phase-stepped snapshots, the time step, the simulator's
+tolerance and the settling windows, and the replay of one whole mixer sign-off are in doc/measure.md.
+
 ## 5. lo_div2, the divide-by-two
 The divider has no reset, so it must divide from every state that it can power up in, at every corner. A state
 that holds still is a dead LO.
