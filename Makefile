@@ -121,7 +121,8 @@ char-snap: venv netlists
 	bash benches/char/snap_check.sh
 
 # Step and window study of the mixer benches (doc/measure.md)
-# About three CPU hours, shared over JOBS cores, one thread a run.
+# About five CPU hours, shared over JOBS cores, one thread a run. The 1 ps record
+# alone takes about 1.5 hours.
 char-step: venv gds
 	bash benches/char/step_study.sh $(JOBS)
 

@@ -146,6 +146,9 @@ def report(run):
         for step in STEPS_PS:
             tag = f"snap_{step}ps_{reltol}"
             runs = [read_run(run / f"{tag}_{p}", last * 1e-9 + t_w) for p in PHASES_DEG]
+            for p, (c, _) in zip(PHASES_DEG, runs):
+                put(f"{tag}_{p}_cpu_s", c["cpu_s"], "s")
+                put(f"{tag}_{p}_points_per_lo", c["points"] / (c["stop_s"] * F_LO), "points")
             cpu = sum(c["cpu_s"] for c, _ in runs)
             sim = sum(c["stop_s"] for c, _ in runs)
             rate[step, reltol] = cpu / sim
@@ -190,6 +193,7 @@ def report(run):
                measure.coherent_dft(t, w[TRACES.bbqp] - w[TRACES.bbqn], F_IF, *RECORD)]
         iip3[step, reltol] = measure.iip3_dbm(p_in, im3, gain)
         put(f"{tag}_iip3_dbm", iip3[step, reltol], "dBm")
+        put(f"{tag}_cpu_s", c["cpu_s"], "s")
         put(f"{tag}_cpu_min_per_us", c["cpu_s"] / c["stop_s"] / 60 * 1e-6, "CPU-min/us")
         put(f"{tag}_points_per_lo", c["points"] / (c["stop_s"] * F_LO), "points")
         records.append({"step": step, "reltol": reltol, "settle": RECORD[0] * 1e9, "windows": 0,

@@ -56,7 +56,7 @@ the quad under ideal LO pulses (doc/mixer.md).
 The mixer's benches take their figures from suiro/measure.py: phase-stepped snapshots, the coherent DFT of a
 whole IF period, gain, S11, image rejection and IIP3 (doc/measure.md). `make char-snap` checks the snapshots
 against a whole-period DFT, and `make char-step` runs the study that sets the benches' time step, simulator
-tolerance and settling windows, about three CPU hours shared over JOBS cores.
+tolerance and settling windows, about five CPU hours shared over JOBS cores.
 
 ## Using the generators
 

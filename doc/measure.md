@@ -174,3 +174,24 @@ TABLE_SETTLE
 TABLE_RECORD
 
 CHOICES
+
+## 6. Simulation cost of one whole mixer sign-off
+benches/char/replay.py replays the run table of "Suiro architecture", section 6.5, at the costs and windows that
+the study chose. Each deck is one ngspice process whose runs go one after another:
+
+| decks | runs in each |
+|-------|--------------|
+| rf: 3 corners x 3 f_LO | three snapshot runs |
+| leak: 3 corners | three snapshot runs |
+| irr: 40 samples | three snapshot runs |
+| iip3: 3 corners | one 1.03 us record and three snapshot runs |
+| lopower and lo_start: 3 corners each | 50 ns |
+| noise and iip3_ib at tt | a 1.05 us record; a record and three snapshot runs |
+| faults switch_w_quarter_gain, switch_w_quarter_s11, lo_driver_open_gain | the rf decks, each |
+| fault quadrature_swap | the irr decks |
+
+The main checks run on -j slots, longest deck first. The faults follow, each with -j // 5 slots of its own
+(five mixer faults, one of which, lo_driver_open_lvs, simulates nothing). When more decks run than there are
+cores, they share the cores equally. The machine has 8 cores.
+
+REPLAY
