@@ -184,6 +184,8 @@ def report(run):
     p_in = measure.available_dbm(ATONE)
     gain = [ref_phasors["I"] / ASIG, ref_phasors["Q"] / ASIG]
     put("record_p_in_dbm", p_in, "dBm")
+    put("reference_gain_i_per_emf_db", measure.db(gain[0]), "dB")
+    put("reference_gain_q_per_emf_db", measure.db(gain[1]), "dB")
     iip3, records = {}, []
     for step, reltol in RECORDS:
         tag = f"record_{step}ps_{reltol}"
@@ -192,6 +194,8 @@ def report(run):
         im3 = [measure.coherent_dft(t, w[TRACES.bbip] - w[TRACES.bbin], F_IF, *RECORD),
                measure.coherent_dft(t, w[TRACES.bbqp] - w[TRACES.bbqn], F_IF, *RECORD)]
         iip3[step, reltol] = measure.iip3_dbm(p_in, im3, gain)
+        put(f"{tag}_im3_i_uv", abs(im3[0]) * 1e6, "uV")
+        put(f"{tag}_im3_q_uv", abs(im3[1]) * 1e6, "uV")
         put(f"{tag}_iip3_dbm", iip3[step, reltol], "dBm")
         put(f"{tag}_cpu_s", c["cpu_s"], "s")
         put(f"{tag}_cpu_min_per_us", c["cpu_s"] / c["stop_s"] / 60 * 1e-6, "CPU-min/us")
