@@ -90,8 +90,9 @@ The cases of the second reader, at limits, errors and mode changes, are listed b
      - A cost table for every bench on the extracted netlist, -j above the core count where the replay needs it,
        and shorter windows instead of fewer rows.
      - Partly. doc/quad.md, section 5.2, gives the measured cost of the extracted quad (runs
-       build/char/quad/20261219T204252Z and, with the guard ring, 20261219T215631Z). The replay comes with plan
-       issues 8b to 10.
+       build/char/quad/20261219T204252Z and, with the guard ring, 20261219T215631Z). doc/measure.md, section 6,
+       replays the whole mixer run at the costs of the step study: 43.48 minutes at -j 8 and 27.30 at -j 40. The
+       replay on the mixer's own costs comes with plan issues 8b to 10.
    * - R7
      - When the layout lands, a row still missed after extraction makes its fault report that it fails without
        the fault too, and no pending row allows that.
@@ -144,7 +145,9 @@ The cases of the third reader, against the budgets, and the lead's own case are 
      - Phase-stepped snapshots over a fixed part of the IF period, stretch rows at tt only, and a wall-clock
        replay of at most 40 minutes for the mixer.
      - Partly. The primitives' sign-off runs whole in CI, and the whole of .ci/run took 72 s on a clean clone
-       of 70ef22e. The mixer's replay comes with plan issues 8b to 10.
+       of 70ef22e. The step study chose three-window snapshots of 11.8 ns a run, and doc/measure.md, section 6,
+       replays the mixer's whole run at 169.8 CPU-min, 27.30 minutes at -j 40, on the study's costs. The
+       mixer's replay on its own costs comes with plan issues 8b to 10.
    * - B2
      - On a 2-core machine the same work takes over 3 hours.
      - medium
@@ -236,13 +239,15 @@ The cases of the review of the changed plan are listed below, with the severitie
      - high
      - The budget is a wall-clock replay of both phases, at most 40 minutes for the mixer, recorded in
        doc/mixer.md, with -j from the replay and minutes = 60 on the 1 us benches.
-     - Open. Plan issues 8b to 10.
+     - Partly. benches/char/replay.py replays both phases with shared cores, and doc/measure.md, section 6,
+       records the replay on the study's costs (W5). The replay on the mixer's own costs, recorded in
+       doc/mixer.md, comes with plan issues 8b to 10.
    * - E4
      - Ideal pulse sources put a time point at every edge, so a quad under pulses cannot choose the time step.
      - medium
      - The step and window study runs on the extracted quad driven by extracted phase gates and driver chains from
        sine sources, within 0.05 dB and 0.05 degrees of a 1 ps reference.
-     - Done. doc/measure.md, section 5, on 168 extracted devices driven from sines; run RUN_STEP
+     - Done. doc/measure.md, section 5, on 168 extracted devices driven from sines; run build/char/step/20261220T161124Z
        (``make char-step``).
    * - E5
      - The divide-by-two runs from a clock of up to 4.964 GHz and must divide at ss_hot. Two sketches divided by
@@ -1018,7 +1023,7 @@ was run (doc/measure.md) are listed below.
      - Test or run that covers it
    * - W1
      - At ngspice's default reltol of 1e-3, single snapshot windows of eight LO periods on the ideal-pulse quad
-       read the phase of Q relative to I between 89.94 and 90.07 degrees as the window moved, and S11 within
+       read the phase of Q relative to I between 89.94 and 90.07 degrees as the window moved, and S11 by up to
        0.05 dB, against 89.994 degrees from the DFT of a whole IF period. The snapshot check failed on the phase.
        A step limit alone cannot reach the irr bench's 0.05 degrees.
      - high
@@ -1026,7 +1031,7 @@ was run (doc/measure.md) are listed below.
        the snapshot check runs at the benches' reltol.
      - build/char/snap/20261220T160655Z (the failing run at 1e-3) and build/char/snap/20261220T165524Z at
        97f1569 (doc/measure.md, section 4);
-       the step study RUN_STEP (section 5).
+       the step study build/char/step/20261220T161124Z (section 5).
    * - W2
      - At a 10 ps step the errors wander from window to window. At reltol 1e-3 three windows read within
        tolerance after 8 and 12 ns and 0.196 dB off in S11 after 16 ns, so a choice of the cheapest agreeing
@@ -1044,9 +1049,9 @@ was run (doc/measure.md) are listed below.
        and G3 left the ratio at -0.180 dB (scratch run, not kept), so the wiring capacitance is not the whole
        cause. That ratio alone limits IRR to about 40 dB against a mean of 47 dB that the mismatch budget needs.
      - high
-     - None here. The study circuit stands in for the LO path only to set the step. The LO-path issue measures
-       the I/Q ratio and phase of its own drivers on the extracted quad, and finds the cause of this imbalance
-       before its sizes are kept.
+     - None in this landing. The study circuit stands in for the LO path only to set the step. The imbalance
+       stays open for the LO-path issue, which must measure the I/Q ratio and phase of its own drivers on the
+       extracted quad and find the cause before its sizes are kept.
      - Open. Plan issues 8a and 9. doc/measure.md, sections 5 and 7.
    * - W4
      - The three-window limit assumes one exponential and an LO in its periodic state from T_s. An LO still
@@ -1058,7 +1063,11 @@ was run (doc/measure.md) are listed below.
      - tests/test_measure.py: test_an_lo_drifting_between_windows_fails, test_settled_refused,
        test_three_windows_settle_what_one_window_does_not. Open for the mixer: plan issue 8b.
    * - W5
-     - REPLAY_W5
+     - At -j 8 each of the five mixer faults has one core, and quadrature_swap runs its 40 irr decks one after
+       another. At the study's costs that is 26.07 of 43.48 minutes of simulation, past the 40-minute budget,
+       before any build or extraction.
      - high
-     - CI passes -j from the replay. The replay on the mixer's own extracted costs comes with plan issue 10.
-     - benches/char/replay.py and tests/test_replay.py; doc/measure.md, section 6.
+     - The mixer's run takes -j 40 when it enters CI, which replays at 27.30 minutes. The replay on the mixer's
+       own extracted costs comes with plan issue 10.
+     - benches/char/replay.py and tests/test_replay.py; doc/measure.md, section 6 (replay of
+       build/char/step/20261220T161124Z).

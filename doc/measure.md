@@ -140,8 +140,8 @@ cells of the logic primitive from four sine sources at f_LO, and the loads R_B a
 Each sine (I, Ib, Q, Qb, Q lagging I by a quarter period) is squared up by an inv_drive, whose line feeds four
 NOR2 inputs. Each phase P0 to P3 is two nor2 in parallel, then four inv in parallel and one inv_drive on its
 switch gate. Input A of every NOR2 takes the line that starts its pulse, so that the four pulses see one stack
-order. The circuit holds 168 devices (40 in the quad, 128 in the LO path). It is no design of the LO path, and
-issue 34 sizes that.
+order. The circuit holds 168 devices (40 in the quad, 128 in the LO path). It stands in for the LO path, which
+its own issue sizes.
 
 `make char-step` runs benches/char/step_study.sh. It extracts the four cells with `signoff extract` into its run
 folder and runs, one ngspice thread each and JOBS at a time, two sets of transients at tt.
@@ -165,15 +165,99 @@ longer one with the same windows agree. Decks whose CPU times lie within 10 % of
 and of those the one with the smallest worst error is taken. The iip3 record is judged on IIP3 against the 1 ps
 record at 1e-3, each referred by the reference's in-band gain.
 
-The run is RUN_STEP.
+The run is build/char/step/20261220T161124Z: the simulations of `make char-step` at 388859f, with JOBS = 7 on the
+8-core machine, and the figures of step_study.py at 7239d39 (step_study.txt in the run folder). The 43 runs took
+16368 CPU-s, 4.5 CPU hours, and the 1 ps record alone 4840 CPU-s.
 
-TABLE_COST
+The reference reads +0.770 dB of gain, -20.561 dB of S11, -0.173 dB of I/Q ratio and 89.943 degrees of phase of Q
+relative to I. The same extracted quad under the ideal pulses of section 4 read +2.01 dB of gain and an I/Q ratio
+of 0.004 dB (scratch run, not kept). In the reference run the stand-in's edges on G0 rise in 46.9 ps and fall in
+43.4 ps from 10 to 90 % of 1.2 V, and those on G1 in 56.6 and 48.3 ps, against 5 ps there. Its I/Q imbalance is
+not explained yet (design review W3). The cost of each step and reltol, and the
+worst error of its three-window readings over every T_s from 2 to 20 ns (dB, and degrees for the phase), are
+listed below. CPU time is ngspice's total analysis time, summed over the three runs and divided by their
+simulated time.
 
-TABLE_SETTLE
+| step | reltol | CPU-min per us | points per LO period | gain error | S11 error | I/Q ratio error | I/Q phase error |
+|------|--------|----------------|----------------------|------------|-----------|-----------------|-----------------|
+| 1 ps | 1e-3 | 88.4 | 410 | 0.0007 | 0.0053 | 0.0005 | 0.0079 |
+| 2 ps | 1e-3 | 46.1 | 205 | 0.0003 | 0.0042 | 0.0001 | 0.0014 |
+| 5 ps | 1e-3 | 19.0 | 82 | 0.0016 | 0.0184 | 0.0005 | 0.0040 |
+| 10 ps | 1e-3 | 11.2 | 41 | 0.0169 | 0.1960 | 0.0067 | 0.0792 |
+| 1 ps | 1e-4 | 84.6 | 410 | 0.0002 | 0.0027 | 0.0001 | 0.0012 |
+| 2 ps | 1e-4 | 42.6 | 205 | 0.0003 | 0.0042 | 0.0001 | 0.0014 |
+| 5 ps | 1e-4 | 18.4 | 82 | 0.0012 | 0.0147 | 0.0002 | 0.0031 |
+| 10 ps | 1e-4 | 13.9 | 57 | 0.0253 | 0.1064 | 0.0448 | 0.1062 |
+| 1 ps | 1e-5 | 85.1 | 410 | 0.0002 | 0.0027 | 0.0001 | 0.0012 |
+| 2 ps | 1e-5 | 39.5 | 205 | 0.0003 | 0.0042 | 0.0001 | 0.0014 |
+| 5 ps | 1e-5 | 34.5 | 159 | 0.0051 | 0.0175 | 0.0030 | 0.0239 |
+| 10 ps | 1e-5 | 35.6 | 167 | 0.0053 | 0.0215 | 0.0033 | 0.0264 |
 
-TABLE_RECORD
+At 1e-5 the step above 2 ps no longer sets the time points, and the tolerance's own step control holds about
+160 points per LO period, so 5 and 10 ps cost 1.9 and 2.6 times as much as at 1e-4. At 10 ps the readings
+wander from one T_s to the next (design review W2). The errors of the chosen step and reltol against T_s, one
+window and three, are listed below, in dB and degrees.
 
-CHOICES
+| T_s | gain, one window | S11 | I/Q ratio | I/Q phase | gain, three windows | S11 | I/Q ratio | I/Q phase |
+|-----|------------------|-----|-----------|-----------|---------------------|-----|-----------|-----------|
+| 2 ns | 2.6047 | 0.0528 | 0.2642 | 0.5889 | 0.0010 | 0.0101 | 0.0000 | 0.0024 |
+| 4 ns | 1.1788 | 2.0114 | 0.1239 | 0.2620 | 0.0010 | 0.0115 | 0.0002 | 0.0026 |
+| 6 ns | 0.5725 | 1.4780 | 0.0647 | 0.1324 | 0.0010 | 0.0126 | 0.0001 | 0.0026 |
+| 8 ns | 0.2871 | 0.8417 | 0.0351 | 0.0717 | 0.0012 | 0.0120 | 0.0000 | 0.0031 |
+| 10 ns | 0.1456 | 0.4494 | 0.0193 | 0.0405 | 0.0010 | 0.0119 | 0.0002 | 0.0031 |
+| 12 ns | 0.0743 | 0.2309 | 0.0107 | 0.0234 | 0.0010 | 0.0146 | 0.0000 | 0.0024 |
+| 14 ns | 0.0376 | 0.1183 | 0.0059 | 0.0142 | 0.0012 | 0.0116 | 0.0000 | 0.0024 |
+| 16 ns | 0.0190 | 0.0554 | 0.0033 | 0.0095 | 0.0009 | 0.0133 | 0.0002 | 0.0026 |
+| 20 ns | 0.0043 | 0.0049 | 0.0010 | 0.0047 | 0.0012 | 0.0147 | 0.0001 | 0.0020 |
+| 25 ns | 0.0001 | 0.0094 | 0.0003 | 0.0031 |  |  |  |  |
+
+A single window needs T_s = 14 ns for gain and 20 ns for S11 within 0.05 dB, about seven baseband time constants
+against the eight of the architecture's rule. The I/Q ratio and phase settle faster, within tolerance from
+10 ns, because an incomplete settling scales I and Q nearly alike. Three windows taken to their limit agree from
+T_s = 2 ns, with no error that grows as T_s shrinks, so the extrapolation takes out the settling and leaves the
+simulator's own error. Each of their runs lasts 2 + 3 x 3.28 = 11.8 ns, against 13.3 ns (irr) and 23.3 ns (rf)
+for one window.
+
+The two-tone records are listed below. Each IIP3 refers the IM3 output of I and of Q to the input through the
+reference's in-band gain of that channel (-4.683 dB for I and -4.856 dB per volt of source EMF for Q) and takes
+the worse. The tones are -20.0 dBm each.
+
+| step | reltol | IIP3 | against 1 ps | IM3 of I | IM3 of Q | CPU-min per us | points per LO period |
+|------|--------|------|--------------|----------|----------|----------------|----------------------|
+| 1 ps | 1e-3 | +12.461 dBm | reference | 20.16 uV | 20.52 uV | 78.3 | 410 |
+| 2 ps | 1e-3 | +12.467 dBm | 0.006 dB | 20.12 uV | 20.49 uV | 40.1 | 205 |
+| 5 ps | 1e-3 | +12.483 dBm | 0.022 dB | 20.05 uV | 20.41 uV | 16.3 | 82 |
+| 10 ps | 1e-3 | +12.534 dBm | 0.073 dB | 19.71 uV | 20.17 uV | 9.8 | 41 |
+| 2 ps | 1e-4 | +12.467 dBm | 0.006 dB | 20.12 uV | 20.49 uV | 39.7 | 205 |
+| 5 ps | 1e-4 | +12.503 dBm | 0.042 dB | 19.93 uV | 20.32 uV | 16.8 | 82 |
+| 10 ps | 1e-4 | +12.687 dBm | 0.226 dB | 19.87 uV | 18.07 uV | 12.5 | 52 |
+
+By hand, the Q channel of the 1 ps record gives 20.518 uV / 0.5723 = 35.89 uV of source EMF, -84.92 dBm of
+available power, and IIP3 = -20.0 + (-20.0 + 84.92) / 2 = +12.461 dBm, as printed. The I channel gives
++12.624 dBm.
+
+The choices are listed below.
+
+| bench | step | reltol | settling | CPU per deck | worst error against the reference |
+|-------|------|--------|----------|--------------|-----------------------------------|
+| rf (gain, s11), leak | 5 ps | 1e-4 | T_s = 2 ns, three windows of 8 LO periods, settled limit | 0.65 CPU-min (3 x 11.8 ns at 18.4 CPU-min per us) | 0.0012 dB gain, 0.015 dB S11 |
+| irr | 5 ps | 1e-4 | the same | 0.65 CPU-min | 0.0002 dB ratio, 0.0031 degrees |
+| iip3 record | 5 ps | 1e-3 | 30 ns, one IF period | 16.8 CPU-min (1.03 us at 16.3 CPU-min per us) | 0.022 dB |
+
+At 5 ps, reltol 1e-3 costs within 4 % of 1e-4 (19.0 against 18.4 CPU-min per us), so the two are not told apart,
+and 1e-4 is taken for its smaller worst error. It also keeps the ideal-pulse check of section 4 inside
+tolerance, where 1e-3 failed. For the record, 5 ps at 1e-4 agrees as well (0.042 dB at 16.8 CPU-min per us), so
+the iip3 deck may run its record and its in-band snapshots at the one reltol of 1e-4.
+
+At ff_cold the chosen settings were run against a 1 ps, 1e-5 reference of their own (scratch folder
+build/scratch_step/corners, same deck and cells, not kept): the worst three-window errors over T_s of 2 to 20 ns
+were 0.0015 dB of gain, 0.014 dB of S11, 0.003 dB of ratio and 0.034 degrees. At ss_hot the study's LO path gives
+no full pulse at 1.08 V (the reference read -28.5 dB of gain and -0.6 dB of S11), so no step is judged there.
+
+The cost per device and time point at the chosen step is 34.94 CPU-s / 6808 points / 168 devices = 30.5 us
+(snapshot run at 0 degrees), against 15 to 20 us for the extracted gates and 39 us for the extracted quad of
+doc/logic.md, section 8, run one at a time. Their mix here would give about 23 us. The 1.35 times more is of the
+size that doc/logic.md found between runs on a loaded machine, and no factor of 2 separates them.
 
 ## 6. Simulation cost of one whole mixer sign-off
 benches/char/replay.py replays the run table of "Suiro architecture", section 6.5, at the costs and windows that
@@ -194,4 +278,41 @@ The main checks run on -j slots, longest deck first. The faults follow, each wit
 (five mixer faults, one of which, lo_driver_open_lvs, simulates nothing). When more decks run than there are
 cores, they share the cores equally. The machine has 8 cores.
 
-REPLAY
+The replay of the study's choices and costs (build/char/step/20261220T161124Z/replay.txt, replay.py at 7239d39)
+is listed below, in minutes of simulation. It holds 169.8 CPU-min in all.
+
+| -j | main checks | faults | total | longest single deck |
+|----|-------------|--------|-------|---------------------|
+| 8  | 17.40 | 26.07 | 43.48 | 17.40 |
+| 16 | 20.86 | 10.10 | 30.96 | 20.86 |
+| 24 | 21.45 | 7.82 | 29.27 | 21.45 |
+| 40 | 21.84 | 5.46 | 27.30 | 21.84 |
+
+At -j 8 each fault has one core, and quadrature_swap runs its 40 irr decks one after another, 26.07 minutes that
+put the whole run past the 40 minutes of "Suiro architecture", section 6.5 (design review W5). At -j 40 the
+faults share all eight cores and the whole run replays at 27.30 minutes. The main checks grow with -j only
+because the three iip3 records then share their cores with more decks. The longest deck, an iip3 deck, takes
+21.84 minutes, under signoff's 30-minute run limit, and the iip3, noise and iip3_ib benches still set
+minutes = 60 as planned.
+
+Every deck scales with the cost per microsecond, so the mixer may cost up to 40 / 27.30 = 1.47 times the study
+circuit per microsecond at -j 40 before it passes 40 minutes of simulation. Its builds, extraction, DRC and LVS,
+and the rebuild in each fault's copy, come on top and are not replayed here. The mixer's LO path adds the input
+buffer, the divider at 2 f_LO and extracted wiring to the study's 168 devices, and the mixer issues measure its
+cost with every change against this headroom.
+
+## 7. Open points
+The study circuit is no LO path of the mixer. Its divider at 2 f_LO, its input buffer and its wiring are
+missing, and its edges are those of a stand-in. The plan's sketch of the whole mixer read 0.67 degrees of I/Q edge
+error at 10 ps, against 0.08 to 0.11 degrees of I/Q phase here. The mixer's own benches must show their choice
+again on the mixer's LO path, at 5 ps and 1 ps with three windows, before irr relies on it.
+
+Only tt and ff_cold were judged. At ss_hot the study's LO path gives no full pulse, and the LO-path issue must
+pulse there before the step can be judged at that corner.
+
+The three-window limit needs a settling residue well above the simulator's error in each window, and an LO path
+in its periodic state from T_s. stepped() checks P0's phase over every window, but a slow bias node that leaves
+P0's phase alone would be extrapolated without an error (design review W4).
+
+The study's LO path reads an I/Q ratio of -0.173 dB and a phase of 89.943 degrees on the extracted quad, with
+equal chains on every gate. Its cause is not found (design review W3).
