@@ -304,6 +304,9 @@ class Traces:
 
 def snapshot(w, f_lo, t0, t1, traces=Traces()):
     """One run's snapshot: pin phasors at f_LO, I and Q means, P0's phase."""
+    missing = [n for n in ("time",) + traces.names if n not in w]
+    if missing:
+        raise MeasureError(f"the run holds no vector {', '.join(missing)}")
     t = w["time"]
     return {
         "v": phasor(t, w[traces.pin_v], f_lo, t0, t1),

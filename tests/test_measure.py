@@ -285,7 +285,7 @@ def test_stepped_windows_refused(windows):
 def test_snapshot_of_a_run_missing_a_vector_fails():
     waves, _ = mixer_runs()
     del waves[0]["v(bbqn)"]
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasureError, match="no vector v\\(bbqn\\)"):
         measure.snapshot(waves[0], F_LO, 20e-9, 20e-9 + T_W)
 
 
