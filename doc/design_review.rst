@@ -1061,7 +1061,9 @@ was run (doc/measure.md) are listed below.
        sequence that does not shrink. A slow bias node that leaves P0's phase alone is not caught here, and the
        mixer's benches show their own LO path settled before T_s.
      - tests/test_measure.py: test_an_lo_drifting_between_windows_fails, test_settled_refused,
-       test_three_windows_settle_what_one_window_does_not. Open for the mixer: plan issue 8b.
+       test_three_windows_settle_what_one_window_does_not, and the listed miss test_a_second_slow_settling_fails
+       (a slow term of a tenth of the tone, 40 ns, reads 7 % off with no error). Open for the mixer: plan issue
+       8b.
    * - W5
      - At -j 8 each of the five mixer faults has one core, and quadrature_swap runs its 40 irr decks one after
        another. At the study's costs that is 26.07 of 43.48 minutes of simulation, past the 40-minute budget,

@@ -268,6 +268,23 @@ def test_three_windows_settle_what_one_window_does_not():
     assert three["v"] / three["i"] == pytest.approx(Z_IN, rel=1e-4)
 
 
+@pytest.mark.xfail(strict=True, reason="miss: a second, slower settling that leaves P0's phase alone is"
+                   " extrapolated as if it were one exponential, and the figures come out wrong with no error")
+def test_a_second_slow_settling_fails():
+    # A slow term that turns with the source's phase, as a slow bias node would carry it
+    waves, _ = mixer_runs(tau=3e-9)
+    for s, w in zip(measure.STEPS_DEG, waves):
+        turn = cmath.exp(1j * math.radians(s))
+        slow = 0.1 * np.real(I_TONE * turn * np.exp(2j * math.pi * F_IF * w["time"])) * np.exp(-w["time"] / 40e-9)
+        w["v(bbip)"] = w["v(bbip)"] + slow / 2
+        w["v(bbin)"] = w["v(bbin)"] - slow / 2
+    try:
+        three = measure.stepped(waves, F_LO, F_IF, 2e-9, 8, windows=3)
+    except MeasureError:
+        return
+    assert three["I"] == pytest.approx(turned(I_TONE, 2e-9), rel=1e-3)
+
+
 def test_an_lo_drifting_between_windows_fails():
     waves, _ = mixer_runs(f_gate=F_LO * (1 + 1e-3))
     measure.stepped(waves, F_LO, F_IF, 2e-9, 8)

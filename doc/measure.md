@@ -95,6 +95,7 @@ points are moved at random by up to a quarter step. The cases are listed below.
 | the same IIP3 referred to the tones' own output at 50 MHz | more than 5 dB off, so that reference fails |
 | unequal I and Q amplitudes, and unequal I and Q IM3, in both orders | the worse channel |
 | a settling exponential turning at the IF | the limit to 1e-12 |
+| a second, slower settling (a tenth of the tone, 40 ns) beside the first | refused or right; a listed miss, 7 % off with no error |
 | S11 just either side of -10 dB, and the current reversed | the side, and above 0 dB |
 | a tone between DFT bins, and the DFT against the exact phasor | zero, and agreement within 2e-6 |
 
@@ -312,7 +313,8 @@ pulse there before the step can be judged at that corner.
 
 The three-window limit needs a settling residue well above the simulator's error in each window, and an LO path
 in its periodic state from T_s. stepped() checks P0's phase over every window, but a slow bias node that leaves
-P0's phase alone would be extrapolated without an error (design review W4).
+P0's phase alone is extrapolated without an error (design review W4, the listed miss
+test_a_second_slow_settling_fails).
 
 The study's LO path reads an I/Q ratio of -0.173 dB and a phase of 89.943 degrees on the extracted quad, with
 equal chains on every gate. Its cause is not found (design review W3).
