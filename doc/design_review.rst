@@ -1023,8 +1023,8 @@ was run (doc/measure.md) are listed below.
      - Test or run that covers it
    * - W1
      - At ngspice's default reltol of 1e-3, single snapshot windows of eight LO periods on the ideal-pulse quad
-       read the phase of Q relative to I between 89.94 and 90.07 degrees as the window moved, and S11 by up to
-       0.05 dB, against 89.994 degrees from the DFT of a whole IF period. The snapshot check failed on the phase.
+       read the phase of Q relative to I between 89.94 and 90.07 degrees as the window moved, and S11 up to
+       0.09 dB off after 20 ns, against 89.994 degrees and -20.039 dB from the DFT of a whole IF period. The snapshot check failed on the phase.
        A step limit alone cannot reach the irr bench's 0.05 degrees.
      - high
      - The simulator's tolerance is the study's second variable. The rf and irr benches run at reltol 1e-4, and

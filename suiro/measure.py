@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from suiro import model
+
 WHOLE_PERIODS_TOL = 1e-6     # cycles
 END_TOL           = 1e-9     # of the window
 R_SOURCE          = 50.0     # Ohm
@@ -392,7 +394,7 @@ def s11_db(v_pin, i_pin, z0=R_SOURCE):
     z = v_pin / i_pin
     if z == -z0:
         raise MeasureError(f"Z_in = {z}: no reflection coefficient")
-    return db((z - z0) / (z + z0))
+    return db(model.s11(z, z0))
 
 
 def quadrature_error_deg(i, q):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 # ---- Run table --------------------------------------------------------------
 # Decks of `signoff run signoff/mixer.toml`, from "Suiro architecture" 6.5.
-# Each deck is (count, [(kind, microseconds)]); its runs go one after another.
+# Each deck is one process, given as its CPU minutes; its runs go one after another.
 F_LO       = 2.441e9
 PERIODS    = 8
 PHASES     = 3

@@ -128,8 +128,8 @@ Q would stand far outside the tolerances.
 
 A first run at ngspice's default reltol of 1e-3 (build/char/snap/20261220T160655Z, same deck without the
 options line) failed this check. Over single windows of eight LO periods its phase of Q relative to I wandered
-between 89.94 and 90.07 degrees as the window moved from 8 to 40 ns, and S11 by 0.05 dB, while the DFT of the
-whole period read 89.994 degrees. The wander, about 1e-3 rad, is of the order of reltol, and a window of 3.3 ns
+between 89.94 and 90.07 degrees as the window moved from 8 to 40 ns, and S11 lay up to 0.09 dB off after 20 ns,
+while the DFT of the whole period read 89.994 degrees and -20.039 dB. The wander, about 1e-3 rad, is of the order of reltol, and a window of 3.3 ns
 averages little of it, where a whole IF period averages it out. A scratch run at reltol 1e-5 (not kept) read the
 same windows smoothly, within 0.002 degrees of its own DFT at 40 ns. The simulator's tolerance therefore became
 the study's second variable (design review W1).
