@@ -865,6 +865,11 @@ were built are listed below.
      - doc/logic.md, section 8 gives the spread of three runs beside the figures. The quad's two cost runs of
        about 3 CPU-min differed by 10 % (doc/quad.md, section 5.2), so budgets are judged on long runs.
      - ``make char-logic`` (build/char/logic/20261220T090912Z, 20261220T091304Z, 20261220T091507Z).
+   * - C8
+     - doc/logic.md, section 4 gave inv_drive edges of a probe that was not kept. The rise did not hold.
+     - low
+     - The figures are withdrawn. No row binds a driver edge.
+     - None; a document fault. Issue 42.
 
 15. Landing of the LTI model and the design point
 -------------------------------------------------

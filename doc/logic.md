@@ -93,10 +93,10 @@ figures from the run of section 9.
 
 inv, nand2, nor2 and clkinv keep a pMOS-to-nMOS width ratio of two per conducting path. nand2, nor2 and clkinv
 have two fingers a device, so each reference draws the inner-node bus of its series rows. inv_drive is the last
-stage of a switch driver into one 40 um quad switch (82 fF at ff_cold, doc/quad.md section 5.3). A sizing probe
-on the schematic at ss_hot (one-off, not kept) drove 82 fF with 10 to 90 % edges of 55 ps falling and 53 ps
-rising at 8 / 16 um, against 106 and 150 ps at 4 / 6 um, so 8 / 16 um is taken as the largest driver stage. The
-drivers themselves are sized in the LO-path issue.
+stage of a switch driver into one 40 um quad switch (82 fF at ff_cold, doc/quad.md section 5.3), and 8 / 16 um
+is taken as the largest driver stage. Into 82 fF at ss_hot its rising edge is slower than its falling edge. The
+edge figures of an earlier one-off probe did not hold and are withdrawn. The drivers themselves are sized in the
+LO-path issue.
 
 ## 5. Generator checks
 tests/test_logic.py builds nine gates apart from the references (tests/cases/logic_variants.py, under
