@@ -94,9 +94,9 @@ figures from the run of section 9.
 inv, nand2, nor2 and clkinv keep a pMOS-to-nMOS width ratio of two per conducting path. nand2, nor2 and clkinv
 have two fingers a device, so each reference draws the inner-node bus of its series rows. inv_drive is the last
 stage of a switch driver into one 40 um quad switch (82 fF at ff_cold, doc/quad.md section 5.3), and 8 / 16 um
-is taken as the largest driver stage. Into 82 fF at ss_hot its rising edge is slower than its falling edge. The
-edge figures of an earlier one-off probe did not hold and are withdrawn. The drivers themselves are sized in the
-LO-path issue.
+is taken as the largest driver stage. Into 82 fF at ss_hot its rising edge is slower than its falling edge, on
+the schematic and on the extracted cell (runs reported in issue 42, not kept). The edge figures of an earlier
+one-off probe did not hold and are withdrawn. The drivers themselves are sized in the LO-path issue.
 
 ## 5. Generator checks
 tests/test_logic.py builds nine gates apart from the references (tests/cases/logic_variants.py, under
